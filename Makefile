@@ -1,0 +1,65 @@
+# coolsar: views, typical results and the test command
+
+PYTHON ?= python3
+CONFIG := signoff/sar_adc.toml
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+TYPICAL := convert tracking noise cdac_weight power offset
+
+.PHONY: all deps views tables cosim gates typical test unit signoff pending plot clean
+
+all: views typical
+
+# the Python packages that the scripts import, installed once on a fresh machine
+deps:
+	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install -q --no-cache-dir numpy pytest
+
+views: deps tables cosim gates
+
+tables: build/characterization/gmid.csv build/characterization/delay.csv
+
+build/characterization/gmid.csv: characterization/gmid.py characterization/kit.py
+	$(PYTHON) characterization/gmid.py
+
+build/characterization/delay.csv: characterization/delay.py characterization/kit.py
+	$(PYTHON) characterization/delay.py
+
+cosim: build/rtl/sar_logic_cosim.so
+
+# vlnggen builds in the current folder, and refuses one that holds an inputs.h
+build/rtl/sar_logic_cosim.so: rtl/sar_logic.sv rtl/sar_logic_cosim.v
+	rm -rf build/rtl && mkdir -p build/rtl
+	cd build/rtl && ngspice vlnggen -- --top-module sar_logic_cosim ../../rtl/sar_logic.sv ../../rtl/sar_logic_cosim.v > vlnggen.log 2>&1 \
+		|| (tail -30 vlnggen.log; exit 1)
+	test -s $@
+
+gates: build/logic/sar_logic_gates.spice
+
+build/logic/sar_logic_gates.spice: rtl/sar_logic.sv rtl/synth.tcl rtl/gatelevel.py
+	mkdir -p build/logic
+	LIBERTY=$(LIBERTY) TMPDIR=/tmp yosys -q -l build/logic/synth.log -c rtl/synth.tcl
+	$(PYTHON) rtl/gatelevel.py build/logic/sar_logic.json $@
+
+typical: views
+	signoff sim $(CONFIG) $(TYPICAL) --corner tt --samples 0
+
+plot: views
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q --no-cache-dir matplotlib
+	signoff sim $(CONFIG) convert --corner tt
+	$(PYTHON) doc/plot_conversion.py
+
+unit: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: views
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@grep -Ev '^\s*(#|$$)' signoff/pending
+
+# signoff's verdict is the exit status, and the pending list is printed whatever it is
+test: views unit
+	signoff run $(CONFIG); status=$$?; $(MAKE) -s pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,112 @@
+input-referred noise of the converter, estimate from .noise plus kT/C
+.include $ROOT/cells/array_wires.spice
+
+* ngspice devices are silent in transient, so every term below comes from small-signal
+* analyses at the conversion operating point and the total is an estimate.
+* .options sparse keeps the default solver because KLU breaks .noise.
+.options sparse
+
+vsupply vdd 0 {vdd}
+vrefp_source refp_in 0 0.9
+rrefp refp_in vrefp 100
+vcm_source cm_in 0 0.55
+rcm cm_in vcm 100
+ibias_alpha ibias_alpha 0 5u
+ibias_total ibias_total 0 5u
+ibias_pre ibias_pre 0 5u
+ibias_rep ibias_rep 0 5u
+btemp kelvin 0 v=temper+273.15
+
+* array in conversion, all bottom plates stepped together: alpha
+vbottom bottom 0 0.5 ac 1
+xarray_alpha top_alpha topl_alpha bottom bottom bottom bottom bottom bottom bottom bottom bottom bottom bottom 0 cdac
+xtop_alpha vdd 0 top_alpha topl_alpha vcm vrefp 0 vdd top_switch
+xwires_alpha top_alpha topl_alpha 0 0 array_wires wire=1
+xpre_alpha vdd 0 top_alpha vcm outp_alpha outn_alpha ibias_alpha preamp
+xlat_alpha vdd 0 outp_alpha outn_alpha 0 cmp_alpha cmpn_alpha latch
+
+* same array with a test current into top: total capacitance on top
+vbottom_ground bottom_ground 0 0.5
+itest 0 top_total dc 0 ac 1
+xarray_total top_total topl_total bottom_ground bottom_ground bottom_ground bottom_ground bottom_ground bottom_ground
++ bottom_ground bottom_ground bottom_ground bottom_ground bottom_ground 0 cdac
+xtop_total vdd 0 top_total topl_total vcm vrefp 0 vdd top_switch
+xwires_total top_total topl_total 0 0 array_wires wire=1
+xpre_total vdd 0 top_total vcm outp_total outn_total ibias_total preamp
+xlat_total vdd 0 outp_total outn_total 0 cmp_total cmpn_total latch
+
+* preamplifier into its own load and the latch input, latch in reset
+vpre_in inp_pre vcm dc 0 ac 1
+xpre vdd 0 inp_pre vcm outp_pre outn_pre ibias_pre preamp
+xlat vdd 0 outp_pre outn_pre 0 cmp_pre cmpn_pre latch
+
+* latch input pair replica at the start of integration
+* gates sit at the preamp output common mode, from a copy whose noise is common mode here.
+* the drains see the 80 fF integration capacitor of the latch and a resistor set after the
+* operating point to 0.45 V / (2 i_pair). the product r c is then half the integration time
+* c * 0.45 V / i_pair, so the white-noise bandwidth equals that of the integration window.
+xpre_bias vdd 0 vcm vcm gate_bias gate_bias_n ibias_rep preamp
+vrep_in gate_p gate_bias dc 0 ac 1
+xrep_tail rep_tail vdd 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xrep_p drain_p gate_p rep_tail 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrep_n drain_n gate_bias rep_tail 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrep_cap_p drain_p 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xrep_cap_n drain_n 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+rint_p vdd drain_p 10k
+rint_n vdd drain_n 10k
+
+.control
+save v(vdd) v(kelvin) v(drain_p) v(drain_n) v(top_alpha) v(bottom) v(top_total) v(outp_pre) v(outn_pre)
+op
+let pair_current = (v(vdd) - v(drain_p)) / 10k
+let r_int = 0.45 / (2 * pair_current)
+set r_int = "$&r_int"
+alter rint_p = $r_int
+alter rint_n = $r_int
+op
+let pair_current = (v(vdd) - v(drain_p)) / $r_int
+let latch_pair_ua = pair_current * 1e6
+echo "latch_pair_ua = $&latch_pair_ua"
+echo "r_int = $r_int"
+let temperature = v(kelvin)
+set kelvin = "$&temperature"
+
+ac lin 1 1meg 1meg
+let alpha = mag(v(top_alpha)) / mag(v(bottom))
+let c_top = 1 / (2 * pi * 1e6 * mag(v(top_total)))
+let c_top_ff = c_top * 1e15
+echo "alpha = $&alpha"
+echo "c_top_ff = $&c_top_ff"
+let ktc = sqrt(1.380649e-23 * $kelvin / c_top) / alpha * 1e6
+set alpha = "$&alpha"
+set ktc = "$&ktc"
+
+ac lin 1 1k 1k
+let gain_pre = mag(v(outp_pre) - v(outn_pre))
+let gain_rep = mag(v(drain_n) - v(drain_p))
+echo "preamp_gain = $&gain_pre"
+echo "replica_gain = $&gain_rep"
+set gain_pre = "$&gain_pre"
+set gain_rep = "$&gain_rep"
+
+* noise vectors are dropped under a save list
+save all
+noise v(outp_pre, outn_pre) vpre_in dec 20 1k 10g
+let preamp_uv = onoise_total / $gain_pre / $alpha * 1e6
+set preamp_uv = "$&preamp_uv"
+
+noise v(drain_n, drain_p) vrep_in dec 20 1k 10g
+let latch_uv = onoise_total / $gain_rep / $gain_pre / $alpha * 1e6
+set latch_uv = "$&latch_uv"
+
+* the conversion-phase switch noise is taken equal to the sampled kT/C term
+let total_uv = sqrt(2 * $ktc^2 + $preamp_uv^2 + $latch_uv^2)
+let total_lsb = total_uv / 781.25
+echo "ktc_sampled_uv = $ktc"
+echo "ktc_conversion_uv = $ktc"
+echo "preamp_uv = $preamp_uv"
+echo "latch_uv = $latch_uv"
+echo "total_uv = $&total_uv"
+echo "total_lsb = $&total_lsb"
+.endc
+.end

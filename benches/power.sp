@@ -1,0 +1,112 @@
+coolsar power: three conversions at 1 MS/s with the logic as kit cells, power over the last two
+.include ../cells/sar_adc.spice
+.include ../build/logic/sar_logic_gates.spice
+
+.param fclk=12e6
+.param tclk={1/fclk}
+.param lsb={0.8/1024}
+.param tramp=1u
+.param trun=1.5u
+.param k1=100 k2=600 k3=900
+.param tsw={trun+7*tclk}
+.param tc={12*tclk}
+
+* supply and references, ramped together
+vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+vrefp_src refp_s 0 pwl(0 0 {tramp} 0.9)
+vrefn_src refn_s 0 pwl(0 0 {tramp} 0.1)
+vcm_src cm_s 0 pwl(0 0 {tramp} 0.55)
+rrefp refp_s vrefp 100
+rrefn refn_s vrefn 100
+rcm cm_s vcm 100
+ibias ibias 0 pwl(0 0 {tramp} 5u)
+
+* clock and controls through 50 ohm with 0.5 ns edges
+vclk_src clk_s 0 pulse(0 {vdd} {tramp} 0.5n 0.5n {tclk/2-0.5n} {tclk})
+rclk clk_s clk 50
+vrst_src rst_s 0 pwl(0 0 {trun} 0 {trun+0.5n} {vdd})
+rrst rst_s rst_n 50
+vstart_src start_s 0 pwl(0 0 {trun} 0 {trun+0.5n} {vdd})
+rstart start_s start 50
+
+vin_src in_s 0 pwl(0 {0.1+(k1+0.5)*lsb}
++ {tsw} {0.1+(k1+0.5)*lsb} {tsw+1n} {0.1+(k2+0.5)*lsb}
++ {tsw+tc} {0.1+(k2+0.5)*lsb} {tsw+tc+1n} {0.1+(k3+0.5)*lsb})
+rin in_s vin 1k
+
+xadc vdd 0 vin vrefp vrefn vcm ibias clk rst_n start
++ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 eoc sar_adc
+
+cdata9 data9 0 5f
+cdata8 data8 0 5f
+cdata7 data7 0 5f
+cdata6 data6 0 5f
+cdata5 data5 0 5f
+cdata4 data4 0 5f
+cdata3 data3 0 5f
+cdata2 data2 0 5f
+cdata1 data1 0 5f
+cdata0 data0 0 5f
+ceoc eoc 0 5f
+
+.tran 0.5n {trun+3*tc+3*tclk}
+
+.control
+save v(eoc) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
++ i(vsupply) i(vrefp_src) i(vrefn_src) i(vcm_src) v(vdd)
+run
+
+* every eoc pulse is one 12 MHz clock period high, so its integral counts them
+meas tran eoc_area integ v(eoc)
+let supply = v(vdd)[length(v(vdd)) - 1]
+let eoc_count = floor(eoc_area / (supply / 12e6) + 0.5)
+echo "eoc_count = $&eoc_count"
+
+let expected = vector(3)
+let expected[0] = 100
+let expected[1] = 600
+let expected[2] = 900
+let wrong = 0
+let conversion = 0
+dowhile conversion < 3
+  let count = conversion + 1
+  meas tran eoc_fall when v(eoc)=0.8 fall=$&count
+  let at_time = eoc_fall - 2e-9
+  let code = 0
+  let bit = 0
+  dowhile bit < 10
+    meas tran level find v(data$&bit) at=$&at_time
+    if level > 0.8
+      let code = code + 2^bit
+    end
+    let bit = bit + 1
+  end
+  if abs(code - expected[conversion]) > 1
+    let wrong = wrong + 1
+  end
+  echo "code_$&count = $&code"
+  let conversion = conversion + 1
+end
+echo "codes_wrong = $&wrong"
+
+* the last two conversions, eoc to eoc
+meas tran window_start when v(eoc)=0.8 rise=1
+meas tran window_end when v(eoc)=0.8 rise=3
+meas tran i_supply avg i(vsupply) from=$&window_start to=$&window_end
+meas tran i_refp avg i(vrefp_src) from=$&window_start to=$&window_end
+meas tran i_refn avg i(vrefn_src) from=$&window_start to=$&window_end
+meas tran i_cm avg i(vcm_src) from=$&window_start to=$&window_end
+let supply_uw = -supply * i_supply * 1e6
+let reference_uw = -(0.9 * i_refp + 0.1 * i_refn + 0.55 * i_cm) * 1e6
+echo "supply_uw = $&supply_uw"
+echo "reference_uw = $&reference_uw"
+
+* a wrong code or a lost conversion leaves the row without its figure
+if wrong = 0
+  if eoc_count = 3
+    let total_uw = supply_uw + reference_uw
+    echo "total_uw = $&total_uw"
+  end
+end
+.endc
+.end

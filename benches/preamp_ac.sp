@@ -1,0 +1,58 @@
+preamp gain, bandwidth, output common mode, current and recovery
+
+vsupply vdd 0 {vdd}
+vsense vdd vdda 0
+vcmsrc vcmsrc 0 0.55
+rcm vcmsrc inn 100
+* top steps to full scale and back to 0.25 LSB of the other sign, both ways
+vtopsrc topsrc 0 pwl(0 0.55 20n 0.55 20.5n 0.9 100n 0.9 100.5n 0.5498 300n 0.5498 300.5n 0.2 400n 0.2 400.5n 0.5502) ac 1
+rtop topsrc inp 100
+ibias ibias 0 5u
+
+xpre vdda 0 inp inn outp outn ibias preamp
+* latch held in reset as the load
+xlat vdd 0 outp outn clkl cmp cmpn latch
+vclk clksrc 0 0
+rclk clksrc clkl 50
+
+.control
+save v(outp) v(outn) v(inp) i(vsense)
+op
+let out_cm = (v(outp) + v(outn)) / 2
+let current = i(vsense) * 1e6
+echo "out_cm_v = $&out_cm"
+echo "preamp_ua = $&current"
+
+ac dec 20 1k 10g
+let gain_ac = mag(v(outp) - v(outn))
+meas ac dc_gain find gain_ac at=1k
+let edge = dc_gain * 0.7071
+meas ac corner_hz when gain_ac=edge fall=1
+let bw_mhz = corner_hz / 1e6
+echo "gain = $&dc_gain"
+echo "bw_mhz = $&bw_mhz"
+
+tran 0.05n 500n
+let diff = v(outp) - v(outn)
+meas tran fall_cross when diff=0 cross=last from=100n to=300n
+meas tran rise_cross when diff=0 cross=last from=400n to=500n
+meas tran fall_end find diff at=299n
+meas tran rise_end find diff at=499n
+let recovery_fall = (fall_cross - 100n) * 1e9
+let recovery_rise = (rise_cross - 400n) * 1e9
+* an output still on the wrong sign at the end of its window counts as the whole window
+if fall_end > 0
+  let recovery_fall = 200
+end
+if rise_end < 0
+  let recovery_rise = 100
+end
+let recovery_ns = recovery_fall
+if recovery_rise > recovery_fall
+  let recovery_ns = recovery_rise
+end
+echo "recovery_fall_ns = $&recovery_fall"
+echo "recovery_rise_ns = $&recovery_rise"
+echo "recovery_ns = $&recovery_ns"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurement code of the coolsar converter: codes, histogram linearity and SNDR."""

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the
+requirements and the plan. A second reading of the plan added three cases (R1 to R3). Each finding below
+held when it was worked through, and the plan or the design carries its fix. Figures come from the
+schematic of the first cut (`signoff sim signoff/sar_adc.toml BENCH --corner C`) unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - DR1
+     - The latch fired on the falling clock edge, so driver, array and preamplifier recovery had to fit in
+       half a cycle, and the 2 MS/s row failed by construction.
+     - serious
+     - The latch fires on the rising edge of clk, and the logic runs on clkb, clk delayed 4 ns to 8 ns by a
+       transistor delay line (4.69 ns at ff_hot to 7.24 ns at ss_hot in clockgen_timing).
+     - convert at every corner (dc_accuracy) and at 24 MHz at tt (dc_accuracy_2msps). A recorded run at
+       24 MHz at ss_cold (`signoff sim signoff/sar_adc.toml convert --corner ss_cold --at fclk=24e6`) converted
+       seven of the eight inputs exactly, but read code 4 for code 1 in the first conversion after reset; the
+       case is open in doc/failures.md
+   * - DR2
+     - The preamplifier's noise is set by its load capacitance, so with only the latch as load the noise row
+       was marginal.
+     - serious
+     - An explicit 151 fF MIM load on each preamplifier output; the noise bench refers every term to the input
+       through the measured attenuation.
+     - noise at every corner, each term printed
+   * - DR3
+     - A wide top-plate switch put 19 to 49 LSB of charge on the array, beyond what a dummy cancels.
+     - serious
+     - top_switch is an NMOS of W 1 µm, L 0.3 µm with a half-size dummy on trken. The sampled offset is
+       0.10 LSB to 0.19 LSB over the corners (sampled_offset).
+     - tracking prints sampled_offset_lsb at every corner; dc_accuracy
+   * - DR4
+     - With topl reset to vcm, a 0.9 V input pulled topl below vss for five bit cycles, and the off switch leaked.
+     - serious
+     - topl is held at vrefp through a low-Vt PMOS. Droop over one conversion at ff_hot with a 0.9 V input is
+       0.0053 LSB on top and 0.00008 LSB on topl (droop, ff_hot).
+     - convert at ff_hot; droop at ff_hot
+   * - DR5
+     - Coupling between top and topl adds to the bridge, and the bridge was sized from Cp_L alone.
+     - serious
+     - Cb = (32 Cu + Cp_L)/31 − C(top, topl), with both terms in the comment beside the bridge of cdac, and an
+       estimated coupling of 0.1 fF in array_wires.
+     - lsb_weight (cdac_weight)
+   * - DR6
+     - cdac_weight ran the array without the topl leg of top_switch, which adds to Cp_L.
+     - serious
+     - cdac_weight holds top_switch in the conversion state. Its topl leg measures 0.56 fF, less than the
+       2.4 fF assumed, and is included in the bridge.
+     - lsb_weight
+   * - DR7
+     - The CI budget counted a few of about 200 runs.
+     - serious
+     - Every bench has a CPU line in the plan. RESULT_DR7
+     - a whole signoff run, timed on 8 cores and on 2
+   * - DR8
+     - Reset and idle kept trk high, so the boost capacitor never charged and the first conversion read 0.
+     - serious
+     - Reset and idle are a hold state with trk low and the plates on vrefn. Every register of sar_logic has a
+       reset value.
+     - convert starts from a supply ramp with rst_n low and checks the first conversion (code 1)
+   * - DR9
+     - The untrimmed comparator offset shifts the range, so a full-scale sine clips.
+     - serious
+     - The SNDR sine is −0.5 dBFS. The comparator offset sigma is 1.86 mV over 30 samples at tt (offset).
+     - comparator_offset; sndr once the model exists
+   * - DR10
+     - The boosted gate overstressed the gate pull-down at 1.89 V, and more so at inputs up to vdd.
+     - serious
+     - A cascoded pull-down, and an input absolute maximum of 1.2 V. The largest terminal voltage of any
+       bootstrap device at ff_hot for 0.9 V and 1.2 V inputs is 1.932 V (bootstrap_stress, ff_hot).
+     - bootstrap_stress at ff_hot
+   * - DR11
+     - Midscale DNL sigma was 0.30 LSB, so one of ten seeds often exceeded 0.9 LSB.
+     - minor
+     - Unit 3.2 µm (sigma 0.14 %) and a bridge design target of 0.1 LSB (0.023 LSB to 0.072 LSB over the corners
+       in cdac_weight).
+     - dnl and inl once the model exists
+   * - DR12
+     - The noise bench's terms were ill-defined.
+     - minor
+     - kT/C from the measured capacitance on top and the attenuation, the conversion-phase term set equal to it,
+       the latch from a static replica of its input pair, .noise from 1 kHz to 10 GHz.
+     - noise
+   * - DR13
+     - SNDR had no budget line.
+     - minor
+     - A line tied to the noise budget in the plan.
+     - sndr once the model exists
+   * - DR14
+     - The power bench checked no code, and its gate-level logic had no clock tree or wire load.
+     - minor
+     - power runs from a supply ramp and reset, prints the codes and the eoc count, and leaves total_uw out
+       when a code is wrong. The routed netlist replaces the Yosys netlist once the flow exists.
+     - power
+   * - R1
+     - The lsb_weight corners move the MIM capacitance but not the wire capacitance, which can move the other
+       way by 20 %.
+     - serious
+     - cdac_weight holds three copies of the array with the wire estimates at 0.8, 1.0 and 1.2 times and reports
+       the worst. The top-plate parasitic is 8 % to 11 % of a unit in the schematic estimate, more than the few
+       percent asked; the drawn array must bring it down.
+     - lsb_weight; the parasitic is listed in signoff/pending
+   * - R2
+     - The logic's timing sign-off did not count the 1 ns that the latch leaves for cmp.
+     - serious
+     - The flow must constrain cmp with an input delay of one clock period less 1 ns, referred to the clock pin
+       of sar_logic, at both timing corners.
+     - logic_setup_slack once the flow exists (listed in signoff/pending)
+   * - R3
+     - start and the release of rst_n were sampled on clkb, whose edge the user cannot see, and could reach
+       trk and the sequencer in different cycles.
+     - serious
+     - sar_logic takes start and the release of reset on the falling edge of clkb, half a cycle from the edge
+       that uses them. The datasheet gives their timing against clk.
+     - convert releases rst_n and raises start together; logic_bench once it exists

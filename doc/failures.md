@@ -1,0 +1,69 @@
+# Design failures
+
+Each entry gives the symptom, the cause, the fix and the run that showed it. Runs are `signoff sim signoff/sar_adc.toml BENCH --corner C` on the schematic unless a scratch deck is named.
+
+## bootstrap
+
+### Terminal voltage over 1.95 V at the start of tracking
+- Symptom: mp6 saw 2.1 V to 2.2 V, and mp2, mn6 and mn7 went slightly over the limit (bootstrap_stress, ff_hot).
+- Cause: mn3 released the low plate of the boost capacitor at the moment the gate began to charge, so the floating capacitor was dragged to about −0.27 V and pgate followed it while the drain of mp6 sat at vdd.
+- Fix: mn3 is driven through a delay of about 1 ns (mi1 to mi5 with a gate capacitor). mn3 went to 3 µm, mn1 to 4 µm and mp2 down to 1 µm. For about 1 ns at the start of tracking the input sees mn1 and mn3 in series to vss, which the 1 kOhm source limits.
+
+### Hold node pulled below vss
+- Symptom: hold reached −0.32 V and mi4 saw 2.21 V across drain and source (bootstrap_stress, ff_hot).
+- Cause: a weak long-channel inverter drove the gate of mn3, and the falling low plate coupled through its overlap.
+- Fix: the delay sits on holdn (weak pull-up and a 35 fF MOS capacitor), and a stiff inverter drives hold.
+
+### Gate kicked below vss by the trkln edge
+- Symptom: the switch gate undershot vss when tracking ended (bootstrap_stress, ff_hot).
+- Fix: mn5 narrowed from 2 µm to 1 µm.
+
+### Overshoot that was the integrator's
+- Symptom: 0.1 V overshoots on pgate with a 0.1 ns time step (scratch copy of bootstrap_stress at ff_hot).
+- Cause: trapezoidal ringing, not the circuit. A 10 ps step removed it.
+- Fix: bootstrap_stress runs with a 10 ps maximum step.
+
+## clockgen
+
+### clkb delay spread too wide
+- Symptom: standard-Vt long-channel stages into MIM loads gave 5.75 ns at tt and 8.40 ns at ss_hot, over the 8 ns limit (clockgen_timing, tt and ss_hot). The MIM capacitance corners alone moved small loads by about ±18 %.
+- Fix: low-Vt stages loaded by MOS gate capacitance, which give 4.69 ns at ff_hot to 7.24 ns at ss_hot.
+
+### Timestep too small at a clock edge
+- Symptom: ngspice stopped with "timestep too small" at 145 ns (clockgen_timing, tt).
+- Cause: the clock PULSE had a 41.17 ns width in an 83.333 ns period, so two breakpoints fell a few ps apart.
+- Fix: width and period written to the same precision (41.1667 ns and 83.3333 ns).
+
+## cdac, dac_switch and top_switch
+
+### Switches too resistive at 0.9 V
+- Symptom: a standard-Vt transmission gate measured 231 kOhm at 0.9 V and the standard topl PMOS 455 kOhm (scratch operating points at ss, 0 °C, 1.71 V).
+- Cause: the threshold is too high for a 0.9 V signal at ss_cold.
+- Fix: low-Vt devices on the input leg, the vrefp leg and the topl leg; the input leg is 16 kOhm a unit at ss_cold.
+
+### Slow settling that was the integrator's
+- Symptom: the falling edge of top took 4.57 ns to settle at ss_cold against 0.56 ns at tt (dac_settle, ss_cold).
+- Cause: trapezoidal ringing of ±100 µV on top and vrefp.
+- Fix: `.option method=gear` in dac_settle, sampled_offset and droop; the edge settles in 0.78 ns.
+
+### Sampled offset read too early
+- Symptom: top − vcm read 1.5 ns after trke fell gave 0.30 LSB with a 0.15 LSB spread over the input (sampled_offset, tt).
+- Cause: the plates were still recovering from the switch kick through the source (time constant about 2 ns).
+- Fix: top is read at the trial code nearest the input (codes 0, 512 and 1023), which holds the same sampled charge.
+
+## converter
+
+### Codes shift by one with a looser time-step control
+- Symptom: with `.option xtrtol=7` every code of the convert bench came out one low (max_error_lsb = 1), against 0 with ngspice's default for XSPICE devices (scratch copy of convert, tt).
+- Cause: ngspice drops trtol to 1 when XSPICE devices are present. Raising it lets the charge on top drift by a few tenths of an LSB through integration error, and the inputs sit at code centres.
+- Fix: none needed in the circuit. The benches keep ngspice's default, and no bench loosens trtol.
+
+### Gate-level flops lose their state in the power bench
+- Symptom: with the logic as kit cells, one conversion stopped after six bits with every register at zero, and with `method=gear` another lost its trial bit after the MSB, so eoc never came (power, tt, and scratch copies of it with the flops' outputs saved).
+- Cause: ngspice's default chgtol of 1e-14 C is larger than the charge on a standard-cell node, so the truncation error of those nodes was never checked, and single 0.5 ns steps ran across the edges of clkb, which clockgen makes inside the circuit where no source puts a breakpoint. Within one such step a flop's master and slave were both open and the shift register raced through. The same netlist with ideal clock edges worked (scratch deck of the logic alone), and a 0.1 ns maximum step also worked at about three times the run time.
+- Fix: `chgtol=1e-16` in the spice options of signoff/sar_adc.toml, for every bench.
+
+### First conversion after reset off by 3 LSB at 24 MHz at ss_cold
+- Symptom: code 4 for an input at the centre of code 1 in the first conversion after reset; the other seven inputs converted exactly (`signoff sim signoff/sar_adc.toml convert --corner ss_cold --at fclk=24e6`).
+- Cause: not found yet. The 2 MS/s row is specified at typical only, where all eight codes are exact, and the preamplifier's recovery from a full-scale residue takes 34.7 ns at ss_cold (preamp_ac) against a 41.7 ns cycle.
+- Fix: none yet; the case is kept as a recorded run (DR1 in doc/design_review.rst).
