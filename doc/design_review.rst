@@ -59,7 +59,8 @@ schematic of the first cut (`signoff sim signoff/sar_adc.toml BENCH --corner C`)
    * - DR7
      - The CI budget counted a few of about 200 runs.
      - serious
-     - Every bench has a CPU line in the plan. RESULT_DR7
+     - Every bench has a CPU line in the plan. A whole run of the first cut took 17.9 min on 8 cores and
+       37.9 min on 2, against 30 min and 100 min; the power bench alone takes about 17 min.
      - a whole signoff run, timed on 8 cores and on 2
    * - DR8
      - Reset and idle kept trk high, so the boost capacitor never charged and the first conversion read 0.
@@ -122,3 +123,48 @@ schematic of the first cut (`signoff sim signoff/sar_adc.toml BENCH --corner C`)
      - sar_logic takes start and the release of reset on the falling edge of clkb, half a cycle from the edge
        that uses them. The datasheet gives their timing against clk.
      - convert releases rst_n and raises start together; logic_bench once it exists
+
+Recorded runs
+-------------
+
+DR10: largest terminal voltages of the bootstrap
+  `signoff sim signoff/sar_adc.toml bootstrap_stress --corner ff_hot`, schematic, driven by clockgen, one track and
+  hold cycle each at vin = 0.9 V and 1.2 V with a 10 ps step limit. The table gives the largest magnitude over both
+  inputs. Gate to bulk of msw and mn1 reaches about 2.8 V while their channels are inverted, which the rule allows.
+
+  ======  =======  =======  =======
+  device  Vgs (V)  Vgd (V)  Vds (V)
+  ======  =======  =======  =======
+  msw     1.613    1.643    0.865
+  mp4     1.905    1.907    0.915
+  mn3     1.901    1.932    1.222
+  mn1     1.613    1.625    1.258
+  mp2     1.834    1.924    1.905
+  mn6     1.625    1.924    1.924
+  mp6     1.895    1.895    1.928
+  mn6s    1.802    1.895    1.924
+  mn7     1.901    1.907    1.795
+  mn5     1.907    1.906    1.695
+  mi1     1.907    1.906    1.905
+  mi2     1.896    1.906    1.907
+  mi3     1.905    1.909    1.901
+  mi4     1.907    1.909    1.900
+  ======  =======  =======  =======
+
+  mi5 is a MOS capacitor with drain and source on vss; its gate sits at most 1.905 V from them.
+  The worst is 1.932 V (mn3, gate to drain), 18 mV inside the 1.95 V rule.
+
+DR4: droop of top and topl
+  `signoff sim signoff/sar_adc.toml droop --corner ff_hot`, schematic, vin = 0.9 V, switches off for one conversion:
+  0.0053 LSB on top and 0.00008 LSB on topl (referred to top through the bridge), against 0.15 LSB for both.
+
+DR1: 24 MHz at ss_cold
+  See the DR1 row. At 24 MHz the other corners gave at most 1 LSB at ss_hot and ff_hot
+  (`signoff sim signoff/sar_adc.toml convert --corner ss_cold,ss_hot,ff_hot`, before the chgtol change noted in
+  doc/failures.md).
+
+DR7: wall time of a whole sign-off run
+  `signoff run signoff/sar_adc.toml` on the first cut, SIGNOFF OPEN both times: 1074 s on 8 cores and 2274 s with
+  `taskset -c 0,1 signoff run signoff/sar_adc.toml -j 2`. The gate-level power bench is the longest single run
+  (about 17 min on one core), so it sets the wall time on 8 cores. The model, the linearity and agreement benches,
+  the logic's benches and flow, the drawn array and the faults are not in these runs yet.

@@ -23,10 +23,26 @@ yet, and the real-number model, the logic's own benches and its flow are not bui
 
 ## Results
 
-Figures of the first cut, from the schematic with estimated wire loads. Each comes from
-`signoff sim signoff/sar_adc.toml BENCH --corner CORNER` or from `signoff run` (bench and corner named).
+All figures below come from one `signoff run signoff/sar_adc.toml` on the schematic with estimated wire loads
+(kind models); nothing is extracted yet and no figure comes from a model.
 
-RESULTS_TABLE
+| Row of the specification | Limit | Result | Bench and corner |
+|---|---|---|---|
+| Eight DC inputs at typical (function_typical) | 1.5 LSB | 1 LSB | convert, tt |
+| Eight DC inputs at every corner (dc_accuracy) | 1.5 LSB | 1 LSB (0 at ss_cold and ss_hot) | convert, tt and ff_hot |
+| Eight DC inputs at 2 MS/s, stretch | 1.5 LSB | 1 LSB | convert at 24 MHz, tt |
+| LSB-half weight error (lsb_weight) | 0.25 LSB | 0.072 LSB | cdac_weight, ss_hot, worst of wire loads at 0.8, 1.0 and 1.2 times |
+| Tracking error, full-scale step through 1 kOhm | 0.25 LSB | 0.0058 LSB | tracking, tt |
+| Input-referred noise, estimate from .noise plus kT/C | 0.5 LSB rms | 0.283 LSB rms | noise, ff_hot |
+| Noise, stretch | 0.3 LSB rms | 0.283 LSB rms | noise, ff_hot |
+| Power at 1 MS/s with reference charge and logic | 260 µW | 110.6 µW | power, tt (logic as kit cells from the Yosys netlist) |
+| Comparator offset sigma, reported | none | 1.86 mV | offset, tt, 30 mismatch samples |
+| DNL, INL, SNDR, model agreement | 0.9 LSB, 2 LSB, 54 dB, 1 LSB | not measured | the model is not built yet |
+| Logic bench, reset test, slack and routing | 0 | not measured | the logic's benches and flow are not built yet |
+
+The codes of the convert bench sit up to one LSB below the ideal at tt and ff_hot: the inputs are at code centres,
+and the converter's systematic offset is close to half an LSB (the sampled offset alone is 0.06 LSB to 0.17 LSB,
+tracking bench); the rest of it has not been traced to a block yet.
 
 ## Ports
 
@@ -86,3 +102,5 @@ means that everything that failed is listed in signoff/pending.
 | doc/ | design review, failure notes and plots |
 
 ![one conversion at tt](doc/conversion.png)
+
+The plot is the second conversion of the convert bench at tt on the schematic, drawn by doc/plot_conversion.py.
