@@ -11,23 +11,7 @@ coolsar power: three conversions at 1 MS/s with the logic as kit cells, power ov
 .param tsw={trun+7*tclk}
 .param tc={12*tclk}
 
-* supply and references, ramped together
-vsupply vdd 0 pwl(0 0 {tramp} {vdd})
-vrefp_src refp_s 0 pwl(0 0 {tramp} 0.9)
-vrefn_src refn_s 0 pwl(0 0 {tramp} 0.1)
-vcm_src cm_s 0 pwl(0 0 {tramp} 0.55)
-rrefp refp_s vrefp 100
-rrefn refn_s vrefn 100
-rcm cm_s vcm 100
-ibias ibias 0 pwl(0 0 {tramp} 5u)
-
-* clock and controls through 50 ohm with 0.5 ns edges
-vclk_src clk_s 0 pulse(0 {vdd} {tramp} 0.5n 0.5n {tclk/2-0.5n} {tclk})
-rclk clk_s clk 50
-vrst_src rst_s 0 pwl(0 0 {trun} 0 {trun+0.5n} {vdd})
-rrst rst_s rst_n 50
-vstart_src start_s 0 pwl(0 0 {trun} 0 {trun+0.5n} {vdd})
-rstart start_s start 50
+.include rig.spice
 
 vin_src in_s 0 pwl(0 {0.1+(k1+0.5)*lsb}
 + {tsw} {0.1+(k1+0.5)*lsb} {tsw+1n} {0.1+(k2+0.5)*lsb}
@@ -37,18 +21,6 @@ rin in_s vin 1k
 xadc vdd 0 vin vrefp vrefn vcm ibias clk rst_n start
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 eoc sar_adc
 
-cdata9 data9 0 5f
-cdata8 data8 0 5f
-cdata7 data7 0 5f
-cdata6 data6 0 5f
-cdata5 data5 0 5f
-cdata4 data4 0 5f
-cdata3 data3 0 5f
-cdata2 data2 0 5f
-cdata1 data1 0 5f
-cdata0 data0 0 5f
-ceoc eoc 0 5f
-
 .tran 0.5n {trun+3*tc+3*tclk}
 
 .control
@@ -56,10 +28,11 @@ save v(eoc) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(dat
 + i(vsupply) i(vrefp_src) i(vrefn_src) i(vcm_src) v(vdd)
 run
 
-* every eoc pulse is one 12 MHz clock period high, so its integral counts them
+* every eoc pulse is one clock period high, so its integral over the first pulse's counts them
 meas tran eoc_area integ v(eoc)
+meas tran eoc_width trig v(eoc) val=0.8 rise=1 targ v(eoc) val=0.8 fall=1
 let supply = v(vdd)[length(v(vdd)) - 1]
-let eoc_count = floor(eoc_area / (supply / 12e6) + 0.5)
+let eoc_count = floor(eoc_area / (supply * eoc_width) + 0.5)
 echo "eoc_count = $&eoc_count"
 
 let expected = vector(3)

@@ -159,9 +159,10 @@ DR4: droop of top and topl
   0.0053 LSB on top and 0.00008 LSB on topl (referred to top through the bridge), against 0.15 LSB for both.
 
 DR1: 24 MHz at ss_cold
-  See the DR1 row. At 24 MHz the other corners gave at most 1 LSB at ss_hot and ff_hot
-  (`signoff sim signoff/sar_adc.toml convert --corner ss_cold,ss_hot,ff_hot`, before the chgtol change noted in
-  doc/failures.md).
+  See the DR1 row. The run was repeated with the final spice options (chgtol) and the same codes came out:
+  4 for code 1 in the first conversion, the other seven exact. At 24 MHz the other corners gave at most 1 LSB at
+  ss_hot and ff_hot (`signoff sim signoff/sar_adc.toml convert --corner ss_cold,ss_hot,ff_hot`, run before the
+  chgtol change noted in doc/failures.md and not repeated since).
 
 DR7: wall time of a whole sign-off run
   `signoff run signoff/sar_adc.toml` on the first cut, SIGNOFF OPEN both times: 1074 s on 8 cores and 2274 s with

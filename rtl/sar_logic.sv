@@ -22,6 +22,10 @@ module sar_logic (
   logic       start_q;
   logic       track_last;
   logic [9:0] trial;
+  logic [9:0] decided;
+
+  // cmp high: the trial level lies above the input, so the trial bit is cleared
+  assign decided = cmp ? code & ~trial : code;
 
   // reset and start are taken on the falling edge of clk, half a cycle away from the
   // edge that uses them, because the user drives both from an edge of the external clock
@@ -69,22 +73,17 @@ module sar_logic (
         end
 
         CONVERT: begin
-          // cmp high: the trial level lies above the input, so the trial bit is cleared
           if (trial[0]) begin
-            data <= cmp ? code & ~trial : code;
-            eoc  <= 1'b1;
-            if (start_q) begin
-              state      <= TRACK;
-              trk        <= 1'b1;
-              track_last <= 1'b0;
-              code       <= 10'd0;
-            end else begin
-              state <= HOLD;
-              code  <= 10'd0;
-            end
-            trial <= 10'd0;
+            data       <= decided;
+            eoc        <= 1'b1;
+            state      <= HOLD;
+            if (start_q) state <= TRACK;
+            trk        <= start_q;
+            track_last <= 1'b0;
+            trial      <= 10'd0;
+            code       <= 10'd0;
           end else begin
-            code  <= (cmp ? code & ~trial : code) | (trial >> 1);
+            code  <= decided | (trial >> 1);
             trial <= trial >> 1;
           end
         end
