@@ -169,3 +169,46 @@ DR7: wall time of a whole sign-off run
   `taskset -c 0,1 signoff run signoff/sar_adc.toml -j 2`. The gate-level power bench is the longest single run
   (about 17 min on one core), so it sets the wall time on 8 cores. The model, the linearity and agreement benches,
   the logic's benches and flow, the drawn array and the faults are not in these runs yet.
+
+Array floorplan
+---------------
+
+The array is drawn by layout/cdac.py with gdstk and is the cell cdac of cells/cdac.spice. Every unit is a
+cap_mim_m3_1 of 3.2 µm by 3.2 µm: the capm plate is the unit's top plate, and its met3 plate, 0.3 µm larger on
+each side, is the bottom plate. Units sit on a grid whose rows are 1.2 µm apart (the capm.2b spacing of two met3
+plates) and whose columns are separated by routing channels of about 2 µm.
+
+Placement
+  The core is 8 columns by 8 rows inside a ring of 36 dummy units with both plates on vss. The MSB array takes the
+  four western columns and the LSB array the four eastern ones, so that the top and topl straps never cross. The
+  MSB half holds bit 9 (16 units), bit 8 (8), bit 7 (4), bit 6 (2), bit 5 (1) and the bridge. The LSB half holds
+  bit 4 (16), bit 3 (8), bit 2 (4), bit 1 (2), bit 0 (1) and the termination unit. Each half is placed in
+  common-centroid order about its own centre: bits 9 and 4 on a checkerboard, bits 8 and 3 on the two diagonals
+  of four-unit blocks, bits 7 and 2 at the four corners of the central block, bits 6 and 5 and bits 1 and 0 in
+  the central four slots. The bridge sits in the MSB half's centre slot next to the boundary column and the
+  termination unit in the matching LSB slot, so that the two halves are mirror images.
+
+Bottom plates
+  Each bottom plate is joined by a met3 tab to a met2 line in the channel on its west side. A channel carries one
+  vertical met2 line for every bit present in its column (at most five in the MSB half and six with term in the
+  LSB half). The lines run south through the channels of the dummy ring and end on horizontal met1 bars below the
+  ring, one bar for each of bot9 to bot0 and term, with their pins on the southern edge. No met2 line runs under a
+  capm or met3 plate, and no line of one half enters the other half's channels.
+
+Top plates
+  Each unit's capm plate carries one via3 to a 0.3 µm met4 strap that runs north over the column's units. The
+  MSB straps join a met4 bar north of the core, over the north dummy row, which leads west to the top pin. The LSB
+  straps join their own bar, which leads east to the topl pin. A vss met4 wire runs between the two bars, and a
+  vss met2 line runs in the boundary channel between the halves. No topl metal passes over an MSB bottom plate,
+  and no top metal over an LSB bottom plate.
+
+Bridge
+  The bridge's capm plate is on topl and its met3 plate on top, so that the met3 plate's substrate capacitance
+  adds to top (attenuation only) and not to Cp_L. Its width is the one free dimension: it is computed as
+  Cb = (32 Cu + Cp_L) / 31 − C(top, topl) from the extracted netlist, with top_switch's topl leg and the outer
+  lead estimate added to Cp_L, drawn on the nearest 0.01 µm step, and extracted again until no step moves.
+
+Budget for Cp_L
+  At cap low a unit is 18.9 fF, so the 5 % row allows 0.95 fF on topl. top_switch's topl leg takes 0.56 fF in the
+  schematic, which leaves about 0.4 fF for the LSB straps and bar, the plate edges toward the dummies and the
+  vss shield, and the lead outside the cell.
