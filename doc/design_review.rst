@@ -184,9 +184,10 @@ Placement
   MSB half holds bit 9 (16 units), bit 8 (8), bit 7 (4), bit 6 (2), bit 5 (1) and the bridge. The LSB half holds
   bit 4 (16), bit 3 (8), bit 2 (4), bit 1 (2), bit 0 (1) and the termination unit. Each half is placed in
   common-centroid order about its own centre: bits 9 and 4 on a checkerboard, bits 8 and 3 on the two diagonals
-  of four-unit blocks, bits 7 and 2 at the four corners of the central block, bits 6 and 5 and bits 1 and 0 in
-  the central four slots. The bridge sits in the MSB half's centre slot next to the boundary column and the
-  termination unit in the matching LSB slot, so that the two halves are mirror images.
+  of four-unit blocks, bits 7 and 2 at the four corners of the central block, and the central four slots of each half take bit 6
+  (two units), bit 5 and the bridge, or bit 1 (two units), bit 0 and the termination unit. The bridge and the
+  termination unit sit in the central slots next to the boundary column, so that the two halves are mirror
+  images.
 
 Bottom plates
   Each bottom plate is joined by a met3 tab to a met2 line in the channel on its west side. A channel carries one
