@@ -4,7 +4,9 @@
 """
 
 UNIT = "sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2"
-BRIDGE_W = 3.30
+BRIDGE_W = 3.77
+BRIDGE_L = 2.8
+BRIDGE_PASS = {}
 DUMMIES = 36
 
 
@@ -26,12 +28,11 @@ def main():
         lines += group(f"lsb{bit}", "topl", f"bot{bit}", count) if count > 1 else [f"xlsb{bit}_0 topl bot{bit} {UNIT}"]
         lines.append("")
     lines += ["* termination", f"xterm topl term {UNIT}", "",
-              "* bridge",
-              "* cb = (32 cu + cp_l) / 31 - c(top, topl) = (718.2 + 2.06) / 31 - 0.10 = 23.14 fF,",
-              f"* drawn 23.12 fF at w {BRIDGE_W:.2f}, the nearest 0.01 um step",
-              "* cp_l 2.06 fF (wire 1.5, top_switch topl leg 0.56) and c(top, topl) 0.10 fF from cdac_weight at tt",
-              "* met3 plate on top, so that its substrate capacitance stays out of cp_l",
-              f"xbridge topl top sky130_fd_pr__cap_mim_m3_1 w={BRIDGE_W:.2f} l=3.2", "",
+              "* bridge, capm on topl and met3 plate on top",
+              "* cb = cu_msb (32 cu_lsb + cp_l) / (32 cu_lsb - cu_msb) - c(top, topl), with the units' own",
+              "* fringe in cu and the outer lead estimates of array_wires in cp_l and c(top, topl).",
+              "* last pass of layout/bridge.py on the extracted array at tt: " + ", ".join(f"{key} {value}" for key, value in BRIDGE_PASS.items()),
+              f"xbridge topl top sky130_fd_pr__cap_mim_m3_1 w={BRIDGE_W:.2f} l={BRIDGE_L:.2f}", "",
               "* dummy ring around the 8 x 8 core"]
     lines += group("dummy", "vss", "vss", DUMMIES)
     lines += ["", ".ends"]

@@ -1,0 +1,238 @@
+"""Draw the split MIM array cdac into build/layout/cdac.gds.
+
+    python3 layout/cdac.py [--out build/layout/cdac.gds]
+
+The placement, the bit lines and the straps follow the array floorplan in the design review.
+"""
+
+import argparse
+import pathlib
+import sys
+
+import gdstk
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "cells"))
+import cdac as schematic  # noqa: E402
+
+MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, CAPM = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
+
+UNIT = 3.2
+ENCLOSURE = 0.3
+PLATE = UNIT + 2 * ENCLOSURE
+ROW_GAP = 1.2
+CHANNEL = 3.0
+PITCH_X = PLATE + CHANNEL
+PITCH_Y = PLATE + ROW_GAP
+COLUMNS = ROWS = 10
+
+# bit lines in a channel, counted from the plate edge
+LINE_WIDTH = 0.28
+LINE_FIRST = 0.22
+LINE_PITCH = 0.46
+TAB_WIDTH = 0.4
+STRAP = 0.34
+VIA = 0.2
+
+# bars under the ring, one per bottom net
+BAR_WIDTH = 0.3
+BAR_PITCH = 0.6
+BAR_TOP = -1.0
+BOTTOM_NETS = ["bot9", "bot8", "bot7", "bot6", "bot5", "bot4", "bot3", "bot2", "bot1", "bot0", "term"]
+
+# msb half in local (column, row), column 3 against the boundary and row 0 to the south;
+# the lsb half is its mirror image with bit b + 5 mapped to bit b and the bridge to the termination unit
+MSB_SLOTS = {
+    "bot7": [(0, 2), (3, 2), (0, 5), (3, 5)],
+    "bot6": [(1, 3), (2, 4)],
+    "bot5": [(0, 4)],
+    "bridge": [(3, 3)],
+    "bot8": [(2, 3), (1, 4), (0, 3), (3, 4), (0, 0), (3, 7), (3, 1), (0, 6)],
+}
+MSB_SLOTS["bot9"] = sorted({(i, j) for i in range(4) for j in range(8)} - {slot for slots in MSB_SLOTS.values() for slot in slots})
+LSB_NET = {"bot9": "bot4", "bot8": "bot3", "bot7": "bot2", "bot6": "bot1", "bot5": "bot0", "bridge": "term"}
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
+
+
+def via(cell, layer, x, y):
+    size = 0.15 if layer == VIA1 else VIA
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def label(cell, layer, text, x, y, x0, y0, x1, y1):
+    rect(cell, PIN[layer], x0, y0, x1, y1)
+    cell.add(gdstk.Label(text, (x, y), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+
+def plate_origin(column, row):
+    return column * PITCH_X, row * PITCH_Y
+
+
+def placement():
+    """Map each core slot (column, row) to the net on its bottom plate, or to 'bridge'."""
+    slots = {}
+    for net, positions in MSB_SLOTS.items():
+        for i, j in positions:
+            slots[(1 + i, 1 + j)] = net
+            slots[(8 - i, 1 + j)] = LSB_NET[net]
+    assert len(slots) == 64
+    return slots
+
+
+def unit(cell, x, y, width=UNIT, length=UNIT, bottom_extra=0.0):
+    """One MIM unit with its met3 plate at (x, y) and a via3 on the capm centre, returned."""
+    rect(cell, MET3, x, y, x + width + 2 * ENCLOSURE, y + length + 2 * ENCLOSURE + bottom_extra)
+    rect(cell, CAPM, x + ENCLOSURE, y + ENCLOSURE + bottom_extra, x + ENCLOSURE + width, y + ENCLOSURE + bottom_extra + length)
+    return x + ENCLOSURE + width / 2, y + ENCLOSURE + bottom_extra + length / 2
+
+
+def draw(bridge_width, bridge_length):
+    cell = gdstk.Cell("cdac")
+    slots = placement()
+    lines = {}
+
+    # core units, their bit-line tabs and the straps' vias
+    straps = {column: [] for column in range(1, 9)}
+    for (column, row), net in sorted(slots.items()):
+        x, y = plate_origin(column, row)
+        if net == "bridge":
+            continue
+        centre = unit(cell, x, y)
+        via(cell, VIA3, *centre)
+        straps[column].append(centre[1])
+        order = lines.setdefault(column, [])
+        if net not in order:
+            order.append(net)
+
+    # bit lines: msb columns feed the channel to their west, lsb columns the channel to their east
+    line_x = {}
+    for column, nets in lines.items():
+        nets.sort(key=BOTTOM_NETS.index)
+        for index, net in enumerate(nets):
+            offset = LINE_FIRST + LINE_PITCH * index
+            x, _ = plate_origin(column, 0)
+            line_x[(column, net)] = x - offset if column <= 4 else x + PLATE + offset
+    for (column, row), net in slots.items():
+        if net == "bridge":
+            continue
+        x, y = plate_origin(column, row)
+        tab_y = y + PLATE / 2
+        xl = line_x[(column, net)]
+        edge = x if column <= 4 else x + PLATE
+        rect(cell, MET3, edge, tab_y - TAB_WIDTH / 2, xl + (-1 if column <= 4 else 1) * (VIA / 2 + 0.065), tab_y + TAB_WIDTH / 2)
+        via(cell, VIA2, xl, tab_y)
+
+    bar_y = {net: BAR_TOP - BAR_PITCH * index for index, net in enumerate(BOTTOM_NETS)}
+    bar_span = {}
+    for (column, net), xl in line_x.items():
+        top_row = max(row for (c, row), n in slots.items() if c == column and n == net)
+        _, y = plate_origin(column, top_row)
+        rect(cell, MET2, xl - LINE_WIDTH / 2, y + PLATE / 2 + TAB_WIDTH / 2, xl + LINE_WIDTH / 2, bar_y[net] - 0.15)
+        via(cell, VIA1, xl, bar_y[net])
+        rect(cell, MET2, xl - 0.16, bar_y[net] - 0.16, xl + 0.16, bar_y[net] + 0.16)
+        low, high = bar_span.get(net, (xl, xl))
+        bar_span[net] = (min(low, xl), max(high, xl))
+    left = -1.0
+    for net, (low, high) in bar_span.items():
+        yb = bar_y[net]
+        rect(cell, MET1, low - 0.2, yb - BAR_WIDTH / 2, high + 0.2, yb + BAR_WIDTH / 2)
+        label(cell, MET1, net, low, yb, low - 0.2, yb - BAR_WIDTH / 2, high + 0.2, yb + BAR_WIDTH / 2)
+
+    # bridge in the msb boundary column: capm on topl, met3 plate on top, shorter than a unit so that
+    # the met3 plate has room for the via3 that joins it to the column's top strap
+    bridge_column, bridge_row = [slot for slot, net in slots.items() if net == "bridge"][0]
+    x, y = plate_origin(bridge_column, bridge_row)
+    bottom_extra = UNIT - bridge_length
+    bridge_centre = unit(cell, x, y, width=bridge_width, length=bridge_length, bottom_extra=bottom_extra)
+    strap_x = x + PLATE / 2
+    via(cell, VIA3, strap_x, y + 0.4)
+    straps[bridge_column].append(y + 0.4)
+    bridge_via_x = x + ENCLOSURE + bridge_width - 0.14 - VIA / 2 - 0.02
+    via(cell, VIA3, bridge_via_x, bridge_centre[1])
+    term_x = plate_origin(9 - bridge_column, 0)[0] + PLATE / 2
+    rect(cell, MET4, bridge_via_x - 0.165, bridge_centre[1] - STRAP / 2, term_x, bridge_centre[1] + STRAP / 2)
+
+    # straps: msb columns up to the top bar in the row gap north of the core, lsb columns to the
+    # topl bar over the northern core row, so that topl metal sits over its own capm plates
+    north_gap = plate_origin(0, 8)[1] + PLATE + ROW_GAP / 2
+    north_row = plate_origin(0, 8)[1] + PLATE / 2
+    for column, ys in straps.items():
+        xs = plate_origin(column, 0)[0] + PLATE / 2
+        y_end = north_gap if column <= 4 else north_row
+        rect(cell, MET4, xs - STRAP / 2, min(ys) - STRAP / 2, xs + STRAP / 2, y_end + STRAP / 2)
+    msb_east = plate_origin(4, 0)[0] + PLATE / 2
+    rect(cell, MET4, -1.0, north_gap - STRAP / 2, msb_east + STRAP / 2, north_gap + STRAP / 2)
+    label(cell, MET4, "top", -0.85, north_gap, -1.0, north_gap - STRAP / 2, -0.7, north_gap + STRAP / 2)
+    lsb_west = plate_origin(5, 0)[0] + PLATE / 2
+    east_edge = plate_origin(9, 0)[0] + PLATE + 1.0
+    exit_x = plate_origin(8, 0)[0] + PLATE + CHANNEL - 0.6
+    rect(cell, MET4, lsb_west - STRAP / 2, north_row - STRAP / 2, exit_x + STRAP / 2, north_row + STRAP / 2)
+    rect(cell, MET4, exit_x - STRAP / 2, north_row - STRAP / 2, exit_x + STRAP / 2, north_gap + STRAP / 2)
+    rect(cell, MET4, exit_x - STRAP / 2, north_gap - STRAP / 2, east_edge, north_gap + STRAP / 2)
+    label(cell, MET4, "topl", east_edge - 0.15, north_gap, east_edge - 0.3, north_gap - STRAP / 2, east_edge, north_gap + STRAP / 2)
+
+    # dummy ring, both plates on vss: an outward met3 tab carries the via3 of each capm tie
+    ring = [(c, 0) for c in range(10)] + [(c, 9) for c in range(10)] + [(0, r) for r in range(1, 9)] + [(9, r) for r in range(1, 9)]
+    for column, row in ring:
+        x, y = plate_origin(column, row)
+        centre = unit(cell, x, y)
+        via(cell, VIA3, *centre)
+        if row == 0:
+            tab = (x + PLATE / 2, y - 0.45)
+            rect(cell, MET3, x + PLATE / 2 - 0.3, y - 0.7, x + PLATE / 2 + 0.3, y)
+        elif row == 9:
+            tab = (x + PLATE / 2, y + PLATE + 0.45)
+            rect(cell, MET3, x + PLATE / 2 - 0.3, y + PLATE, x + PLATE / 2 + 0.3, y + PLATE + 0.7)
+        elif column == 0:
+            tab = (x - 0.45, y + PLATE / 2)
+            rect(cell, MET3, x - 0.7, y + PLATE / 2 - 0.3, x, y + PLATE / 2 + 0.3)
+        else:
+            tab = (x + PLATE + 0.45, y + PLATE / 2)
+            rect(cell, MET3, x + PLATE, y + PLATE / 2 - 0.3, x + PLATE + 0.7, y + PLATE / 2 + 0.3)
+        via(cell, VIA3, *tab)
+        rect(cell, MET4, min(centre[0], tab[0]) - 0.165, min(centre[1], tab[1]) - 0.165, max(centre[0], tab[0]) + 0.165, max(centre[1], tab[1]) + 0.165)
+
+    # ring links on met3 through the outer edge of the gaps, broken where top and topl leave
+    for column, row in ring:
+        x, y = plate_origin(column, row)
+        if row in (0, 9) and column < 9:
+            ym = y + PLATE / 2
+            rect(cell, MET3, x + PLATE, ym - 0.3, x + PITCH_X, ym + 0.3)
+        if column in (0, 9) and row < 9 and row != 8:
+            xm = x + PLATE / 2
+            rect(cell, MET3, xm - 0.3, y + PLATE, xm + 0.3, y + PITCH_Y)
+
+    # vss shield: met2 down the boundary channel, joined to the ring links at both ends,
+    # and met4 between the top and topl bars
+    shield_x = plate_origin(4, 0)[0] + PLATE + CHANNEL / 2
+    south = PLATE / 2
+    north = plate_origin(0, 9)[1] + PLATE / 2
+    rect(cell, MET2, shield_x - 0.15, south - 0.15, shield_x + 0.15, north + 0.15)
+    for ym in (south, north):
+        via(cell, VIA2, shield_x, ym)
+        rect(cell, MET2, shield_x - 0.2, ym - 0.2, shield_x + 0.2, ym + 0.2)
+    via(cell, VIA3, shield_x, north)
+    rect(cell, MET4, shield_x - STRAP / 2, north_row - 0.5, shield_x + STRAP / 2, north + 0.2)
+    label(cell, MET3, "vss", shield_x, south, shield_x - 0.3, south - 0.3, shield_x + 0.3, south + 0.3)
+    return cell
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/layout/cdac.gds")
+    parser.add_argument("--bridge-width", type=float, default=schematic.BRIDGE_W)
+    args = parser.parse_args()
+    library = gdstk.Library("coolsar", unit=1e-6, precision=1e-9)
+    library.add(draw(args.bridge_width, schematic.BRIDGE_L))
+    out = pathlib.Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out))
+    print(f"cdac: {out}")
+
+
+if __name__ == "__main__":
+    main()
