@@ -5,15 +5,20 @@ CONFIG := signoff/sar_adc.toml
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 TYPICAL := convert tracking noise cdac_weight power offset
 
-.PHONY: all deps views tables cosim gates typical test unit signoff pending plot clean
+.PHONY: all deps views tables cosim gates layout bridge typical test unit signoff pending plot clean
 
 all: views typical
 
 # the Python packages that the scripts import, installed once on a fresh machine
 deps:
-	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install -q --no-cache-dir numpy pytest
+	@$(PYTHON) -c 'import numpy, pytest, gdstk' 2>/dev/null || $(PYTHON) -m pip install -q --no-cache-dir numpy pytest gdstk
 
-views: deps tables cosim gates
+views: deps tables cosim gates layout
+
+layout: build/layout/cdac.gds
+
+build/layout/cdac.gds: layout/cdac.py cells/cdac.py
+	$(PYTHON) layout/cdac.py --out $@
 
 tables: build/characterization/gmid.csv build/characterization/delay.csv
 
@@ -53,13 +58,17 @@ unit: deps
 signoff: views
 	signoff run $(CONFIG)
 
+# resizes the bridge from the extracted array and rewrites cells/cdac.py and cells/cdac.spice
+bridge: deps
+	$(PYTHON) layout/bridge.py
+
 pending:
 	@echo "signoff/pending:"
 	@grep -Ev '^\s*(#|$$)' signoff/pending
 
 # signoff's verdict is the exit status, and the pending list is printed whatever it is
 test: views unit
-	signoff run $(CONFIG); status=$$?; $(MAKE) -s pending; exit $$status
+	status=0; signoff run signoff/cdac.toml || status=1; signoff run $(CONFIG) || status=1; $(MAKE) -s pending; exit $$status
 
 clean:
 	rm -rf build

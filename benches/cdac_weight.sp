@@ -84,9 +84,6 @@ vprobe_trken probe_trken 0 {vdd}
 xswitch_probe vdd 0 probe_top probe_topl vcm vrefp probe_trke probe_trken top_switch
 xwires_probe probe_top probe_topl 0 0 array_wires wire=1
 
-* unit probe
-vprobe_unit probe_unit 0 dc 0 ac 1
-xunit_probe probe_unit 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 .save v(top_low) v(top_nom) v(top_high) i(vprobe_top) i(vprobe_topl) i(vprobe_unit)
 .tran 50p 440n
@@ -123,20 +120,15 @@ foreach tag low nom high
 end
 echo "lsb_half_error_lsb = $&worst"
 
-* parasitics at 1 MHz, cp_top_pct_unit being cp_l against one unit
+* outer parasitics at 1 MHz: top_switch and the leads outside cdac, whose own share is in
+* cp_topl of signoff/cdac.toml
 ac lin 1 1meg 1meg
 let omega = 2 * pi * 1e6
 let c_total = -imag(i(vprobe_topl)) / omega
 let c_couple = imag(i(vprobe_top)) / omega
-let c_unit = -imag(i(vprobe_unit)) / omega
-let cp_l = c_total - c_couple
-let cp_l_ff = cp_l * 1e15
-let c_top_topl_ff = c_couple * 1e15
-let unit_ff = c_unit * 1e15
-let cp_top_pct_unit = 100 * cp_l / c_unit
-echo "cp_l_ff = $&cp_l_ff"
-echo "c_top_topl_ff = $&c_top_topl_ff"
-echo "unit_ff = $&unit_ff"
-echo "cp_top_pct_unit = $&cp_top_pct_unit"
+let outer_cp_l_ff = (c_total - c_couple) * 1e15
+let outer_c_top_topl_ff = c_couple * 1e15
+echo "outer_cp_l_ff = $&outer_cp_l_ff"
+echo "outer_c_top_topl_ff = $&outer_c_top_topl_ff"
 .endc
 .end

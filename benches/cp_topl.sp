@@ -1,18 +1,19 @@
 cp_topl: capacitance from topl to ac ground during conversion, as a share of one unit
 .option reltol=1e-6
 
-* every plate and top itself follow topl, so that only topl's capacitance to vss and
-* substrate draws current from vtopl
+* top, the lsb bottom plates and term follow topl, so that vtopl supplies only what topl holds to vss,
+* substrate and the msb bottom plates. term stays put in conversion, but its unit is the 32nd unit of
+* the lsb half and belongs to 32 cu in the bridge, not to cp_l.
 .include $ROOT/cells/top_switch.spice
 
 vsupply vdd 0 {vdd}
 vtopl topl 0 dc 0.9 ac 1
 vtop top 0 dc 0.55 ac 1
-vbot9 bot9 0 dc 0.1 ac 1
-vbot8 bot8 0 dc 0.1 ac 1
-vbot7 bot7 0 dc 0.1 ac 1
-vbot6 bot6 0 dc 0.1 ac 1
-vbot5 bot5 0 dc 0.1 ac 1
+vbot9 bot9 0 dc 0.1
+vbot8 bot8 0 dc 0.1
+vbot7 bot7 0 dc 0.1
+vbot6 bot6 0 dc 0.1
+vbot5 bot5 0 dc 0.1
 vbot4 bot4 0 dc 0.1 ac 1
 vbot3 bot3 0 dc 0.1 ac 1
 vbot2 bot2 0 dc 0.1 ac 1

@@ -1,16 +1,16 @@
 .subckt array_wires top topl bus vss wire=1
 
-* top wire
-* 25 um of met4 from the msb array to top_switch and the preamp, 0.12 fF/um with its vss shield
-ctop top vss {3.0f * wire}
+* top lead
+* 15 um of met4 from the north pin of cdac to top_switch and the preamp, 0.12 fF/um
+ctop top vss {1.8f * wire}
 
-* topl wire
-* 12 um of met4 from the lsb array to the bridge and top_switch, 0.12 fF/um with its vss shield
-ctopl topl vss {1.5f * wire}
+* topl lead
+* 3 um of met4 from the north pin of cdac to top_switch's topl device, 0.12 fF/um
+ctopl topl vss {0.4f * wire}
 
 * top to topl
-* the two wires run apart with a vss wire between them, so only fringe over the shield is left
-ccouple top topl {0.1f * wire}
+* the two pins are 6.8 um apart with a dummy unit between them
+ccouple top topl {0.02f * wire}
 
 * input bus
 * 120 um of met3 past eleven dac_switch groups, 0.1 fF/um

@@ -4,9 +4,9 @@
 """
 
 UNIT = "sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2"
-BRIDGE_W = 3.77
+BRIDGE_W = 3.80
 BRIDGE_L = 2.8
-BRIDGE_PASS = {}
+BRIDGE_PASS = {'cu_msb': '23.04 fF', 'cu_lsb': '23.04 fF', 'cp_l': '6.72 fF', 'c(top, topl)': '0.68 fF', 'cb': '23.32 fF'}
 DUMMIES = 36
 
 

@@ -87,12 +87,11 @@ xlsb0_0 topl bot0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 * termination
 xterm topl term sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
-* bridge
-* cb = (32 cu + cp_l) / 31 - c(top, topl) = (718.2 + 2.06) / 31 - 0.10 = 23.14 fF,
-* drawn 23.12 fF at w 3.30, the nearest 0.01 um step
-* cp_l 2.06 fF (wire 1.5, top_switch topl leg 0.56) and c(top, topl) 0.10 fF from cdac_weight at tt
-* met3 plate on top, so that its substrate capacitance stays out of cp_l
-xbridge topl top sky130_fd_pr__cap_mim_m3_1 w=3.30 l=3.2
+* bridge, capm on topl and met3 plate on top
+* cb = cu_msb (32 cu_lsb + cp_l) / (32 cu_lsb - cu_msb) - c(top, topl), with the units' own
+* fringe in cu and the outer lead estimates of array_wires in cp_l and c(top, topl).
+* last pass of layout/bridge.py on the extracted array at tt: cu_msb 23.04 fF, cu_lsb 23.04 fF, cp_l 6.72 fF, c(top, topl) 0.68 fF, cb 23.32 fF
+xbridge topl top sky130_fd_pr__cap_mim_m3_1 w=3.80 l=2.80
 
 * dummy ring around the 8 x 8 core
 xdummy_00 vss vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2

@@ -142,38 +142,52 @@ def draw(bridge_width, bridge_length):
         rect(cell, MET1, low - 0.2, yb - BAR_WIDTH / 2, high + 0.2, yb + BAR_WIDTH / 2)
         label(cell, MET1, net, low, yb, low - 0.2, yb - BAR_WIDTH / 2, high + 0.2, yb + BAR_WIDTH / 2)
 
-    # bridge in the msb boundary column: capm on topl, met3 plate on top, shorter than a unit so that
-    # the met3 plate has room for the via3 that joins it to the column's top strap
+    # bridge in the msb boundary column: capm on topl, met3 plate on top. The capm is shorter than a
+    # unit and centred, so that the met3 plate has room for a via3 at each end; the column's top strap
+    # stops on these vias and never runs over the bridge's capm
     bridge_column, bridge_row = [slot for slot, net in slots.items() if net == "bridge"][0]
     x, y = plate_origin(bridge_column, bridge_row)
-    bottom_extra = UNIT - bridge_length
-    bridge_centre = unit(cell, x, y, width=bridge_width, length=bridge_length, bottom_extra=bottom_extra)
+    margin = (PLATE - bridge_length) / 2
+    rect(cell, MET3, x, y, x + bridge_width + 2 * ENCLOSURE, y + PLATE)
+    rect(cell, CAPM, x + ENCLOSURE, y + margin, x + ENCLOSURE + bridge_width, y + margin + bridge_length)
     strap_x = x + PLATE / 2
-    via(cell, VIA3, strap_x, y + 0.4)
-    straps[bridge_column].append(y + 0.4)
+    bridge_south, bridge_north = y + 0.2, y + PLATE - 0.2
+    for yv in (bridge_south, bridge_north):
+        via(cell, VIA3, strap_x, yv)
     bridge_via_x = x + ENCLOSURE + bridge_width - 0.14 - VIA / 2 - 0.02
-    via(cell, VIA3, bridge_via_x, bridge_centre[1])
-    term_x = plate_origin(9 - bridge_column, 0)[0] + PLATE / 2
-    rect(cell, MET4, bridge_via_x - 0.165, bridge_centre[1] - STRAP / 2, term_x, bridge_centre[1] + STRAP / 2)
+    bridge_via_y = y + PLATE / 2
+    via(cell, VIA3, bridge_via_x, bridge_via_y)
+    lsb_strap = plate_origin(9 - bridge_column, 0)[0] + PLATE / 2
+    rect(cell, MET4, bridge_via_x - 0.165, bridge_via_y - STRAP / 2, lsb_strap, bridge_via_y + STRAP / 2)
 
     # straps: msb columns up to the top bar in the row gap north of the core, lsb columns to the
     # topl bar over the northern core row, so that topl metal sits over its own capm plates
     north_gap = plate_origin(0, 8)[1] + PLATE + ROW_GAP / 2
     north_row = plate_origin(0, 8)[1] + PLATE / 2
+    north_edge = plate_origin(0, 9)[1] + PLATE + 1.0
     for column, ys in straps.items():
         xs = plate_origin(column, 0)[0] + PLATE / 2
         y_end = north_gap if column <= 4 else north_row
-        rect(cell, MET4, xs - STRAP / 2, min(ys) - STRAP / 2, xs + STRAP / 2, y_end + STRAP / 2)
+        if column == bridge_column:
+            rect(cell, MET4, xs - STRAP / 2, min(ys) - STRAP / 2, xs + STRAP / 2, bridge_south + 0.165)
+            rect(cell, MET4, xs - STRAP / 2, bridge_north - 0.165, xs + STRAP / 2, y_end + STRAP / 2)
+        else:
+            rect(cell, MET4, xs - STRAP / 2, min(ys) - STRAP / 2, xs + STRAP / 2, y_end + STRAP / 2)
+
+    # both pins on the northern edge, top through the channel west of the msb boundary column and
+    # topl through the boundary channel, with the dummy above the boundary column between them
+    msb_west = plate_origin(1, 0)[0] + PLATE / 2
     msb_east = plate_origin(4, 0)[0] + PLATE / 2
-    rect(cell, MET4, -1.0, north_gap - STRAP / 2, msb_east + STRAP / 2, north_gap + STRAP / 2)
-    label(cell, MET4, "top", -0.85, north_gap, -1.0, north_gap - STRAP / 2, -0.7, north_gap + STRAP / 2)
+    top_exit = plate_origin(4, 0)[0] - CHANNEL / 2
+    rect(cell, MET4, msb_west - STRAP / 2, north_gap - STRAP / 2, msb_east + STRAP / 2, north_gap + STRAP / 2)
+    rect(cell, MET4, top_exit - STRAP / 2, north_gap - STRAP / 2, top_exit + STRAP / 2, north_edge)
+    label(cell, MET4, "top", top_exit, north_edge - 0.15, top_exit - STRAP / 2, north_edge - 0.3, top_exit + STRAP / 2, north_edge)
     lsb_west = plate_origin(5, 0)[0] + PLATE / 2
-    east_edge = plate_origin(9, 0)[0] + PLATE + 1.0
-    exit_x = plate_origin(8, 0)[0] + PLATE + CHANNEL - 0.6
-    rect(cell, MET4, lsb_west - STRAP / 2, north_row - STRAP / 2, exit_x + STRAP / 2, north_row + STRAP / 2)
-    rect(cell, MET4, exit_x - STRAP / 2, north_row - STRAP / 2, exit_x + STRAP / 2, north_gap + STRAP / 2)
-    rect(cell, MET4, exit_x - STRAP / 2, north_gap - STRAP / 2, east_edge, north_gap + STRAP / 2)
-    label(cell, MET4, "topl", east_edge - 0.15, north_gap, east_edge - 0.3, north_gap - STRAP / 2, east_edge, north_gap + STRAP / 2)
+    lsb_east = plate_origin(8, 0)[0] + PLATE / 2
+    topl_exit = plate_origin(5, 0)[0] - 0.6
+    rect(cell, MET4, topl_exit - STRAP / 2, north_row - STRAP / 2, lsb_east + STRAP / 2, north_row + STRAP / 2)
+    rect(cell, MET4, topl_exit - STRAP / 2, north_row - STRAP / 2, topl_exit + STRAP / 2, north_edge)
+    label(cell, MET4, "topl", topl_exit, north_edge - 0.15, topl_exit - STRAP / 2, north_edge - 0.3, topl_exit + STRAP / 2, north_edge)
 
     # dummy ring, both plates on vss: an outward met3 tab carries the via3 of each capm tie
     ring = [(c, 0) for c in range(10)] + [(c, 9) for c in range(10)] + [(0, r) for r in range(1, 9)] + [(9, r) for r in range(1, 9)]
@@ -196,27 +210,24 @@ def draw(bridge_width, bridge_length):
         via(cell, VIA3, *tab)
         rect(cell, MET4, min(centre[0], tab[0]) - 0.165, min(centre[1], tab[1]) - 0.165, max(centre[0], tab[0]) + 0.165, max(centre[1], tab[1]) + 0.165)
 
-    # ring links on met3 through the outer edge of the gaps, broken where top and topl leave
+    # ring links on met3 through the gaps, none under the topl lead
     for column, row in ring:
         x, y = plate_origin(column, row)
-        if row in (0, 9) and column < 9:
+        if row in (0, 9) and column < 9 and (row, column) != (9, 4):
             ym = y + PLATE / 2
             rect(cell, MET3, x + PLATE, ym - 0.3, x + PITCH_X, ym + 0.3)
-        if column in (0, 9) and row < 9 and row != 8:
+        if column in (0, 9) and row < 9:
             xm = x + PLATE / 2
             rect(cell, MET3, xm - 0.3, y + PLATE, xm + 0.3, y + PITCH_Y)
 
-    # vss shield: met2 down the boundary channel, joined to the ring links at both ends,
-    # and met4 between the top and topl bars
-    shield_x = plate_origin(4, 0)[0] + PLATE + CHANNEL / 2
+    # vss line down the west side of the boundary channel, between the bridge and the lsb half,
+    # joined to the ring at the south
+    shield_x = plate_origin(4, 0)[0] + PLATE + 1.1
     south = PLATE / 2
-    north = plate_origin(0, 9)[1] + PLATE / 2
-    rect(cell, MET2, shield_x - 0.15, south - 0.15, shield_x + 0.15, north + 0.15)
-    for ym in (south, north):
-        via(cell, VIA2, shield_x, ym)
-        rect(cell, MET2, shield_x - 0.2, ym - 0.2, shield_x + 0.2, ym + 0.2)
-    via(cell, VIA3, shield_x, north)
-    rect(cell, MET4, shield_x - STRAP / 2, north_row - 0.5, shield_x + STRAP / 2, north + 0.2)
+    north = plate_origin(0, 9)[1]
+    rect(cell, MET2, shield_x - 0.15, south - 0.15, shield_x + 0.15, north)
+    via(cell, VIA2, shield_x, south)
+    rect(cell, MET2, shield_x - 0.2, south - 0.2, shield_x + 0.2, south + 0.2)
     label(cell, MET3, "vss", shield_x, south, shield_x - 0.3, south - 0.3, shield_x + 0.3, south + 0.3)
     return cell
 

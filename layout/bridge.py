@@ -1,0 +1,96 @@
+"""Size the bridge from the extracted array, redraw and extract again until the width settles.
+
+    python3 layout/bridge.py
+
+Each pass runs layout/cdac.py and `signoff extract signoff/cdac.toml cdac`, reads the parasitic
+capacitors of build/extracted/cdac.spice, and writes the new width into cells/cdac.py, which
+types out cells/cdac.spice. Capacitances are typical (tt, the kit's 2 fF/um^2 on (w + 0.15)(l + 0.15)).
+"""
+
+import collections
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "cells"))
+import cdac as schematic  # noqa: E402
+
+AREA_CAP = 2.0e-15
+STEP = 0.01
+PASSES = 8
+
+# top_switch's topl leg (cp_topl at tt) and the outer leads of cells/array_wires.spice at wire = 1
+TOPL_LEG = 0.565e-15
+OUTER_TOPL = 0.4e-15
+OUTER_COUPLE = 0.02e-15
+
+MSB_NETS = {"bot9", "bot8", "bot7", "bot6", "bot5"}
+LSB_NETS = {"bot4", "bot3", "bot2", "bot1", "bot0", "term"}
+
+
+def mim(width, length):
+    return AREA_CAP * (width + 0.15) * (length + 0.15)
+
+
+def parasitics(netlist):
+    pairs = collections.defaultdict(float)
+    for line in netlist.read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[0].lower().startswith("c"):
+            pairs[frozenset(fields[1:3])] += float(fields[3])
+    return pairs
+
+
+def size(pairs):
+    unit = mim(3.2, 3.2)
+    to_top = {net: value for pair, value in pairs.items() if "top" in pair and len(pair) == 2 for net in pair - {"top"}}
+    to_topl = {net: value for pair, value in pairs.items() if "topl" in pair and len(pair) == 2 for net in pair - {"topl"}}
+    cu_msb = unit + sum(to_top.get(net, 0.0) for net in MSB_NETS) / 31
+    cu_lsb = unit + sum(to_topl.get(net, 0.0) for net in LSB_NETS) / 32
+    cp_l = sum(value for net, value in to_topl.items() if net not in LSB_NETS | {"top"}) + TOPL_LEG + OUTER_TOPL
+    coupling = to_topl.get("top", 0.0) + OUTER_COUPLE
+    bridge = cu_msb * (32 * cu_lsb + cp_l) / (32 * cu_lsb - cu_msb) - coupling
+    width = round(bridge / (AREA_CAP * (schematic.BRIDGE_L + 0.15)) - 0.15, 2)
+    numbers = {"cu_msb": cu_msb, "cu_lsb": cu_lsb, "cp_l": cp_l, "c(top, topl)": coupling, "cb": bridge}
+    return width, {key: f"{value * 1e15:.2f} fF" for key, value in numbers.items()}
+
+
+def run(*command):
+    subprocess.run(command, cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+
+
+def write(width, numbers):
+    path = ROOT / "cells" / "cdac.py"
+    text = path.read_text()
+    text = re.sub(r"^BRIDGE_W = .*$", f"BRIDGE_W = {width:.2f}", text, flags=re.M)
+    text = re.sub(r"^BRIDGE_PASS = .*$", f"BRIDGE_PASS = {numbers!r}", text, flags=re.M)
+    path.write_text(text)
+    spice = subprocess.run([sys.executable, "cells/cdac.py"], cwd=ROOT, check=True, capture_output=True, text=True).stdout
+    (ROOT / "cells" / "cdac.spice").write_text(spice)
+
+
+def main():
+    width = schematic.BRIDGE_W
+    seen = []
+    for number in range(PASSES):
+        run(sys.executable, "layout/cdac.py", "--bridge-width", f"{width:.2f}")
+        write(width, {})
+        run("signoff", "extract", "signoff/cdac.toml", "cdac")
+        new_width, numbers = size(parasitics(ROOT / "build" / "extracted" / "cdac.spice"))
+        print(f"pass {number + 1}: drawn w {width:.2f}, wanted w {new_width:.2f}, " + ", ".join(f"{k} {v}" for k, v in numbers.items()))
+        seen.append((abs(new_width - width), width, numbers))
+        if abs(new_width - width) <= STEP + 1e-9:
+            break
+        width = new_width
+    else:
+        print(f"bridge: no settled width after {PASSES} passes, keeping the one with the smallest residual")
+    _, width, numbers = min(seen, key=lambda entry: entry[0])
+    run(sys.executable, "layout/cdac.py", "--bridge-width", f"{width:.2f}")
+    write(width, numbers)
+    print(f"bridge: w {width:.2f} um, l {schematic.BRIDGE_L:.2f} um")
+
+
+if __name__ == "__main__":
+    main()
