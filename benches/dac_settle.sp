@@ -46,10 +46,16 @@ xarray top topl bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 term 0 cdac
 xtop vdd 0 top topl vcm vrefp trke trken top_switch
 xwires top topl bus 0 array_wires wire=1
 
-* preamp input device as the load on top
-vtail tail 0 1.2
-vdiode diode 0 0.45
-xpreamp_input diode top tail vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* comparator as the load on top, latch held in reset
+ibias ibias 0 5u
+xpre vdd 0 top vcm outp outn ibias preamp
+xlatch vdd 0 outp outn clkl cmp cmpn latch
+cwire_outp outp 0 3f
+cwire_outn outn 0 3f
+cwire_cmp cmp 0 5f
+cwire_clkl clkl 0 8f
+vclkl_source clkl_in 0 0
+rclkl clkl_in clkl 50
 
 .save v(top) v(set9) v(xswitch9.input_gate_n) v(xswitch9.low_gate) v(xswitch0.input_gate_n) v(xswitch0.low_gate)
 .tran 20p 250n

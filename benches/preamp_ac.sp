@@ -16,12 +16,20 @@ vclk clksrc 0 0
 rclk clksrc clkl 50
 
 .control
-save v(outp) v(outn) v(inp) i(vsense)
+save v(outp) v(outn) v(inp) v(vdda) v(xpre.tail) i(vsense) @m.xpre.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 op
 let out_cm = (v(outp) + v(outn)) / 2
 let current = i(vsense) * 1e6
 echo "out_cm_v = $&out_cm"
 echo "preamp_ua = $&current"
+
+* tail headroom
+let tail_vds = (v(vdda) - v(xpre.tail)) * 1e3
+let tail_vdsat = abs(@m.xpre.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1e3
+let tail_margin = tail_vds - tail_vdsat
+echo "tail_vds_mv = $&tail_vds"
+echo "tail_vdsat_mv = $&tail_vdsat"
+echo "tail_margin_mv = $&tail_margin"
 
 ac dec 20 1k 10g
 let gain_ac = mag(v(outp) - v(outn))

@@ -1,8 +1,8 @@
 .subckt preamp vdd vss inp inn outp outn ibias
 
 * bias mirror, 5 uA in, 30 uA tail
-xbias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/id 13 at l 1 (tt table), lvt for tail headroom at 1.71 V
-xtail tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ ratio 6, wide for a low vdsat at ss_cold
+xbias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ one sixth of the tail, same l, so the mirror ratio is set by width alone
+xtail tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=288 l=1 ad=83.52 as=83.52 pd=576.58 ps=576.58 $ gm/id 17.5 at l 1 (ss_cold table), vdsat 68 mV under the 133 mV left at ss_cold
 
 * input pair, bulk on the common source
 xinp outn inp tail tail sky130_fd_pr__pfet_01v8 w=50 l=0.4 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ gm/id 16 (tt table), 20 um2 for offset, width kept down for the load on top
