@@ -34,6 +34,11 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Cause: the clock PULSE had a 41.17 ns width in an 83.333 ns period, so two breakpoints fell a few ps apart.
 - Fix: width and period written to the same precision (41.1667 ns and 83.3333 ns).
 
+### clkb delay under 4 ns at fast, cold and high supply
+- Symptom: clkb followed clk by 3.88 ns at ff, 1.89 V and 0 °C, below the 4 ns lower bound of clockgen (`signoff sim characterization/crossings.toml clockgen_timing --corner ff_cold_highvdd`). The locked corners give 4.69 ns to 7.24 ns.
+- Cause: the delay line is fastest with fast transistors, high supply and low temperature together, a combination that no locked corner holds.
+- Fix: none yet. The latch's decision is still held 1.62 ns before clkb rises there (clk_to_cmp_ns 2.25 in latch_delay at the same crossing), against the 1 ns it needs.
+
 ## cdac, dac_switch and top_switch
 
 ### Switches too resistive at 0.9 V
@@ -50,6 +55,23 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Symptom: top − vcm read 1.5 ns after trke fell gave 0.30 LSB with a 0.15 LSB spread over the input (sampled_offset, tt).
 - Cause: the plates were still recovering from the switch kick through the source (time constant about 2 ns).
 - Fix: top is read at the trial code nearest the input (codes 0, 512 and 1023), which holds the same sampled charge.
+
+### Settling of top slowed by the comparator
+- Symptom: with the preamplifier and latch on top in place of a single PMOS, top took 15.8 ns (ss_cold) to 28.8 ns (tt) to stay within 0.1 LSB after the MSB group returned to vrefn, against the 8 ns budget of dac_switch. The rising edge settles in 5.5 ns to 13.7 ns (`signoff sim characterization/crossings.toml dac_settle --corner C` at the locked corners and the crossings).
+- Cause: the falling edge leaves top 0.37 V below vcm, so the input pair is fully steered. While the preamplifier outputs recover (25 ns to 39 ns in preamp_ac) they pull top through the gate-drain capacitance of the 50 µm input device, and 0.1 LSB on top is only 71 µV. The switches themselves settle well inside the budget.
+- Fix: none in dac_switch. The slow tail belongs to the preamplifier's recovery and ends before the next decision at 12 MHz.
+
+## preamp
+
+### Tail source out of saturation at ss_cold
+- Symptom: at ss_cold the tail node sat at 1.577 V, so the tail source had 133 mV across it against a Vdsat of 101 mV (margin 32 mV), and the tail carried 24 µA against 28 µA at tt (`signoff sim characterization/crossings.toml preamp_ac --corner ss_cold`).
+- Cause: the PMOS input pair needs its largest Vsg at slow and cold, with its gates at 0.55 V.
+- Fix: the tail and its mirror were widened three times at the same length (288 µm and 48 µm), which brings Vdsat to 68 mV and the margin to 65.6 mV at ss_cold. The margin is at least 50 mV at every corner and crossing, and is a row of the configuration (preamp_tail_headroom).
+
+### Recovery slower than its budget
+- Symptom: the outputs return to the sign of a 0.25 LSB input 25.3 ns to 38.7 ns after a full-scale residue, against 20 ns in the plan (preamp_ac at every locked corner and crossing, worst at ss_hot).
+- Cause: the diode loads discharge 151 fF each with a small-signal time constant of a few ns, and the residue starts from a fully steered pair.
+- Fix: none yet. The recovery fits in the 12 MHz bit cycle, and the tail change above does not move it by more than 1 ns.
 
 ## converter
 
