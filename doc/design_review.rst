@@ -71,7 +71,7 @@ schematic of the first cut (`signoff sim signoff/sar_adc.toml BENCH --corner C`)
    * - DR9
      - The untrimmed comparator offset shifts the range, so a full-scale sine clips.
      - serious
-     - The SNDR sine is −0.5 dBFS. The comparator offset sigma is 1.86 mV over 30 samples at tt (offset).
+     - The SNDR sine is −0.5 dBFS. The comparator offset sigma is 1.85 mV to 1.88 mV over 30 samples at the four locked corners (offset).
      - comparator_offset; sndr once the model exists
    * - DR10
      - The boosted gate overstressed the gate pull-down at 1.89 V, and more so at inputs up to vdd.
@@ -169,6 +169,275 @@ DR7: wall time of a whole sign-off run
   `taskset -c 0,1 signoff run signoff/sar_adc.toml -j 2`. The gate-level power bench is the longest single run
   (about 17 min on one core), so it sets the wall time on 8 cores. The model, the linearity and agreement benches,
   the logic's benches and flow, the drawn array and the faults are not in these runs yet.
+
+Crossings of supply, temperature and passives
+  Each locked corner ties the transistor corner to one supply, one temperature and one passive corner. The
+  block benches were also run once at the crossings that the specification's ranges allow. They are corners of
+  characterization/crossings.toml, a hand-run configuration that includes signoff/sar_adc.toml. Slow and cold at
+  low supply is the locked ss_cold. The passive crossings keep each transistor corner at the supply and
+  temperature of its own extreme and swap only the resistor and MIM corners.
+
+  ===============  =======  =======  =========  =========
+  corner           process  vdd (V)  temp (°C)  res, cap
+  ===============  =======  =======  =========  =========
+  ff_hot_lowvdd    ff       1.71     85         low
+  ff_cold_highvdd  ff       1.89     0          low
+  ss_cold_lowrc    ss       1.71     0          low
+  ff_hot_highrc    ff       1.89     85         high
+  ===============  =======  =======  =========  =========
+
+  Every block bench ran on the schematic with
+  `signoff sim characterization/crossings.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_lowvdd,ff_cold_highvdd,ss_cold_lowrc,ff_hot_highrc`.
+  The latch margin is clkb_delay_ns of clockgen_timing less clk_to_cmp_ns of latch_delay at the same corner.
+  Budgets are those of the blocks in the plan.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Bench
+       - Figure
+       - Limit or budget
+       - ss_cold
+       - ff_hot_lowvdd
+       - ff_cold_highvdd
+       - ss_cold_lowrc
+       - ff_hot_highrc
+       - tt
+       - ss_hot
+       - ff_hot
+     * - bootstrap_ron
+       - ron_max_ohm
+       - 300 max
+       - 135.0
+       - 147.9
+       - 80.7
+       - 140.2
+       - 129.3
+       - 122.7
+       - 169.0
+       - 132.2
+     * - bootstrap_stress
+       - stress_max_v
+       - 1.95 max
+       - 1.938
+       - 1.793
+       - 1.929
+       - 1.916
+       - 1.933
+       - 1.872
+       - 1.908
+       - 1.932
+     * - clockgen_timing
+       - clkb_delay_ns
+       - 4 to 8
+       - 6.31
+       - 5.21
+       - **3.88**
+       - 6.26
+       - 4.72
+       - 5.14
+       - 7.24
+       - 4.69
+     * - clockgen_timing
+       - trkl_lag_ns
+       - 1 to 3
+       - 2.28
+       - 1.60
+       - 1.23
+       - 1.94
+       - 1.51
+       - 1.67
+       - 2.28
+       - 1.31
+     * - preamp_ac
+       - gain
+       - 4 min
+       - 4.36
+       - 4.40
+       - 4.41
+       - 4.36
+       - 4.48
+       - 4.45
+       - 4.57
+       - 4.48
+     * - preamp_ac
+       - recovery_ns
+       - 20 max
+       - **35.6**
+       - **29.2**
+       - **25.3**
+       - **29.8**
+       - **34.1**
+       - **30.3**
+       - **38.7**
+       - **28.4**
+     * - preamp_ac
+       - tail_margin_mv
+       - 50 min
+       - 65.6
+       - 226.2
+       - 263.8
+       - 65.6
+       - 402.4
+       - 207.5
+       - 200.4
+       - 402.4
+     * - latch_delay
+       - clk_to_cmp_ns
+       - reported
+       - 3.49
+       - 2.50
+       - 2.25
+       - 3.04
+       - 2.61
+       - 2.71
+       - 3.33
+       - 2.26
+     * - latch and clockgen
+       - latch margin (ns)
+       - 1 min
+       - 2.82
+       - 2.70
+       - 1.62
+       - 3.22
+       - 2.11
+       - 2.43
+       - 3.90
+       - 2.43
+     * - dac_settle
+       - settle_ns
+       - 8 max
+       - **15.8**
+       - **23.9**
+       - **26.9**
+       - **23.8**
+       - **24.3**
+       - **28.8**
+       - **27.3**
+       - **22.1**
+     * - sampled_offset
+       - sampled_offset_lsb
+       - 0.6 max
+       - 0.100
+       - 0.182
+       - 0.171
+       - 0.099
+       - 0.157
+       - 0.129
+       - 0.120
+       - 0.192
+     * - droop
+       - droop_total_lsb
+       - 0.15 max
+       - 0.0020
+       - 0.0048
+       - 0.0030
+       - 0.0027
+       - 0.0033
+       - 0.0030
+       - 0.0034
+       - 0.0049
+     * - convert
+       - max_error_lsb
+       - 1.5 max
+       - not run
+       - not run
+       - 1
+       - not run
+       - 1
+       - not run
+       - not run
+       - not run
+
+  Figures in bold miss their budget. The two worst crossings for the converter are ff_cold_highvdd, with the
+  shortest clkb delay and the smallest latch margin, and ff_hot_highrc, with the slowest preamplifier recovery of
+  the crossings and the highest stress at 1.89 V. Both converted every input within 1 LSB at 12 MHz and at
+  24 MHz (`signoff sim characterization/crossings.toml convert --corner ff_cold_highvdd,ff_hot_highrc`,
+  schematic, 656 s on two cores). The locked corners were not run for convert here.
+
+  The findings are:
+
+  - clkb follows clk by only 3.88 ns at ff_cold_highvdd, below the 4 ns bound of clockgen. The decision is still
+    held 1.62 ns ahead of clkb there.
+  - The preamplifier misses its 20 ns recovery budget at every corner and crossing (25.3 ns to 38.7 ns). It fits
+    the 12 MHz bit cycle.
+  - With the comparator as its load, top settles to 0.1 LSB in 15.8 ns to 28.8 ns after the MSB group falls,
+    against the 8 ns budget of dac_switch. The slow part is the preamplifier's own recovery seen on top through
+    its input device (Design failures, section cdac, dac_switch and top_switch).
+  - bootstrap_stress peaks at 1.938 V at ss_cold, on mn7 (drain to source), because its source follows vdd
+    less one threshold. At ss, 1.89 V and 0 °C it reaches 1.947 V
+    (`signoff sim characterization/crossings.toml bootstrap_stress --corner ss_cold --at vdd=1.89`), 3 mV inside
+    the rule. That case is the row bootstrap_stress_high_supply of signoff/sar_adc.toml.
+
+Preamplifier tail headroom
+  preamp_ac prints the tail source's Vds, its Vdsat from the device's operating point, and their difference
+  (tail_vds_mv, tail_vdsat_mv, tail_margin_mv). With the former 96 µm tail the margin was 32 mV at ss_cold
+  (133 mV across the source against a Vdsat of 101 mV). The tail is now 288 µm and its mirror 48 µm, both at
+  L 1 µm, which gives 65.6 mV at ss_cold and ss_cold_lowrc and at least 200 mV elsewhere (table above). The row
+  preamp_tail_headroom holds the margin to 50 mV at every locked corner. The other figures of the
+  preamplifier are:
+
+  ==============================  =============  ==========================================
+  figure                          limit          value
+  ==============================  =============  ==========================================
+  gain                            4 min          4.36 to 4.57 (preamp_ac, all corners)
+  load per output                 150 fF min     151 fF drawn, unchanged
+  offset sigma                    2 mV max       1.85 mV to 1.88 mV (offset, locked corners)
+  noise.total_lsb                 0.5 LSB max    0.2346 at tt, 0.2349 at ss_hot
+  recovery_ns at ss_cold          20 ns max      35.6 ns, unmet (34.7 ns with the former tail)
+  ==============================  =============  ==========================================
+
+  Noise was run with `signoff sim signoff/sar_adc.toml noise --corner tt,ss_hot` on the schematic.
+
+dac_settle with the comparator as load
+  top is loaded by the preamplifier and the latch (held in reset), wired as in sar_adc, in place of a single
+  PMOS. settle_ns on the schematic at the locked corners is 28.8 ns at tt, 15.8 ns at ss_cold, 27.3 ns at
+  ss_hot and 22.1 ns at ff_hot, set every time by the falling edge. The rising edge takes 5.6 ns to 13.7 ns.
+
+Comparator offset under mismatch
+  `signoff sim signoff/sar_adc.toml offset --corner C --samples 30`, schematic, seeds 1 to 30. The trip point is
+  read from a ramp of 0.2 mV a decision, which sets the resolution of each sample.
+
+  =======  ===========  ===============  ====
+  corner   sigma (mV)   worst (mV)       seed
+  =======  ===========  ===============  ====
+  tt       1.850        −5.385           18
+  ss_cold  1.854        −5.383           18
+  ss_hot   1.857        −5.384           18
+  ff_hot   1.878        −5.387           18
+  =======  ===========  ===============  ====
+
+Unit capacitor matching
+  The kit draws the MIM mismatch of each cap_mim_m3_1 instance from its own Gaussian, with a sigma of
+  0.47 % over the square root of the area in µm², and only when mismatch is switched on. unit_match holds two
+  3.2 µm units as the array draws them and reads each by its AC current. It prints the pair ratio error
+  (pair_error_pct) and that error divided by sqrt 2 (unit_error_pct), which is the figure of the row
+  unit_matching. `signoff sim signoff/sar_adc.toml unit_match --corner tt --samples 30` gives a unit sigma of
+  0.142 % (pair 0.201 %), with unit errors from −0.224 % to 0.354 %, against the 0.17 % target. The nominal run
+  prints 0 for both, so a sigma of zero would mean that the mismatch was not applied.
+
+LSB-half weight under mismatch
+  `signoff sim characterization/crossings.toml cdac_weight --corner tt --samples 10`, schematic. The
+  configuration adds the printed row lsb_weight_mismatch, so that the bench runs under capacitor mismatch. Each
+  of the three wire-load copies of the array in cdac_weight draws its own mismatch, so the worst of the three
+  in a sample is taken over three different arrays. The nominal run gives 0.041 LSB.
+
+  ====  ===================  ==================  ===================  ====================
+  seed  wire 0.8 (LSB)       wire 1.0 (LSB)      wire 1.2 (LSB)       lsb_half_error_lsb
+  ====  ===================  ==================  ===================  ====================
+  1     −0.039               −0.023              0.000                0.039
+  2     −0.105               −0.146              0.087                0.146
+  3     −0.034               0.041               −0.022               0.041
+  4     −0.092               0.007               −0.013               0.092
+  5     −0.003               −0.005              −0.083               0.083
+  6     −0.033               −0.066              0.037                0.066
+  7     −0.166               −0.038              0.078                0.166
+  8     −0.085               0.070               0.027                0.085
+  9     −0.082               −0.104              0.044                0.104
+  10    −0.135               −0.004              0.076                0.135
+  ====  ===================  ==================  ===================  ====================
+
+  Every seed is inside the 0.25 LSB of lsb_weight. The largest is 0.166 LSB (seed 7).
 
 Array floorplan
 ---------------

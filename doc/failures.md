@@ -58,7 +58,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 
 ### Settling of top slowed by the comparator
 - Symptom: with the preamplifier and latch on top in place of a single PMOS, top took 15.8 ns (ss_cold) to 28.8 ns (tt) to stay within 0.1 LSB after the MSB group returned to vrefn, against the 8 ns budget of dac_switch. The rising edge settles in 5.5 ns to 13.7 ns (`signoff sim characterization/crossings.toml dac_settle --corner C` at the locked corners and the crossings).
-- Cause: the falling edge leaves top 0.37 V below vcm, so the input pair is fully steered. While the preamplifier outputs recover (25 ns to 39 ns in preamp_ac) they pull top through the gate-drain capacitance of the 50 µm input device, and 0.1 LSB on top is only 71 µV. The switches themselves settle well inside the budget.
+- Cause: the falling edge leaves top 0.36 V below vcm, so the input pair is fully steered. While the preamplifier outputs recover (25 ns to 39 ns in preamp_ac) and its common-source node returns, they pull top through the capacitances of the 50 µm input device, and 0.1 LSB on top is only 71 µV. In a scratch copy of the tt run with both preamplifier outputs held by sources, the fall settled in 15.3 ns with the 288 µm tail and in 6.5 ns with the former 96 µm tail, whose common-source node is lighter. With the outputs free, the former tail gave 35.3 ns and the present one 28.8 ns.
 - Fix: none in dac_switch. The slow tail belongs to the preamplifier's recovery and ends before the next decision at 12 MHz.
 
 ## preamp
