@@ -42,8 +42,9 @@ xmi3 hold holdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xmi4 hold holdn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate pull-down
-* the cascode on vdd keeps vds of mn5 below vdd while the gate sits near vin + vdd
-xmn7 gate vdd mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the cascode on vdd keeps vds of mn5 below vdd while the gate sits near vin + vdd. low vt, because
+* mid sits one threshold below vdd and a standard device put 1.947 v across mn7 at ss, 1.89 v and 0 c
+xmn7 gate vdd mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * turns the switch off within 0.2 ns, kept narrow so that trkln kicks the gate less
 xmn5 mid trkln vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
