@@ -128,27 +128,28 @@ Recorded runs
 -------------
 
 DR10: largest terminal voltages of the bootstrap
-  `signoff sim signoff/sar_adc.toml bootstrap_stress --corner ff_hot`, schematic, driven by clockgen, one track and
-  hold cycle each at vin = 0.9 V and 1.2 V with a 10 ps step limit. The table gives the largest magnitude over both
-  inputs. Gate to bulk of msw and mn1 reaches about 2.8 V while their channels are inverted, which the rule allows.
+  `signoff sim signoff/sar_adc.toml bootstrap_stress` (row bootstrap_stress_high_supply, ff_hot at its own 1.89 V),
+  schematic with the low-Vt mn7, driven by clockgen, one track and hold cycle each at vin = 0.9 V and 1.2 V with a
+  10 ps step limit. The table gives the largest magnitude over both inputs. Gate to bulk of msw and mn1 reaches
+  about 2.8 V while their channels are inverted, which the rule allows.
 
   ======  =======  =======  =======
   device  Vgs (V)  Vgd (V)  Vds (V)
   ======  =======  =======  =======
-  msw     1.613    1.643    0.865
-  mp4     1.905    1.907    0.915
+  msw     1.613    1.642    0.865
+  mp4     1.909    1.908    0.915
   mn3     1.901    1.932    1.222
-  mn1     1.613    1.625    1.258
-  mp2     1.834    1.924    1.905
-  mn6     1.625    1.924    1.924
+  mn1     1.613    1.624    1.258
+  mp2     1.834    1.924    1.909
+  mn6     1.624    1.924    1.924
   mp6     1.895    1.895    1.928
-  mn6s    1.802    1.895    1.924
-  mn7     1.901    1.907    1.795
-  mn5     1.907    1.906    1.695
+  mn6s    1.801    1.895    1.924
+  mn7     1.902    1.908    1.615
+  mn5     1.907    1.906    1.888
   mi1     1.907    1.906    1.905
   mi2     1.896    1.906    1.907
   mi3     1.905    1.909    1.901
-  mi4     1.907    1.909    1.900
+  mi4     1.907    1.909    1.901
   ======  =======  =======  =======
 
   mi5 is a MOS capacitor with drain and source on vss; its gate sits at most 1.905 V from them.
@@ -208,24 +209,24 @@ Crossings of supply, temperature and passives
      * - bootstrap_ron
        - ron_max_ohm
        - 300 max
-       - 135.0
-       - 147.9
+       - 135.1
+       - 148.0
        - 80.7
-       - 140.2
-       - 129.3
+       - 140.0
+       - 129.4
        - 122.7
        - 169.0
-       - 132.2
+       - 132.3
      * - bootstrap_stress
        - stress_max_v
        - 1.95 max
-       - 1.938
-       - 1.793
+       - 1.824
+       - 1.747
        - 1.929
-       - 1.916
+       - 1.805
        - 1.933
-       - 1.872
-       - 1.908
+       - 1.839
+       - 1.793
        - 1.932
      * - clockgen_timing
        - clkb_delay_ns
@@ -364,10 +365,16 @@ Crossings of supply, temperature and passives
   - With the comparator as its load, top settles to 0.1 LSB in 15.8 ns to 28.8 ns after the MSB group falls,
     against the 8 ns budget of dac_switch. The slow part is the preamplifier's own recovery seen on top through
     its input device (Design failures, section cdac, dac_switch and top_switch).
-  - bootstrap_stress peaks at 1.938 V at ss_cold, on mn7 (drain to source), because its source follows vdd
-    less one threshold. At ss, 1.89 V and 0 °C it reaches 1.947 V
+  - With a standard-Vt cascode in the gate pull-down, bootstrap_stress peaked at 1.938 V at ss_cold, on mn7
+    (drain to source), whose source sits one threshold below vdd. At ss, 1.89 V and 0 °C it reached 1.947 V
     (`signoff sim characterization/crossings.toml bootstrap_stress --corner ss_cold --at vdd=1.89`), 3 mV inside
-    the rule. That case is the row bootstrap_stress_high_supply of signoff/sar_adc.toml.
+    the rule. mn7 is now a low-Vt device. The bootstrap rows of the table above come from the mended cell, with
+    the stress runs made at each corner's own supply (`--at vdd=1.71`, `--at vdd=1.8`, and the row's own 1.89 V).
+    At 1.89 V the largest terminal voltage is 1.929 V at tt, 1.931 V at ss_cold, 1.934 V at ss_hot and 1.941 V at
+    ss with low passives and 0 °C (mn6 and mp2, gate to drain). The row bootstrap_stress_high_supply of
+    signoff/sar_adc.toml holds ss_cold and ff_hot at 1.89 V. tracking after the change gives 0.0010 LSB to
+    0.0178 LSB at the locked corners (`signoff sim signoff/sar_adc.toml tracking`). Both convert runs above were
+    repeated with the mended cell.
 
 Preamplifier tail headroom
   preamp_ac prints the tail source's Vds, its Vdsat from the device's operating point, and their difference

@@ -23,6 +23,11 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Cause: trapezoidal ringing, not the circuit. A 10 ps step removed it.
 - Fix: bootstrap_stress runs with a 10 ps maximum step.
 
+### Cascode of the gate pull-down near the limit at slow, cold and high supply
+- Symptom: mn7 saw 1.938 V from drain to source at ss_cold and 1.947 V at ss, 1.89 V and 0 °C, within 3 mV of the 1.95 V rule (`signoff sim characterization/crossings.toml bootstrap_stress --corner ss_cold` and the same with `--at vdd=1.89`).
+- Cause: mid sits one threshold below vdd, and the threshold is highest at slow and cold while the boosted gate rises with the supply.
+- Fix: mn7 is a low-Vt device. Its drain to source voltage is at most 1.824 V at ss_cold, and the largest terminal voltage at ss, 1.89 V and 0 °C is 1.931 V (mn6 and mp2). The case is the row bootstrap_stress_high_supply.
+
 ## clockgen
 
 ### clkb delay spread too wide
