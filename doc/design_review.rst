@@ -354,7 +354,8 @@ Crossings of supply, temperature and passives
   shortest clkb delay and the smallest latch margin, and ff_hot_highrc, with the slowest preamplifier recovery of
   the crossings and the highest stress at 1.89 V. Both converted every input within 1 LSB at 12 MHz and at
   24 MHz (`signoff sim characterization/crossings.toml convert --corner ff_cold_highvdd,ff_hot_highrc`,
-  schematic, 656 s on two cores). The locked corners were not run for convert here.
+  schematic, 1880 s on one core). Each read codes 0, 30, 31, 510, 511, 766, 991 and 1021. The locked corners
+  were not run for convert here.
 
   The findings are:
 
@@ -371,10 +372,10 @@ Crossings of supply, temperature and passives
     the rule. mn7 is now a low-Vt device. The bootstrap rows of the table above come from the mended cell, with
     the stress runs made at each corner's own supply (`--at vdd=1.71`, `--at vdd=1.8`, and the row's own 1.89 V).
     At 1.89 V the largest terminal voltage is 1.929 V at tt, 1.931 V at ss_cold, 1.934 V at ss_hot and 1.941 V at
-    ss with low passives and 0 °C (mn6 and mp2, gate to drain). The row bootstrap_stress_high_supply of
+    ss with low passives and 0 °C, each time gate to drain of mn3, mn6 or mp2. The row bootstrap_stress_high_supply of
     signoff/sar_adc.toml holds ss_cold and ff_hot at 1.89 V. tracking after the change gives 0.0010 LSB to
-    0.0178 LSB at the locked corners (`signoff sim signoff/sar_adc.toml tracking`). Both convert runs above were
-    repeated with the mended cell.
+    0.0178 LSB at the locked corners (`signoff sim signoff/sar_adc.toml tracking`). The convert runs above were
+    made with the mended cell and gave the same codes as with the former one.
 
 Preamplifier tail headroom
   preamp_ac prints the tail source's Vds, its Vdsat from the device's operating point, and their difference
