@@ -1,9 +1,13 @@
 .subckt clockgen vdd vss clk trk clkb clkl trke trken trkl trkln
 
-* latch clock
-* small first stage, light load on the 50 ohm clock line
+* latch clock, held low while trkl is high
+* the latch must sit in reset when trke opens. fired during tracking, it kicked the preamplifier
+* outputs down by about 70 mV at that moment, and the preamplifier's cgd put 0.6 lsb onto top.
+* the first stage is a nand of clk and trkln, with clk on the output side, light on the 50 ohm line
 xl1p clkl_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl1n clkl_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl1q clkl_n trkln vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl1n clkl_n clk gate_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xl1m gate_mid trkln vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * 20 ff in under 0.1 ns (delay table, wn 1 at 20 ff)
 xl2p clkl clkl_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xl2n clkl clkl_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
