@@ -25,18 +25,21 @@ rrefn refn_s vrefn 100
 rcm cm_s vcm 100
 ibias ibias 0 pwl(0 0 {tramp} 5u)
 
-* clock through 50 ohm; trk and the code as the logic drives them, 6 ns after a clk edge
+* clock, trk and the code through 50 ohm; trk and the code as the logic drives them, 6 ns after a clk edge
 vclk_src clk_s 0 pulse(0 {vdd} {tramp} 0.5n 0.5n {tclk/2-0.5n} {tclk})
 rclk clk_s clk 50
-vtrk trk 0 pwl(0 0 {tlong+6n} 0 {tlong+6.1n} {vdd} {tlong_end+6n} {vdd} {tlong_end+6.1n} 0
+vtrk_src trk_s 0 pwl(0 0 {tlong+6n} 0 {tlong+6.1n} {vdd} {tlong_end+6n} {vdd} {tlong_end+6.1n} 0
 + {tlow+6n} 0 {tlow+6.1n} {vdd} {tlow+2*tclk+6n} {vdd} {tlow+2*tclk+6.1n} 0
 + {tstep+6n} 0 {tstep+6.1n} {vdd} {tstep_end+6n} {vdd} {tstep_end+6.1n} 0)
+rtrk trk_s trk 50
 
 * code 1023 after each full-scale sample, 1007 for the gain, 0 through the conversion at 0.1 V
-vset set 0 pwl(0 0 {tlong_end+tclk+6n} 0 {tlong_end+tclk+6.1n} {vdd} {tlow+6n} {vdd} {tlow+6.1n} 0
+vset_src set_s 0 pwl(0 0 {tlong_end+tclk+6n} 0 {tlong_end+tclk+6.1n} {vdd} {tlow+6n} {vdd} {tlow+6.1n} 0
 + {tstep_end+tclk+6n} 0 {tstep_end+tclk+6.1n} {vdd})
-vset4 set4 0 pwl(0 0 {tlong_end+tclk+6n} 0 {tlong_end+tclk+6.1n} {vdd} {tlong_end+3*tclk+6n} {vdd}
+rset set_s set 50
+vset4_src set4_s 0 pwl(0 0 {tlong_end+tclk+6n} 0 {tlong_end+tclk+6.1n} {vdd} {tlong_end+3*tclk+6n} {vdd}
 + {tlong_end+3*tclk+6.1n} 0 {tstep_end+tclk+6n} 0 {tstep_end+tclk+6.1n} {vdd})
+rset4 set4_s set4 50
 
 * the input steps from 0.1 V to full scale as the last tracking starts
 vin_src in_s 0 pwl(0 {vfull} {tlong_end+2*tclk} {vfull} {tlong_end+2*tclk+0.5n} 0.1
