@@ -3,9 +3,11 @@
 PYTHON ?= python3
 CONFIG := signoff/sar_adc.toml
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-TYPICAL := convert tracking noise cdac_weight power offset
+TYPICAL := tracking noise cdac_weight convert
+CORNERS := ss_cold,ss_hot,ff_hot
+RESULTS := build/signoff
 
-.PHONY: all deps views tables cosim gates typical test unit signoff pending plot clean
+.PHONY: all deps views tables cosim gates typical power offset corners long test unit signoff pending plot clean
 
 all: views typical
 
@@ -39,8 +41,23 @@ build/logic/sar_logic_gates.spice: rtl/sar_logic.sv rtl/synth.tcl rtl/gatelevel.
 	LIBERTY=$(LIBERTY) TMPDIR=/tmp yosys -q -l build/logic/synth.log -c rtl/synth.tcl
 	$(PYTHON) rtl/gatelevel.py build/logic/sar_logic.json $@
 
-typical: views
-	signoff sim $(CONFIG) $(TYPICAL) --corner tt --samples 0
+# the typical figures in a few minutes, one bench at a time so that each prints as it ends
+typical: $(addprefix typical-,$(TYPICAL))
+
+typical-%: views
+	signoff sim $(CONFIG) $* --corner tt --samples 0 --out $(RESULTS)/typical-$*
+
+# longer sets: gate-level power, the offset samples, the converter at the other corners
+power: views
+	signoff sim $(CONFIG) power --corner tt --out $(RESULTS)/power
+
+offset: views
+	signoff sim $(CONFIG) offset --corner tt --out $(RESULTS)/offset
+
+corners: views
+	signoff sim $(CONFIG) convert tracking noise cdac_weight --corner $(CORNERS) --samples 0 --out $(RESULTS)/corners
+
+long: power offset corners
 
 plot: views
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q --no-cache-dir matplotlib
