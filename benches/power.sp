@@ -6,7 +6,7 @@ coolsar power: three conversions at 1 MS/s with the logic as kit cells, power ov
 .param tclk={1/fclk}
 .param lsb={0.8/1024}
 .param tramp=0.3u
-.param trun=0.5u
+.param trun=0.55u
 .param k1=100 k2=600 k3=900
 .param tsw={trun+7*tclk}
 .param tc={12*tclk}
@@ -21,7 +21,8 @@ rin in_s vin 1k
 xadc vdd 0 vin vrefp vrefn vcm ibias clk rst_n start
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 eoc sar_adc
 
-.tran 0.5n {trun+3*tc+3*tclk} 0 2n
+* a start from hold tracks three cycles, so the last eoc falls one cycle later than twelve a conversion
+.tran 0.5n {trun+3*tc+4*tclk} 0 2n
 
 .control
 save v(eoc) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)

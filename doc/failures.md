@@ -63,7 +63,18 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Cause: ngspice's default chgtol of 1e-14 C is larger than the charge on a standard-cell node, so the truncation error of those nodes was never checked, and single 0.5 ns steps ran across the edges of clkb, which clockgen makes inside the circuit where no source puts a breakpoint. Within one such step a flop's master and slave were both open and the shift register raced through. The same netlist with ideal clock edges worked (scratch deck of the logic alone), and a 0.1 ns maximum step also worked at about three times the run time.
 - Fix: `chgtol=1e-16` in the spice options of signoff/sar_adc.toml, for every bench.
 
+### Transition levels 0.5 LSB to 1.5 LSB high
+- Symptom: at tt, 31 for 32, 510 for 511, 511 for 512 and 991 for 992, and in a later run 0 for 1. At 24 MHz three codes came out one low as well (`signoff sim signoff/sar_adc.toml convert --corner tt`, which also runs the `--at fclk=24e6` row).
+- Cause: the latch fired on every rising clk edge during tracking, and trk falls on clkb, 4 ns to 8 ns later, while the latch is still regenerated. Its input pair had kicked both preamplifier outputs down, and they were back to only 0.951 V, against a settled 1.020 V, when trke opened. The Cgd of the preamplifier's input device carried that difference onto the floating top plate, so every residue read about 0.65 LSB high at the decisions. The outputs differed from each other by only 0.2 mV at both moments, so the preamplifier's own offset is not part of it. Integration error is not either, because chgtol and the maximum step moved the residues by at most 0.002 LSB. The sampled offset accounts for about 0.1 LSB. (Scratch copy of convert with the inputs 32 and 512 and top, outp, outn and the latch nodes saved, tt.)
+- Fix: clockgen holds clkl low while trkl is high (a NAND of clk and trkln as the first stage), so the latch sits in reset through tracking and the preamplifier outputs are at the same level at the sample as at each decision. The residue error at the last decisions fell to 0.09 LSB to 0.12 LSB. The latch now fires once as trkl falls, on a top plate that is already held, and the logic never reads that decision because the next clk edge replaces it.
+
 ### First conversion after reset off by 3 LSB at 24 MHz at ss_cold
 - Symptom: code 4 for an input at the centre of code 1 in the first conversion after reset; the other seven inputs converted exactly (`signoff sim signoff/sar_adc.toml convert --corner ss_cold --at fclk=24e6`).
-- Cause: not found yet. The 2 MS/s row is specified at typical only, where all eight codes are exact, and the preamplifier's recovery from a full-scale residue takes 34.7 ns at ss_cold (preamp_ac) against a 41.7 ns cycle.
-- Fix: none yet; the case is kept as a recorded run (DR1 in doc/design_review.rst).
+- Cause: topl is not driven in hold, so after power-up it sits near the vrefn level (0.10 V). Its leg in top_switch is a PMOS from vrefp with only 0.9 V of gate drive, which in the 83 ns window brought topl to 0.856 V, 43 mV short of vrefp. The missing charge pulled top down by 2.8 LSB through the bridge (scratch copy of convert at ss_cold and 24 MHz with topl saved). At 12 MHz the 167 ns window is long enough. Later conversions in the bench start with topl above vrefp, where the PMOS is strong.
+- Fix: a start from hold tracks for three cycles instead of two. topl then ends 6 mV short and the first conversion reads 1 with a residue error of −0.29 LSB (same scratch deck). A minimum low-Vt NMOS beside the PMOS also fixed it (3.5 mV short, −0.08 LSB) but added 0.27 fF to Cp_L and moved lsb_half_error_lsb from 0.041 to 0.052 at tt, so it was not kept.
+- Open: a falling input step of most of the range puts topl near 0.1 V at the start of tracking as well, so at 24 MHz at ss_cold such a conversion still samples topl short. The convert bench's inputs only rise, and 2 MS/s is specified at typical only.
+
+### Run time of convert and power
+- Symptom: convert took about 5.6 CPU-min a run at tt on a lightly loaded machine, and power about 17 min on a loaded one; on a fresh clone sharing the 8 cores power passed its 30 minutes.
+- Cause: in convert, chgtol=1e-16 doubled the number of time steps around every edge, and 77 % of the simulated time was stepped at the 0.5 ns maximum. In both benches 1.5 µs of the run went to the supply ramp and reset before the first conversion.
+- Fix: convert sets `.option chgtol=1e-14` for itself, because its logic is a cosim model without charge nodes, and power keeps 1e-16. Both take a 2 ns maximum step, and the supply ramps in 0.3 µs with reset released at 0.5 µs. The residues of a scratch copy of convert moved by at most 0.002 LSB.
