@@ -23,8 +23,8 @@ schematic of the first cut (`signoff sim signoff/sar_adc.toml BENCH --corner C`)
        transistor delay line (4.69 ns at ff_hot to 7.24 ns at ss_hot in clockgen_timing).
      - convert at every corner (dc_accuracy) and at 24 MHz at tt (dc_accuracy_2msps). A recorded run at
        24 MHz at ss_cold (`signoff sim signoff/sar_adc.toml convert --corner ss_cold --at fclk=24e6`) converted
-       seven of the eight inputs exactly, but read code 4 for code 1 in the first conversion after reset; the
-       case is open in doc/failures.md
+       seven of the eight inputs exactly, but read code 4 for code 1 in the first conversion after reset. The
+       repair is C2 below, and the case is now the project's stretch row dc_accuracy_2msps_ss_cold
    * - DR2
      - The preamplifier's noise is set by its load capacitance, so with only the latch as load the noise row
        was marginal.
@@ -124,6 +124,48 @@ schematic of the first cut (`signoff sim signoff/sar_adc.toml BENCH --corner C`)
        that uses them. The datasheet gives their timing against clk.
      - convert releases rst_n and raises start together; logic_bench once it exists
 
+Repairs to the first cut
+------------------------
+
+Four faults of the first cut were repaired at the schematic level. Each has a note in the failure notes
+(section Converter) with the scratch runs that separated its causes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - ID
+     - Failing case
+     - Fix
+     - Run that covers it
+   * - C1
+     - Transition levels sat 0.5 LSB to 1.5 LSB high: four of the eight codes read one low at tt, three at
+       24 MHz. The latch, fired during tracking, had pulled the preamplifier outputs 70 mV below their settled
+       level when trke opened, and the input device's Cgd put about 0.65 LSB onto top.
+     - clockgen holds clkl low while trkl is high, so the latch is in reset when the top plate is sampled. The
+       residue error at the last decisions is 0.09 LSB to 0.12 LSB, which is the sampled offset.
+     - `signoff sim signoff/sar_adc.toml convert --corner tt` (function_typical, dc_accuracy and
+       dc_accuracy_2msps): max_error_lsb = 0 at 12 MHz and at 24 MHz, schematic
+   * - C2
+     - The first conversion after reset read 4 for 1 at 24 MHz at ss_cold. topl floats in hold and sat near
+       0.1 V, and the topl PMOS of top_switch brought it only to 43 mV below vrefp in the 83 ns window.
+     - A start from hold tracks three cycles instead of two. A low-Vt NMOS beside the PMOS also worked but
+       added 0.27 fF to Cp_L. A falling input step of most of the range at 24 MHz at ss_cold still samples topl
+       short, and no bench covers it yet.
+     - `signoff sim signoff/sar_adc.toml convert --corner ss_cold`, whose stretch row dc_accuracy_2msps_ss_cold
+       runs at 24 MHz: max_error_lsb = 0 at 12 MHz and at 24 MHz, schematic
+   * - C3
+     - The tracking bench drove trk from an ideal source with 0.1 ns edges.
+     - trk and the code inputs come from sources through 50 Ohm, as in the other benches.
+     - `signoff sim signoff/sar_adc.toml tracking --corner tt`: error_lsb = 0.0023 and sampled_offset_lsb = 0.088,
+       schematic (0.0058 and 0.097 with the ideal source)
+   * - C4
+     - convert and power ran longer than their CPU lines, and power passed its 30 minutes on a shared machine.
+     - convert sets chgtol to 1e-14 for itself (its logic has no charge nodes), both benches take a 2 ns maximum
+       step, and the supply ramp and reset take 0.55 µs instead of 1.5 µs. No code moved, and residues moved
+       by at most 0.002 LSB in a scratch copy of convert.
+     - DR7 and C4 under Recorded runs
+
 Recorded runs
 -------------
 
@@ -159,16 +201,27 @@ DR4: droop of top and topl
   0.0053 LSB on top and 0.00008 LSB on topl (referred to top through the bridge), against 0.15 LSB for both.
 
 DR1: 24 MHz at ss_cold
-  See the DR1 row. The run was repeated with the final spice options (chgtol) and the same codes came out:
-  4 for code 1 in the first conversion, the other seven exact. At 24 MHz the other corners gave at most 1 LSB at
-  ss_hot and ff_hot (`signoff sim signoff/sar_adc.toml convert --corner ss_cold,ss_hot,ff_hot`, run before the
-  chgtol change noted in doc/failures.md and not repeated since).
+  On the first cut the run gave 4 for code 1 in the first conversion and the other seven exact, with the final
+  spice options as well. After repairs C1 and C2, `signoff sim signoff/sar_adc.toml convert --corner ss_cold`
+  (schematic) converts all eight inputs exactly at 12 MHz and at 24 MHz. At 24 MHz at ss_hot one code is
+  1 LSB off (768 for 767, `signoff sim signoff/sar_adc.toml convert --corner ss_hot`), and ff_hot gives
+  RESULT_FF.
 
 DR7: wall time of a whole sign-off run
   `signoff run signoff/sar_adc.toml` on the first cut, SIGNOFF OPEN both times: 1074 s on 8 cores and 2274 s with
   `taskset -c 0,1 signoff run signoff/sar_adc.toml -j 2`. The gate-level power bench is the longest single run
   (about 17 min on one core), so it sets the wall time on 8 cores. The model, the linearity and agreement benches,
   the logic's benches and flow, the drawn array and the faults are not in these runs yet.
+
+C4: run time of convert and power
+  CPU time of one ngspice process at tt on the schematic, measured with `/usr/bin/time` while other runs kept
+  the 8 cores busy (load average 3 to 11). The convert command runs two processes, 12 MHz and 24 MHz.
+
+  ==========================================================  ==========  =========
+  run                                                         before      after
+  ==========================================================  ==========  =========
+  RESULT_C4
+  ==========================================================  ==========  =========
 
 Array floorplan
 ---------------

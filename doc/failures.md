@@ -75,6 +75,6 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Open: a falling input step of most of the range puts topl near 0.1 V at the start of tracking as well, so at 24 MHz at ss_cold such a conversion still samples topl short. The convert bench's inputs only rise, and 2 MS/s is specified at typical only.
 
 ### Run time of convert and power
-- Symptom: convert took about 5.6 CPU-min a run at tt on a lightly loaded machine, and power about 17 min on a loaded one; on a fresh clone sharing the 8 cores power passed its 30 minutes.
+- Symptom: `signoff sim signoff/sar_adc.toml convert --corner tt` took 678 CPU-s for its two runs (12 MHz and 24 MHz), and power took 718 CPU-s and 13.8 min of wall time on a loaded machine; on a fresh clone sharing the 8 cores power passed its 30 minutes.
 - Cause: in convert, chgtol=1e-16 doubled the number of time steps around every edge, and 77 % of the simulated time was stepped at the 0.5 ns maximum. In both benches 1.5 µs of the run went to the supply ramp and reset before the first conversion.
 - Fix: convert sets `.option chgtol=1e-14` for itself, because its logic is a cosim model without charge nodes, and power keeps 1e-16. Both take a 2 ns maximum step, and the supply ramps in 0.3 µs with reset released at 0.5 µs. The residues of a scratch copy of convert moved by at most 0.002 LSB.
