@@ -21,6 +21,8 @@ rin in_s vin 1k
 xadc vdd 0 vin vrefp vrefn vcm ibias clk rst_n start
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 eoc sar_adc
 
+* klu factors this matrix faster than the default sparse solver, and power has no .noise
+.option klu
 * a start from hold tracks three cycles, so the last eoc falls one cycle later than twelve a conversion
 .tran 0.5n {trun+3*tc+4*tclk} 0 2n
 

@@ -204,8 +204,8 @@ DR1: 24 MHz at ss_cold
   On the first cut the run gave 4 for code 1 in the first conversion and the other seven exact, with the final
   spice options as well. After repairs C1 and C2, `signoff sim signoff/sar_adc.toml convert --corner ss_cold`
   (schematic) converts all eight inputs exactly at 12 MHz and at 24 MHz. At 24 MHz at ss_hot one code is
-  1 LSB off (768 for 767, `signoff sim signoff/sar_adc.toml convert --corner ss_hot`), and ff_hot gives
-  RESULT_FF.
+  1 LSB off (768 for 767, `signoff sim signoff/sar_adc.toml convert --corner ss_hot`), and ff_hot converts all
+  eight exactly at both clocks (`signoff sim signoff/sar_adc.toml convert --corner ff_hot`).
 
 DR7: wall time of a whole sign-off run
   `signoff run signoff/sar_adc.toml` on the first cut, SIGNOFF OPEN both times: 1074 s on 8 cores and 2274 s with
@@ -217,11 +217,26 @@ C4: run time of convert and power
   CPU time of one ngspice process at tt on the schematic, measured with `/usr/bin/time` while other runs kept
   the 8 cores busy (load average 3 to 11). The convert command runs two processes, 12 MHz and 24 MHz.
 
-  ==========================================================  ==========  =========
-  run                                                         before      after
-  ==========================================================  ==========  =========
-  RESULT_C4
-  ==========================================================  ==========  =========
+  =============================================  ==========================  ==========================
+  run                                            before                      after
+  =============================================  ==========================  ==========================
+  convert --corner tt (two processes)            678 CPU-s, 5.8 min wall     297 CPU-s, 2.5 min wall
+  convert --corner ss_cold (two processes)                                   418 CPU-s, 5.5 min wall
+  convert --corner ss_hot (two processes)                                    452 CPU-s, 4.6 min wall
+  convert --corner ff_hot (two processes)                                    612 CPU-s, 8.0 min wall
+  power --corner tt                              718 CPU-s, 13.8 min wall    782 CPU-s, 15.6 min wall
+  power --corner tt with KLU                                                 708 CPU-s, 14.9 min wall
+  =============================================  ==========================  ==========================
+
+  The load average was about 3 during the convert run before and 5 to 14 during the others, which is why
+  the same deck's CPU time moved by 20 % between runs. The power run before is the first cut's deck run by
+  ngspice on one thread with repair C1 in place. The convert figures did not move: max_error_lsb = 0 before
+  and after the run-time changes in the scratch copy, and at every corner after them. total_uw is 109.77 before
+  and 110.18 after (the three-cycle first tracking changes the logic), and KLU gives 110.17.
+
+  Not met: power still takes 15 min on a loaded machine against the 10 min that a third of its 30 minutes
+  allows, and convert at ff_hot took 8.0 min against 6.7 min while the machine ran about 14 processes. The
+  logic's cells need chgtol=1e-16, which keeps power's time steps short at every clkb edge.
 
 Array floorplan
 ---------------
