@@ -230,8 +230,8 @@ C4: run time of convert and power
 
   The load average was about 3 during the convert run before and 5 to 14 during the others, which is why
   the same deck's CPU time moved by 20 % between runs. The power run before is the first cut's deck run by
-  ngspice on one thread with repair C1 in place. The convert figures did not move: max_error_lsb = 0 before
-  and after the run-time changes in the scratch copy, and at every corner after them. total_uw is 109.77 before
+  ngspice on one thread with repair C1 in place. No code moved with the run-time changes in the scratch copy of
+  convert, and every corner gives max_error_lsb = 0 at 12 MHz after them. total_uw is 109.77 before
   and 110.18 after (the three-cycle first tracking changes the logic), and KLU gives 110.17.
 
   Not met: power still takes 15 min on a loaded machine against the 10 min that a third of its 30 minutes
