@@ -139,8 +139,8 @@ Four faults of the first cut were repaired at the schematic level. Each has a no
      - Fix
      - Run that covers it
    * - C1
-     - Transition levels sat 0.5 LSB to 1.5 LSB high: four of the eight codes read one low at tt, three at
-       24 MHz. The latch, fired during tracking, had pulled the preamplifier outputs 70 mV below their settled
+     - Transition levels sat 0.5 LSB to 1.5 LSB high: four or five of the eight codes read one low at tt,
+       three at 24 MHz. The latch, fired during tracking, had pulled the preamplifier outputs 70 mV below their settled
        level when trke opened, and the input device's Cgd put about 0.65 LSB onto top.
      - clockgen holds clkl low while trkl is high, so the latch is in reset when the top plate is sampled. The
        residue error at the last decisions is 0.09 LSB to 0.12 LSB, which is the sampled offset.
@@ -162,8 +162,9 @@ Four faults of the first cut were repaired at the schematic level. Each has a no
    * - C4
      - convert and power ran longer than their CPU lines, and power passed its 30 minutes on a shared machine.
      - convert sets chgtol to 1e-14 for itself (its logic has no charge nodes), both benches take a 2 ns maximum
-       step, and the supply ramp and reset take 0.55 µs instead of 1.5 µs. No code moved, and residues moved
-       by at most 0.002 LSB in a scratch copy of convert.
+       step, power uses KLU, and the supply ramp and reset take 0.55 µs instead of 1.5 µs. No code moved, and
+       residues moved by at most 0.002 LSB in a scratch copy of convert. power still exceeds a third of its
+       minutes on a loaded machine.
      - DR7 and C4 under Recorded runs
 
 Recorded runs
