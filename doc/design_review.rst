@@ -226,16 +226,16 @@ C4: run time of convert and power
   convert --corner ss_hot (two processes)                                    452 CPU-s, 4.6 min wall
   convert --corner ff_hot (two processes)                                    612 CPU-s, 8.0 min wall
   power --corner tt                              718 CPU-s, 13.8 min wall    782 CPU-s, 15.6 min wall
-  power --corner tt with KLU                                                 708 CPU-s, 14.9 min wall
+  power --corner tt with KLU                                                 655 CPU-s, 10.9 min wall
   =============================================  ==========================  ==========================
 
   The load average was about 3 during the convert run before and 5 to 14 during the others, which is why
   the same deck's CPU time moved by 20 % between runs. The power run before is the first cut's deck run by
   ngspice on one thread with repair C1 in place. No code moved with the run-time changes in the scratch copy of
   convert, and every corner gives max_error_lsb = 0 at 12 MHz after them. total_uw is 109.77 before
-  and 110.18 after (the three-cycle first tracking changes the logic), and KLU gives 110.17.
+  and 110.18 after (the three-cycle first tracking changes the logic), and 110.27 with KLU.
 
-  Not met: power still takes 15 min on a loaded machine against the 10 min that a third of its 30 minutes
+  Not met: power still takes 11 min to 15 min on a loaded machine against the 10 min that a third of its 30 minutes
   allows, and convert at ff_hot took 8.0 min against 6.7 min while the machine ran about 14 processes. The
   logic's cells need chgtol=1e-16, which keeps power's time steps short at every clkb edge.
 
