@@ -15,24 +15,25 @@ xl2n clkl clkl_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * logic clock delay line
 xd0p delay0 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd0n delay0 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* lvt long-channel stages into gate capacitors, about 1.2 ns each at tt. they spread 1.55 times
-* from ff_hot to ss_hot, against about 1.9 for standard vt into mim loads.
+* lvt long-channel stages into gate capacitors, about 1.3 ns each at tt. they spread 1.55 times
+* from ff_hot to ss_hot, against about 1.9 for standard vt into mim loads. the capacitors are 1.75 um
+* wide so that ff at 1.89 V and 0 C still gives 4.13 ns, while ss_hot gives 7.71 ns.
 xd1p delay1 delay0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd1n delay1 delay0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1n vss delay1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xc1p vdd delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xc1n vss delay1 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=2 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xc1p vdd delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.75 l=2 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 xd2p delay2 delay1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd2n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2n vss delay2 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xc2p vdd delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xc2n vss delay2 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=2 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xc2p vdd delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.75 l=2 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 xd3p delay3 delay2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd3n delay3 delay2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3n vss delay3 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xc3p vdd delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xc3n vss delay3 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=2 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xc3p vdd delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.75 l=2 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 xd4p delay4 delay3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd4n delay4 delay3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4n vss delay4 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xc4p vdd delay4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xc4n vss delay4 vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=2 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xc4p vdd delay4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.75 l=2 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 
 * logic clock buffer
 * minimum input, squares up the slow edge of the delay line

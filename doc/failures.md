@@ -105,3 +105,8 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Symptom: `signoff sim signoff/sar_adc.toml convert --corner tt` took 678 CPU-s for its two runs (12 MHz and 24 MHz), and power took 718 CPU-s and 13.8 min of wall time on a loaded machine; on a fresh clone sharing the 8 cores power passed its 30 minutes.
 - Cause: in convert, chgtol=1e-16 doubled the number of time steps around every edge, and 77 % of the simulated time was stepped at the 0.5 ns maximum. In both benches 1.5 µs of the run went to the supply ramp and reset before the first conversion.
 - Fix: convert sets `.option chgtol=1e-14` for itself, because its logic is a cosim model without charge nodes, and power keeps 1e-16. Both take a 2 ns maximum step, and the supply ramps in 0.3 µs with reset released at 0.55 µs. power also uses KLU. The residues of a scratch copy of convert moved by at most 0.002 LSB. convert at tt dropped to 297 CPU-s for both runs, but power still took 655 CPU-s to 782 CPU-s and 11 min to 15 min of wall time on a loaded machine (`signoff sim signoff/sar_adc.toml power --corner tt`), against 10 min. Its gate-level logic still forces short steps at every clkb edge, so this stays open.
+
+### clkb delay under 4 ns at the fast cold crossing
+- Symptom: clkb_delay_ns = 3.88 at ff, 1.89 V, 0 °C, below the 4 ns to 8 ns window of clockgen (`signoff sim characterization/crossings.toml clockgen_timing --corner ff_cold_highvdd`).
+- Cause: the delay line's four stages were sized for 4.69 ns at ff_hot, and cold makes the fast corner faster still.
+- Fix: the gate capacitors of the delay line went from 1.6 µm to 1.75 µm wide. The delay is 4.13 ns at the crossing (row clkb_delay_fast_cold), 5.47 ns at tt and 7.71 ns at ss_hot (`signoff sim signoff/sar_adc.toml clockgen_timing --corner C --at temp=T` at each corner's own temperature).
