@@ -7,8 +7,10 @@ top-to-topl coupling. A PMOS-input preamplifier with diode loads and explicit lo
 StrongARM latch with an SR output latch makes each decision. The SAR logic is SystemVerilog, run inside ngspice through
 d_cosim and Verilator, and synthesised to sky130_fd_sc_hd for the power bench.
 
-This is the first cut: every block is a transistor-level schematic with estimated wire loads. The array is not drawn
-yet, and the real-number model, the logic's own benches and its flow are not built. signoff/pending lists what is open.
+Every block is a transistor-level schematic except the MIM array, which is drawn by layout/cdac.py, checked on its
+own by signoff/cdac.toml (DRC in KLayout and Magic, LVS) and simulated in every converter bench as Magic extracted
+it. The leads outside the array remain estimates (cells/array_wires.spice). The real-number model, the logic's own
+benches and its flow are not built yet. signoff/pending lists what is open.
 
 ## Block diagram
 
@@ -64,8 +66,10 @@ tracking bench); the rest of it has not been traced to a block yet.
 The logic runs on clkb, clk delayed by 4 ns to 8 ns in clockgen, and the latch fires on the rising edge of clk, so
 the array and the preamplifier settle for almost a whole cycle before each decision. After reset, and whenever start
 is low at the end of a conversion, the converter waits in hold with trk low, every bottom plate on vrefn and the boost
-capacitor charging. A conversion tracks for two cycles, then decides ten bits MSB first, loads data[9:0] and raises
-eoc. With start held high it runs at exactly one conversion every twelve clock cycles.
+capacitor charging. A conversion that starts from hold tracks for three cycles, because topl floats in hold and needs
+the extra cycle to return to vrefp at 24 MHz. It then decides ten bits MSB first, loads data[9:0] and raises eoc, 13
+cycles after the start. With start held high the following conversions track for two cycles, so the converter runs
+at exactly one conversion every twelve clock cycles.
 
 start and the release of rst_n are taken on the falling edge of clkb, half a cycle away from the edge that uses
 them. start must therefore be stable from the falling edge of clk until 10 ns after it. Driving start from the
@@ -75,32 +79,44 @@ asynchronously.
 ## Commands
 
 ```
-make          # builds every view and prints the figures at typical
-make test     # the test command: builds from source, unit tests, signoff run, prints signoff/pending
+make          # builds every view, then prints the typical figures bench by bench (about 4 min)
+make test     # the test command: views, unit tests, signoff run of cdac.toml and sar_adc.toml, signoff/pending
 ```
 
-`make` builds the gm/ID and delay tables (characterization/), the Verilator library for d_cosim (build/rtl/) and
-the Yosys netlist of the logic in kit cells (build/logic/), then runs the converter's benches at tt. `make plot`
-redraws doc/conversion.png from the convert run at tt.
+`make` builds the gm/ID and delay tables (characterization/), the Verilator library for d_cosim (build/rtl/), the
+Yosys netlist of the logic in kit cells (build/logic/) and the array's GDS (build/layout/cdac.gds), then runs
+tracking, noise, cdac_weight and convert at tt one after another, echoing each command and printing its figures as
+it ends. Longer sets are targets of their own: `make power` (gate-level power at tt, 11 min to 15 min), `make
+offset` (30 mismatch samples), `make corners` (the converter benches at ss_cold, ss_hot and ff_hot) and `make long`
+(all three). `make bridge` resizes the bridge from the extracted array and rewrites cells/cdac.py and
+cells/cdac.spice. `make plot` redraws doc/conversion.png and doc/cdac_layout.png.
 
-The project needs ngspice 45 with XSPICE, Verilator, Yosys, Python 3 with NumPy (and matplotlib for the plot),
-the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command of this workplace. `make test` runs
-`signoff run signoff/sar_adc.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN
-means that everything that failed is listed in signoff/pending.
+The project needs ngspice 45 with XSPICE, Verilator, Yosys, Magic, netgen, KLayout, Python 3 with NumPy and gdstk
+(and matplotlib for the plots), the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command of this
+workplace. `make test` runs `signoff run signoff/cdac.toml` and `signoff run signoff/sar_adc.toml`. The last line
+of each is its verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
+listed in signoff/pending.
 
 ## Folders
 
 | Folder | Content |
 |---|---|
-| cells/ | one SPICE subcircuit a file, and the top level sar_adc.spice with its estimated wire loads |
+| cells/ | one SPICE subcircuit a file, and the top level sar_adc.spice with its estimated wire loads; cdac.spice is typed out by cdac.py |
+| layout/ | the gdstk script that draws cdac, and the bridge sizing loop on its extraction |
 | rtl/ | sar_logic.sv, its cosim wrapper and SPICE view, and the gate-level netlist writer |
 | benches/ | ngspice decks |
 | characterization/ | gm/ID and delay sweeps |
 | coolsar/ | measurement code: codes, histogram DNL and INL, SNDR |
-| signoff/ | the configuration, the copied limits file and the pending list |
-| tests/ | unit tests |
-| doc/ | design review, failure notes and plots |
+| signoff/ | the configurations of the converter and of the array alone, the copied limits file and the pending list |
+| tests/ | unit tests, and the planted faults (tests/faults/) that signoff applies to a copy |
+| doc/ | design review, failure notes, plots and their scripts |
 
 ![one conversion at tt](doc/conversion.png)
 
 The plot is the second conversion of the convert bench at tt on the schematic, drawn by doc/plot_conversion.py.
+
+![cdac as drawn](doc/cdac_layout.png)
+
+The array as drawn by layout/cdac.py (build/layout/cdac.gds), plotted by doc/plot_layout.py. The MSB half is on the
+west, the LSB half on the east, the bridge is the wider unit in the MSB boundary column, and the bit lines run south
+to one met1 bar per net. The floorplan, its review and the top-plate parasitic are in doc/design_review.rst.

@@ -110,3 +110,20 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Symptom: clkb_delay_ns = 3.88 at ff, 1.89 V, 0 °C, below the 4 ns to 8 ns window of clockgen (`signoff sim characterization/crossings.toml clockgen_timing --corner ff_cold_highvdd`).
 - Cause: the delay line's four stages were sized for 4.69 ns at ff_hot, and cold makes the fast corner faster still.
 - Fix: the gate capacitors of the delay line went from 1.6 µm to 1.75 µm wide. The delay is 4.13 ns at the crossing (row clkb_delay_fast_cold), 5.47 ns at tt and 7.71 ns at ss_hot (`signoff sim signoff/sar_adc.toml clockgen_timing --corner C --at temp=T` at each corner's own temperature).
+
+## cdac layout
+
+### Via enclosures of the first drawing
+- Symptom: 27 m2.5, 2 via2.5 and 137 m4.3 errors in KLayout, and Magic's met4 and met2 overlap errors on every via3 and via1 (`signoff run signoff/cdac.toml`, drc).
+- Cause: 0.3 µm met4 straps and 0.28 µm met2 lines leave less than the enclosure that via3, via1 and via2 need on two adjacent sides, and Magic draws the MiM contact 0.32 µm wide.
+- Fix: 0.34 µm straps, a 0.32 µm met2 pad at each via1, and a 0.4 µm met2 pad at the vss line's via2. The line pitch went from 0.42 µm to 0.46 µm so that the pads keep their spacing. Both decks then report zero errors.
+
+### Top-plate parasitic of the first drawing
+- Symptom: Cp_L of 6.67 fF, 29.7 % of a unit at tt and 35.2 % at ff_hot, against 5 % (cp_topl in `signoff run signoff/cdac.toml`).
+- Cause: Magic gives every met4 edge about 37 aF/µm of fringe to substrate whatever lies below, and the topl straps, bar and lead are about 190 µm of met4. A bar over the vss dummies and a vss met4 shield beside it added 0.86 fF to vss.
+- Fix: the second drawing (Floorplan review, FP1, FP3 and FP7) gives 6.32 fF, 28.2 % at tt. The row is still open and listed in signoff/pending, with the extractions that bound it in the design review.
+
+### Termination unit counted as parasitic
+- Symptom: cp_topl printed 29.6 fF, 132 % of a unit (`signoff run signoff/cdac.toml --only spec`, scratch edit of the bench).
+- Cause: term was held at AC ground to count topl's coupling to the term line, which also counted the termination unit's own MIM.
+- Fix: term follows topl like the LSB lines, because its unit is the 32nd unit of the LSB half. The MSB lines stay at AC ground.
