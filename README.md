@@ -25,26 +25,46 @@ benches and its flow are not built yet. signoff/pending lists what is open.
 
 ## Results
 
-All figures below come from one `signoff run signoff/sar_adc.toml` on the schematic with estimated wire loads
-(kind models); nothing is extracted yet and no figure comes from a model.
+Every figure below comes from one `signoff run signoff/sar_adc.toml` (SIGNOFF OPEN, 10 min 39 s wall on 8 cores,
+53 CPU-min) or `signoff run signoff/cdac.toml` (6 s), unless the row names another run. In every converter bench
+the MIM array is Magic's extraction of the drawn cdac, and the other blocks are schematics with estimated leads
+(cells/array_wires.spice). No figure comes from a model.
 
-| Row of the specification | Limit | Result | Bench and corner |
+| Row | Limit | Result | Bench, corner and source |
 |---|---|---|---|
-| Eight DC inputs at typical (function_typical) | 1.5 LSB | 1 LSB | convert, tt |
-| Eight DC inputs at every corner (dc_accuracy) | 1.5 LSB | 1 LSB (0 at ss_cold and ss_hot) | convert, tt and ff_hot |
-| Eight DC inputs at 2 MS/s, stretch | 1.5 LSB | 1 LSB | convert at 24 MHz, tt |
-| LSB-half weight error (lsb_weight) | 0.25 LSB | 0.072 LSB | cdac_weight, ss_hot, worst of wire loads at 0.8, 1.0 and 1.2 times |
-| Tracking error, full-scale step through 1 kOhm | 0.25 LSB | 0.0058 LSB | tracking, tt |
-| Input-referred noise, estimate from .noise plus kT/C | 0.5 LSB rms | 0.283 LSB rms | noise, ff_hot |
-| Noise, stretch | 0.3 LSB rms | 0.283 LSB rms | noise, ff_hot |
-| Power at 1 MS/s with reference charge and logic | 260 µW | 110.6 µW | power, tt (logic as kit cells from the Yosys netlist) |
-| Comparator offset sigma, reported | none | 1.86 mV | offset, tt, 30 mismatch samples |
+| Eight DC inputs at typical (function_typical) | 1.5 LSB | 0 LSB | convert, tt, extracted array |
+| Eight DC inputs at every corner (dc_accuracy) | 1.5 LSB | 1 LSB (0 at tt, ss_cold and ss_hot) | convert, ff_hot reads 512 for 511 and 513 for 512, extracted array |
+| Eight DC inputs at 2 MS/s, stretch | 1.5 LSB | 1 LSB | convert at 24 MHz, tt (768 for 767), extracted array |
+| Eight DC inputs at 2 MS/s at ss_cold, own stretch row | 1.5 LSB | 1 LSB | convert at 24 MHz, ss_cold (768 for 767), extracted array |
+| LSB-half weight error (lsb_weight) | 0.25 LSB | 0.041 LSB | cdac_weight, ss_cold, worst of outer leads at 0.8, 1.0 and 1.2 times, extracted array |
+| Tracking error through 1 kOhm (tracking) | 0.25 LSB | 0.022 LSB | tracking, tt, extracted array |
+| Input-referred noise (noise) | 0.5 LSB rms | 0.281 LSB rms | noise, ff_hot, extracted array |
+| Noise, stretch | 0.3 LSB rms | 0.281 LSB rms | noise, ff_hot |
+| Power at 1 MS/s (power) | 260 µW | 111.1 µW | power, tt, logic as kit cells from the Yosys netlist, extracted array |
+| Top-plate parasitic Cp_L, own row of cdac.toml | 5 % of a unit | 28.2 % at tt, 33.3 % at ff_hot, unmet | cp_topl, extracted array with top_switch's topl leg |
+| Unit matching sigma, own row | 0.17 % | 0.142 % | unit_match, tt, 30 samples of the kit's MIM mismatch |
+| Preamplifier tail margin over Vdsat, own row | 50 mV | 65.6 mV | preamp_ac, ss_cold, schematic |
+| Bootstrap largest terminal voltage at 1.89 V, own row | 1.95 V | 1.932 V | bootstrap_stress, ff_hot, schematic |
+| clkb delay at ff, 1.89 V, 0 °C, own row | 4 ns min | 4.13 ns | clockgen_timing, schematic |
+| Preamplifier recovery, own row | 20 ns | 35.6 ns, unmet | preamp_ac, ss_cold, schematic |
+| Array settling with the comparator as load, own row | 8 ns | 28.5 ns, unmet (15.4 ns to 28.5 ns) | dac_settle, tt, extracted array |
 | DNL, INL, SNDR, model agreement | 0.9 LSB, 2 LSB, 54 dB, 1 LSB | not measured | the model is not built yet |
 | Logic bench, reset test, slack and routing | 0 | not measured | the logic's benches and flow are not built yet |
 
-The codes of the convert bench sit up to one LSB below the ideal at tt and ff_hot: the inputs are at code centres,
-and the converter's systematic offset is close to half an LSB (the sampled offset alone is 0.06 LSB to 0.17 LSB,
-tracking bench); the rest of it has not been traced to a block yet.
+The comparator offset is reported without a limit. Over 30 mismatch samples (seeds 1 to 30) of the offset bench on
+the schematic (`signoff sim signoff/sar_adc.toml offset --corner C --samples 30`), seed 18 is the worst at every
+corner.
+
+| Corner | Sigma | Worst seed |
+|---|---|---|
+| tt | 1.850 mV | −5.385 mV (seed 18) |
+| ss_cold | 1.854 mV | −5.383 mV (seed 18) |
+| ss_hot | 1.857 mV | −5.384 mV (seed 18) |
+| ff_hot | 1.878 mV | −5.387 mV (seed 18) |
+
+The extracted MSB half weighs 992.62 LSB against 31 times 32 LSB of the bit 5 unit at tt (cdac_weight,
+msb_half_lsb_wire_nom), because the fringe between strap and plate that Magic extracts is 0.58 fF to 0.63 fF a
+unit depending on the bit. It shows as the 1 LSB codes at ff_hot, and it will enter the DNL once the model is built.
 
 ## Ports
 

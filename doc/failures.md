@@ -127,3 +127,8 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Symptom: cp_topl printed 29.6 fF, 132 % of a unit (`signoff run signoff/cdac.toml --only spec`, scratch edit of the bench).
 - Cause: term was held at AC ground to count topl's coupling to the term line, which also counted the termination unit's own MIM.
 - Fix: term follows topl like the LSB lines, because its unit is the 32nd unit of the LSB half. The MSB lines stay at AC ground.
+
+### MSB half heavier than 31 units of bit 5
+- Symptom: msb_half_lsb_wire_nom = 992.62 against 992 at tt, and convert at ff_hot reads 512 for 511 and 513 for 512 (`signoff run signoff/sar_adc.toml`, extracted array).
+- Cause: Magic extracts 0.58 fF to 0.63 fF a unit between top and the bottom plates depending on the bit (bit 7 0.633 fF, bit 9 0.580 fF, bit 5 0.584 fF), from where each column's strap starts and ends over the units' met3 margins.
+- Tried: running every strap across the gaps beyond its end units (scratch change of layout/cdac.py). It moved the MSB half to 993.92 and Cp_L to 7.56 fF, so it was not kept. The weights stay as drawn for now.
