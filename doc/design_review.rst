@@ -127,7 +127,7 @@ schematic of the first cut (`signoff sim signoff/sar_adc.toml BENCH --corner C`)
 Repairs to the first cut
 ------------------------
 
-Four faults of the first cut were repaired at the schematic level. Each has a note in the failure notes
+Six faults of the first cut were repaired at the schematic level. Each has a note in the failure notes
 (section Converter) with the scratch runs that separated its causes.
 
 .. list-table::
@@ -166,6 +166,19 @@ Four faults of the first cut were repaired at the schematic level. Each has a no
        residues moved by at most 0.002 LSB in a scratch copy of convert. power still exceeds a third of its
        minutes on a loaded machine.
      - DR7 and C4 under Recorded runs
+   * - C5
+     - The preamplifier's tail source kept 133 mV across it at ss_cold and 1.71 V, 32 mV above its Vdsat, and its
+       current fell 12 % below typical.
+     - The tail went from 96 µm to 288 µm and its mirror from 16 µm to 48 µm at L 1 µm, sized from the ss_cold
+       gm/ID table. preamp_ac prints the tail's Vds, Vdsat and margin.
+     - row preamp_tail_headroom at every locked corner: 65.6 mV at ss_cold (`signoff run signoff/sar_adc.toml`),
+       and every crossing in the crossings table
+   * - C6
+     - dac_settle loaded top with a small PMOS where the preamplifier adds about 150 fF, so its settling figure
+       was optimistic.
+     - The bench loads top with the preamplifier and the latch, wired as in sar_adc. Top then settles in 15.4 ns to
+       28.5 ns, held up by the preamplifier's recovery through its input device, against the 8 ns budget.
+     - row array_settling, open in signoff/pending
 
 Recorded runs
 -------------
@@ -210,7 +223,9 @@ DR1: 24 MHz at ss_cold
   eight exactly at both clocks (`signoff sim signoff/sar_adc.toml convert --corner ff_hot`).
 
 DR7: wall time of a whole sign-off run
-  `signoff run signoff/sar_adc.toml` on the first cut, SIGNOFF OPEN both times: 1074 s on 8 cores and 2274 s with
+  With the drawn array, the repairs and the own rows, `signoff run signoff/sar_adc.toml` took 10 min 39 s on
+  8 cores (53 CPU-min, SIGNOFF OPEN, the planted fault included) and `signoff run signoff/cdac.toml` 6 s. On the
+  first cut, SIGNOFF OPEN both times: 1074 s on 8 cores and 2274 s with
   `taskset -c 0,1 signoff run signoff/sar_adc.toml -j 2`. The gate-level power bench is the longest single run
   (about 17 min on one core), so it sets the wall time on 8 cores. The model, the linearity and agreement benches,
   the logic's benches and flow, the drawn array and the faults are not in these runs yet.

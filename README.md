@@ -64,7 +64,8 @@ corner.
 
 The extracted MSB half weighs 992.62 LSB against 31 times 32 LSB of the bit 5 unit at tt (cdac_weight,
 msb_half_lsb_wire_nom), because the fringe between strap and plate that Magic extracts is 0.58 fF to 0.63 fF a
-unit depending on the bit. It shows as the 1 LSB codes at ff_hot, and it will enter the DNL once the model is built.
+unit depending on the bit. It is the likely cause of the two codes one high at midscale at ff_hot, where the MIM is smallest, and it will
+enter the DNL once the model is built.
 
 ## Ports
 
