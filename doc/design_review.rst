@@ -128,7 +128,8 @@ Repairs to the first cut
 ------------------------
 
 Six faults of the first cut were repaired at the schematic level. Each has a note in the failure notes
-(section Converter) with the scratch runs that separated its causes.
+(sections converter and preamp, and Settling of top slowed by the comparator) with the runs that separated its
+causes.
 
 .. list-table::
    :header-rows: 1

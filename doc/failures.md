@@ -42,7 +42,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 ### clkb delay under 4 ns at fast, cold and high supply
 - Symptom: clkb followed clk by 3.88 ns at ff, 1.89 V and 0 °C, below the 4 ns lower bound of clockgen (`signoff sim characterization/crossings.toml clockgen_timing --corner ff_cold_highvdd`). The locked corners give 4.69 ns to 7.24 ns.
 - Cause: the delay line is fastest with fast transistors, high supply and low temperature together, a combination that no locked corner holds.
-- Fix: none yet. The latch's decision is still held 1.62 ns before clkb rises there (clk_to_cmp_ns 2.25 in latch_delay at the same crossing), against the 1 ns it needs.
+- Fix: the gate capacitors of the delay line went from 1.6 µm to 1.75 µm wide. The delay is 4.13 ns at the crossing (row clkb_delay_fast_cold), 5.47 ns at tt and 7.71 ns at ss_hot (`signoff sim signoff/sar_adc.toml clockgen_timing --corner C --at temp=T` at each corner's own temperature). Before the change the latch's decision was still held 1.62 ns before clkb rose there (clk_to_cmp_ns 2.25 in latch_delay at the same crossing), against the 1 ns it needs.
 
 ## cdac, dac_switch and top_switch
 
@@ -106,10 +106,6 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Cause: in convert, chgtol=1e-16 doubled the number of time steps around every edge, and 77 % of the simulated time was stepped at the 0.5 ns maximum. In both benches 1.5 µs of the run went to the supply ramp and reset before the first conversion.
 - Fix: convert sets `.option chgtol=1e-14` for itself, because its logic is a cosim model without charge nodes, and power keeps 1e-16. Both take a 2 ns maximum step, and the supply ramps in 0.3 µs with reset released at 0.55 µs. power also uses KLU. The residues of a scratch copy of convert moved by at most 0.002 LSB. convert at tt dropped to 297 CPU-s for both runs, but power still took 655 CPU-s to 782 CPU-s and 11 min to 15 min of wall time on a loaded machine (`signoff sim signoff/sar_adc.toml power --corner tt`), against 10 min. Its gate-level logic still forces short steps at every clkb edge, so this stays open.
 
-### clkb delay under 4 ns at the fast cold crossing
-- Symptom: clkb_delay_ns = 3.88 at ff, 1.89 V, 0 °C, below the 4 ns to 8 ns window of clockgen (`signoff sim characterization/crossings.toml clockgen_timing --corner ff_cold_highvdd`).
-- Cause: the delay line's four stages were sized for 4.69 ns at ff_hot, and cold makes the fast corner faster still.
-- Fix: the gate capacitors of the delay line went from 1.6 µm to 1.75 µm wide. The delay is 4.13 ns at the crossing (row clkb_delay_fast_cold), 5.47 ns at tt and 7.71 ns at ss_hot (`signoff sim signoff/sar_adc.toml clockgen_timing --corner C --at temp=T` at each corner's own temperature).
 
 ## cdac layout
 
