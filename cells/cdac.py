@@ -6,7 +6,7 @@
 UNIT = "sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2"
 BRIDGE_W = 3.80
 BRIDGE_L = 2.8
-BRIDGE_PASS = {'cu_msb': '23.04 fF', 'cu_lsb': '23.04 fF', 'cp_l': '6.72 fF', 'c(top, topl)': '0.68 fF', 'cb': '23.32 fF'}
+BRIDGE_PASS = {'cu_msb': '23.04 fF', 'cu_lsb': '23.13 fF', 'cp_l': '5.52 fF', 'c(top, topl)': '0.59 fF', 'cb': '23.36 fF'}
 DUMMIES = 36
 
 

@@ -23,9 +23,12 @@ ENCLOSURE = 0.3
 PLATE = UNIT + 2 * ENCLOSURE
 ROW_GAP = 1.2
 CHANNEL = 3.0
-PITCH_X = PLATE + CHANNEL
 PITCH_Y = PLATE + ROW_GAP
-COLUMNS = ROWS = 10
+
+# space west of each column: msb channels, a wider boundary channel that keeps the lsb lines 1.2 um
+# from the bridge plate, then the lsb half with plate spacing around a channel for bot4
+SPACE = [0.0, CHANNEL, CHANNEL, CHANNEL, CHANNEL, 3.8, ROW_GAP, 2.8, ROW_GAP, CHANNEL]
+COLUMN_X = [sum(SPACE[: column + 1]) + PLATE * column for column in range(10)]
 
 # bit lines in a channel, counted from the plate edge
 LINE_WIDTH = 0.28
@@ -41,8 +44,7 @@ BAR_PITCH = 0.6
 BAR_TOP = -1.0
 BOTTOM_NETS = ["bot9", "bot8", "bot7", "bot6", "bot5", "bot4", "bot3", "bot2", "bot1", "bot0", "term"]
 
-# msb half in local (column, row), column 3 against the boundary and row 0 to the south;
-# the lsb half is its mirror image with bit b + 5 mapped to bit b and the bridge to the termination unit
+# msb half in local (column, row), column 3 against the boundary and row 0 to the south
 MSB_SLOTS = {
     "bot7": [(0, 2), (3, 2), (0, 5), (3, 5)],
     "bot6": [(1, 3), (2, 4)],
@@ -51,8 +53,21 @@ MSB_SLOTS = {
     "bot8": [(2, 3), (1, 4), (0, 3), (3, 4), (0, 0), (3, 7), (3, 1), (0, 6)],
 }
 MSB_SLOTS["bot9"] = sorted({(i, j) for i in range(4) for j in range(8)} - {slot for slots in MSB_SLOTS.values() for slot in slots})
-LSB_NET = {"bot9": "bot4", "bot8": "bot3", "bot7": "bot2", "bot6": "bot1", "bot5": "bot0", "bridge": "term"}
 
+# lsb half by column, rows 1 to 8 from the south. Units of one bit that follow each other in a column
+# share one met3 plate, so the topl strap crosses no bare gap there. Columns 5 and 8 are point images
+# of each other about the centre of the half, so every bit keeps its centroid there, and bit 4 fills
+# the two middle columns. term faces the bridge, because a bit line or plate there would couple to top.
+LSB_COLUMNS = {
+    5: ["bot3", "bot3", "bot1", "term", "bot2", "bot2", "bot3", "bot3"],
+    6: ["bot4"] * 8,
+    7: ["bot4"] * 8,
+    8: ["bot3", "bot3", "bot2", "bot2", "bot0", "bot1", "bot3", "bot3"],
+}
+
+# the side of each column's tabs; bot4 runs down the middle of the channel between columns 6 and 7
+TAB_SIDE = {1: -1, 2: -1, 3: -1, 4: -1, 5: -1, 6: 1, 7: -1, 8: 1}
+MIDDLE_LINE = 1.4
 
 def rect(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
@@ -69,7 +84,7 @@ def label(cell, layer, text, x, y, x0, y0, x1, y1):
 
 
 def plate_origin(column, row):
-    return column * PITCH_X, row * PITCH_Y
+    return COLUMN_X[column], row * PITCH_Y
 
 
 def placement():
@@ -78,7 +93,9 @@ def placement():
     for net, positions in MSB_SLOTS.items():
         for i, j in positions:
             slots[(1 + i, 1 + j)] = net
-            slots[(8 - i, 1 + j)] = LSB_NET[net]
+    for column, nets in LSB_COLUMNS.items():
+        for row, net in enumerate(nets, start=1):
+            slots[(column, row)] = net
     assert len(slots) == 64
     return slots
 
@@ -108,29 +125,55 @@ def draw(bridge_width, bridge_length):
         if net not in order:
             order.append(net)
 
-    # bit lines: msb columns feed the channel to their west, lsb columns the channel to their east
-    line_x = {}
-    for column, nets in lines.items():
-        nets.sort(key=BOTTOM_NETS.index)
-        for index, net in enumerate(nets):
-            offset = LINE_FIRST + LINE_PITCH * index
-            x, _ = plate_origin(column, 0)
-            line_x[(column, net)] = x - offset if column <= 4 else x + PLATE + offset
-    for (column, row), net in slots.items():
+    # one met3 plate for each run of one bit in an lsb column, with one tab
+    tabs = []
+    for (column, row), net in sorted(slots.items()):
         if net == "bridge":
             continue
+        if column <= 4:
+            tabs.append((column, row, net))
+            continue
+        if row > 1 and slots[(column, row - 1)] == net:
+            x, y = plate_origin(column, row)
+            rect(cell, MET3, x, y - ROW_GAP, x + PLATE, y)
+        # column 7 takes its tab at the northern end, so it never faces the tab of column 6
+        if column == 7:
+            if row == 8 or slots[(column, row + 1)] != net:
+                tabs.append((column, row, net))
+        elif row == 1 or slots[(column, row - 1)] != net:
+            tabs.append((column, row, net))
+
+    # bit lines: msb columns and column 5 feed the channel to their west, column 8 the one to its east,
+    # and columns 6 and 7 share the bot4 line between them
+    line_x = {}
+    for column, nets in lines.items():
+        x, _ = plate_origin(column, 0)
+        if column <= 4:
+            nets.sort(key=BOTTOM_NETS.index)
+            for index, net in enumerate(nets):
+                line_x[(column, net)] = x - LINE_FIRST - LINE_PITCH * index
+        elif column in (5, 8):
+            nets.sort(key=BOTTOM_NETS.index)
+            for index, net in enumerate(nets):
+                offset = LINE_FIRST + LINE_PITCH * index
+                line_x[(column, net)] = x - offset if column == 5 else x + PLATE + offset
+        else:
+            line_x[(column, "bot4")] = plate_origin(6, 0)[0] + PLATE + MIDDLE_LINE
+    tab_rows = {}
+    for column, row, net in tabs:
         x, y = plate_origin(column, row)
         tab_y = y + PLATE / 2
         xl = line_x[(column, net)]
-        edge = x if column <= 4 else x + PLATE
-        rect(cell, MET3, edge, tab_y - TAB_WIDTH / 2, xl + (-1 if column <= 4 else 1) * (VIA / 2 + 0.065), tab_y + TAB_WIDTH / 2)
+        side = TAB_SIDE[column]
+        edge = x if side < 0 else x + PLATE
+        rect(cell, MET3, edge, tab_y - TAB_WIDTH / 2, xl + side * (VIA / 2 + 0.065), tab_y + TAB_WIDTH / 2)
         via(cell, VIA2, xl, tab_y)
+        tab_rows[(column, net)] = max(tab_rows.get((column, net), 0), row)
 
     bar_y = {net: BAR_TOP - BAR_PITCH * index for index, net in enumerate(BOTTOM_NETS)}
     bar_span = {}
     for (column, net), xl in line_x.items():
-        top_row = max(row for (c, row), n in slots.items() if c == column and n == net)
-        _, y = plate_origin(column, top_row)
+        _, y = plate_origin(column, tab_rows[(column, net)])
         rect(cell, MET2, xl - LINE_WIDTH / 2, y + PLATE / 2 + TAB_WIDTH / 2, xl + LINE_WIDTH / 2, bar_y[net] - 0.15)
         via(cell, VIA1, xl, bar_y[net])
         rect(cell, MET2, xl - 0.16, bar_y[net] - 0.16, xl + 0.16, bar_y[net] + 0.16)
@@ -157,7 +200,7 @@ def draw(bridge_width, bridge_length):
     bridge_via_x = x + ENCLOSURE + bridge_width - 0.14 - VIA / 2 - 0.02
     bridge_via_y = y + PLATE / 2
     via(cell, VIA3, bridge_via_x, bridge_via_y)
-    lsb_strap = plate_origin(9 - bridge_column, 0)[0] + PLATE / 2
+    lsb_strap = plate_origin(bridge_column + 1, 0)[0] + PLATE / 2
     rect(cell, MET4, bridge_via_x - 0.165, bridge_via_y - STRAP / 2, lsb_strap, bridge_via_y + STRAP / 2)
 
     # straps: msb columns up to the top bar in the row gap north of the core, lsb columns to the
@@ -215,14 +258,14 @@ def draw(bridge_width, bridge_length):
         x, y = plate_origin(column, row)
         if row in (0, 9) and column < 9 and (row, column) != (9, 4):
             ym = y + PLATE / 2
-            rect(cell, MET3, x + PLATE, ym - 0.3, x + PITCH_X, ym + 0.3)
+            rect(cell, MET3, x + PLATE, ym - 0.3, COLUMN_X[column + 1], ym + 0.3)
         if column in (0, 9) and row < 9:
             xm = x + PLATE / 2
             rect(cell, MET3, xm - 0.3, y + PLATE, xm + 0.3, y + PITCH_Y)
 
     # vss line down the west side of the boundary channel, between the bridge and the lsb half,
     # joined to the ring at the south
-    shield_x = plate_origin(4, 0)[0] + PLATE + 1.1
+    shield_x = plate_origin(4, 0)[0] + PLATE + 0.9
     south = PLATE / 2
     north = plate_origin(0, 9)[1]
     rect(cell, MET2, shield_x - 0.15, south - 0.15, shield_x + 0.15, north)
