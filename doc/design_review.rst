@@ -631,8 +631,8 @@ notes and the coefficients of the kit's Magic technology file, except where a ru
      - Tabs cannot reach five or six lines in a 2 µm channel, because Magic keeps met3 1.34 µm from an unrelated
        capm.
      - high
-     - 3.0 µm channels with at most four lines at a 0.46 µm pitch. MSB units tab west and LSB units east, so no
-       channel serves both halves.
+     - Channels of 2.8 µm to 3.8 µm with at most four lines at a 0.46 µm pitch, every tab ending 1.2 µm or more
+       from the next plate. No channel serves both halves.
      - DRC in KLayout and Magic, zero errors
    * - FP5
      - 0.3 µm straps do not enclose a via3 (m4.3 and Magic's MiM contact).
@@ -644,7 +644,7 @@ notes and the coefficients of the kit's Magic technology file, except where a ru
        lines, where a coupling counts 32 times more than on topl.
      - high
      - The two via3 of FP3. The vss met2 line runs down the west side of the boundary channel, between the bridge
-       and the LSB half, and the boundary channel carries no bit line.
+       and the LSB lines, which keep 1.2 µm from the bridge's plate, and the LSB unit facing the bridge is term.
      - DRC, LVS, lsb_weight
    * - FP7
      - top and topl pins on opposite edges leave top_switch far from one of them.
@@ -688,15 +688,17 @@ wire = 0.8, 1.0 and 1.2 in cdac_weight.
 Units and grid
   Every unit is a cap_mim_m3_1 of 3.2 µm by 3.2 µm. The capm plate is the top plate and its met3 plate, 0.3 µm
   larger on each side, is the bottom plate. Rows are 5.0 µm apart (1.2 µm between met3 plates, the capm.2b
-  spacing) and columns 6.8 µm apart, which leaves 3.0 µm channels for the bit lines. The 8 by 8 core sits in a
-  ring of 36 dummy units whose plates are both on vss. Each dummy's capm is tied by a via3 and a met4 pad to an
+  spacing). The MSB columns are 6.8 µm apart, which leaves 3.0 µm channels for the bit lines. The LSB columns are
+  packed at the 1.2 µm plate spacing except for a 2.8 µm channel between the two middle ones, and units of one bit
+  that follow each other in an LSB column share one met3 plate. The boundary channel between the halves is
+  3.8 µm wide and the channel east of the LSB half 3.0 µm. The 8 by 8 core sits in a ring of 36 dummy units whose
+  plates are both on vss. Each dummy's capm is tied by a via3 and a met4 pad to an
   outward met3 tab of its own plate, and the dummy plates are joined by met3 links across the gaps.
 
 Placement
-  The MSB half takes the four western columns and the LSB half the four eastern ones, as mirror images. The slot
-  map of the MSB half is given below, with x counted from the west and y from the south; in the LSB half bit b + 5
-  becomes bit b and the bridge becomes the termination unit. Every bit with two or more units has its centroid at
-  the centre of its half.
+  The MSB half takes the four western columns and the LSB half the four eastern ones. The slot map of the MSB half
+  is given below, with x counted from the west and y from the south. Every bit with two or more units has its
+  centroid at the centre of its half.
 
   ======  ===================================================================
   bit     slots (x, y)
@@ -709,18 +711,34 @@ Placement
   bridge  (3, 3)
   ======  ===================================================================
 
+  The LSB half is laid out by column, rows 1 to 8 from the south. Its outer columns are point images of each other
+  about the centre of the half, bit 4 fills the two middle columns, and the termination unit faces the bridge,
+  because a switched bit line or plate beside the bridge's met3 plate couples to top, where a coupling counts
+  32 times more than on topl.
+
+  ==========  ================================================
+  column      rows 1 to 8
+  ==========  ================================================
+  5 (west)    bot3 bot3 bot1 term bot2 bot2 bot3 bot3
+  6           bot4 on one plate
+  7           bot4 on one plate
+  8 (east)    bot3 bot3 bot2 bot2 bot0 bot1 bot3 bot3
+  ==========  ================================================
+
 Bottom plates
-  An MSB unit is joined by a met3 tab to a met2 line in the channel on its west side, an LSB unit to one on its
-  east side, so the boundary channel between the halves carries no bit line. A channel holds at most four lines
-  at a 0.46 µm pitch. The lines run south through the channels of the dummy ring to one met1 bar per net (bot9 to
+  Each MSB unit, and each plate of the LSB half, is joined by a met3 tab to a met2 line in a channel. MSB units
+  and LSB column 5 tab west, LSB column 8 east, and the two bot4 plates tab into the middle channel from either
+  side at opposite ends. A channel holds at most four lines at a 0.46 µm pitch, and every tab ends at least 1.2 µm
+  from the next plate. The LSB lines in the boundary channel keep 1.2 µm from the bridge's plate, with the vss
+  line between them. The lines run south through the channels of the dummy ring to one met1 bar per net (bot9 to
   bot0 and term) below the ring, which carries the pin. No met2 runs under a plate.
 
 Top plates and pins
   Each unit has a via3 on its capm and a 0.34 µm met4 strap along its column. The MSB straps join a bar in the row
   gap north of the core, and the LSB straps join a bar over the northern core row. Both pins are on the northern
   edge: top leaves through the channel west of the MSB boundary column and topl through the boundary channel, with
-  the dummy above the boundary column between them. A vss met2 line runs down the west side of the boundary
-  channel, between the bridge and the LSB half.
+  the dummy above the MSB boundary column between them. A vss met2 line runs down the west side of the boundary
+  channel, between the bridge and the LSB lines.
 
 Bridge
   The bridge sits in the MSB boundary column. Its capm is on topl and its met3 plate on top. Its capm is 2.8 µm
@@ -742,30 +760,35 @@ Bridge
 Top-plate parasitic
   cp_topl (`signoff run signoff/cdac.toml`, extracted) drives topl with top, bot4 to bot0 and term following it,
   so that the current into topl is its capacitance to vss, substrate and the MSB lines, and adds top_switch's topl
-  leg. Two drawings were extracted.
+  leg. Three drawings were extracted.
 
   ======================================================  ============  ===========  ============
   drawing                                                 Cp_L at tt    % at tt      % at ff_hot
   ======================================================  ============  ===========  ============
   1. floorplan as reviewed, topl bar over the north        6.67 fF       29.7         35.2
      dummies, topl pin on the east edge, vss met4 shield
-  2. FP1, FP3 and FP7 applied (drawn now)                  6.32 fF       28.2         33.3
+  2. FP1, FP3 and FP7 applied                              6.32 fF       28.2         33.3
+  3. LSB half packed, shared plates (drawn now)            5.12 fF       22.8         26.9
   ======================================================  ============  ===========  ============
 
   The first drawing's figure was taken with the MSB lines and term following topl. In the second, 5.06 fF of
   the extracted total is topl to substrate and 0.65 fF topl to vss, and the topl leg of top_switch is 0.565 fF.
+  The third packs the LSB half, as the block extractions below suggested.
   Magic gives a met4 edge about 37 aF/µm of fringe to substrate (defaultperimeter of metal4), whatever lies
   below it, so the straps that join 33 capm plates, about 150 µm of met4, carry most of it. Extractions of
   a 4 by 8 block with the same unit showed 6.05 fF to substrate at the drawn 6.8 µm column pitch, 4.65 fF at
   5.0 µm, 3.81 fF with the plates of a column merged and 3.24 fF with merged plates at the minimum 4.04 µm capm
   pitch, against 0.45 fF with a via pad on each unit and no strap. Even the densest LSB half would leave about
-  14 % of a unit at tt, so the 5 % row stays open in signoff/pending with the second drawing's figure. A bridge
+  14 % of a unit at tt, so after three drawings the 5 % row stays open in signoff/pending with the third
+  drawing's figure. A bridge
   that counts Cp_L keeps the converter's weights, and lsb_weight holds on the extracted array.
 
 Bridge passes
   `make bridge` on the second drawing: pass 1 drew 3.77 µm and wanted 3.80 µm, pass 2 drew 3.80 µm and wanted
-  3.80 µm (cu_msb 23.04 fF, cu_lsb 23.04 fF, cp_l 6.72 fF, c(top, topl) 0.68 fF, bridge MIM 23.32 fF).
+  3.80 µm. On the third drawing, pass 1 drew 3.80 µm and wanted 3.81 µm, one step, so the loop stopped (cu_msb
+  23.04 fF, cu_lsb 23.13 fF, cp_l 5.52 fF, c(top, topl) 0.59 fF, bridge MIM 23.36 fF).
 
 lsb_weight on the extracted array
   `signoff sim signoff/sar_adc.toml cdac_weight --corner C`, extracted array, worst of the outer lead estimates at
-  0.8, 1.0 and 1.2 times: 0.036 LSB at tt, 0.041 LSB at ss_cold, 0.040 LSB at ss_hot and 0.025 LSB at ff_hot.
+  0.8, 1.0 and 1.2 times, third drawing: 0.034 LSB at tt, 0.040 LSB at ss_cold, 0.039 LSB at ss_hot and 0.024 LSB
+  at ff_hot.

@@ -41,7 +41,7 @@ the MIM array is Magic's extraction of the drawn cdac, and the other blocks are 
 | Input-referred noise (noise) | 0.5 LSB rms | 0.281 LSB rms | noise, ff_hot, extracted array |
 | Noise, stretch | 0.3 LSB rms | 0.281 LSB rms | noise, ff_hot |
 | Power at 1 MS/s (power) | 260 µW | 111.1 µW | power, tt, logic as kit cells from the Yosys netlist, extracted array |
-| Top-plate parasitic Cp_L, own row of cdac.toml | 5 % of a unit | 28.2 % at tt, 33.3 % at ff_hot, unmet | cp_topl, extracted array with top_switch's topl leg |
+| Top-plate parasitic Cp_L, own row of cdac.toml | 5 % of a unit | 22.8 % at tt, 26.9 % at ff_hot, unmet | cp_topl, extracted array with top_switch's topl leg |
 | Unit matching sigma, own row | 0.17 % | 0.142 % | unit_match, tt, 30 samples of the kit's MIM mismatch |
 | Preamplifier tail margin over Vdsat, own row | 50 mV | 65.6 mV | preamp_ac, ss_cold, schematic |
 | Bootstrap largest terminal voltage at 1.89 V, own row | 1.95 V | 1.932 V | bootstrap_stress, ff_hot, schematic |

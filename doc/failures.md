@@ -117,7 +117,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 ### Top-plate parasitic of the first drawing
 - Symptom: Cp_L of 6.67 fF, 29.7 % of a unit at tt and 35.2 % at ff_hot, against 5 % (cp_topl in `signoff run signoff/cdac.toml`).
 - Cause: Magic gives every met4 edge about 37 aF/µm of fringe to substrate whatever lies below, and the topl straps, bar and lead are about 190 µm of met4. A bar over the vss dummies and a vss met4 shield beside it added 0.86 fF to vss.
-- Fix: the second drawing (Floorplan review, FP1, FP3 and FP7) gives 6.32 fF, 28.2 % at tt. The row is still open and listed in signoff/pending, with the extractions that bound it in the design review.
+- Fix: the second drawing (Floorplan review, FP1, FP3 and FP7) gives 6.32 fF, 28.2 % at tt, and the third, with the LSB half packed and runs of one bit on one plate, 5.12 fF, 22.8 % at tt and 26.9 % at ff_hot. The row is still open and listed in signoff/pending, with the extractions that bound it in the design review.
 
 ### Termination unit counted as parasitic
 - Symptom: cp_topl printed 29.6 fF, 132 % of a unit (`signoff run signoff/cdac.toml --only spec`, scratch edit of the bench).
@@ -128,3 +128,8 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Symptom: msb_half_lsb_wire_nom = 992.62 against 992 at tt, and convert at ff_hot reads 512 for 511 and 513 for 512 (`signoff run signoff/sar_adc.toml`, extracted array).
 - Cause: Magic extracts 0.58 fF to 0.63 fF a unit between top and the bottom plates depending on the bit (bit 7 0.633 fF, bit 9 0.580 fF, bit 5 0.584 fF), from where each column's strap starts and ends over the units' met3 margins.
 - Tried: running every strap across the gaps beyond its end units (scratch change of layout/cdac.py). It moved the MSB half to 993.92 and Cp_L to 7.56 fF, so it was not kept. The weights stay as drawn for now.
+
+### bit 4 plate beside the bridge
+- Symptom: lsb_half_error_lsb of 0.24 LSB to 0.31 LSB, over the 0.25 LSB of lsb_weight at tt and ff_hot, on a first version of the third drawing (`signoff sim signoff/sar_adc.toml cdac_weight --corner C`, extracted array).
+- Cause: the bot4 plate of the packed LSB half faced the bridge's met3 plate, which is on top, across the boundary channel, and Magic extracted 0.15 fF between bot4 and top. A coupling straight onto top counts 32 times more than one on topl.
+- Fix: the LSB column beside the bridge holds term at the bridge's row and the smaller bits elsewhere, with their lines 1.2 µm from the bridge's plate behind the vss line. bot4 to top is then below 0.001 fF, and lsb_weight is 0.040 LSB at worst.
