@@ -224,8 +224,9 @@ DR1: 24 MHz at ss_cold
   eight exactly at both clocks (`signoff sim signoff/sar_adc.toml convert --corner ff_hot`).
 
 DR7: wall time of a whole sign-off run
-  With the drawn array, the repairs and the own rows, `signoff run signoff/sar_adc.toml` took 10 min 39 s on
-  8 cores (53 CPU-min, SIGNOFF OPEN, the planted fault included) and `signoff run signoff/cdac.toml` 6 s. On the
+  With the second drawing of the array, the repairs and the own rows, `signoff run signoff/sar_adc.toml` took
+  10 min 39 s alone on 8 cores (53 CPU-min, SIGNOFF OPEN, the planted fault included), and with the third drawing
+  17 min 38 s (58 CPU-min) while a second whole run shared the cores. `signoff run signoff/cdac.toml` takes 6 s. On the
   first cut, SIGNOFF OPEN both times: 1074 s on 8 cores and 2274 s with
   `taskset -c 0,1 signoff run signoff/sar_adc.toml -j 2`. The gate-level power bench is the longest single run
   (about 17 min on one core), so it sets the wall time on 8 cores. The model, the linearity and agreement benches,

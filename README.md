@@ -25,8 +25,9 @@ benches and its flow are not built yet. signoff/pending lists what is open.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/sar_adc.toml` (SIGNOFF OPEN, 10 min 39 s wall on 8 cores,
-53 CPU-min) or `signoff run signoff/cdac.toml` (6 s), unless the row names another run. In every converter bench
+Every figure below comes from one `signoff run signoff/sar_adc.toml` (SIGNOFF OPEN, 58 CPU-min, 17 min 38 s wall
+on 8 cores shared with a second whole run) or `signoff run signoff/cdac.toml` (6 s), unless the row names another
+run. Alone on 8 cores, the whole sar_adc run took 10 min 39 s (53 CPU-min) with the second drawing of the array. In every converter bench
 the MIM array is Magic's extraction of the drawn cdac, and the other blocks are schematics with estimated leads
 (cells/array_wires.spice). No figure comes from a model.
 
@@ -36,11 +37,11 @@ the MIM array is Magic's extraction of the drawn cdac, and the other blocks are 
 | Eight DC inputs at every corner (dc_accuracy) | 1.5 LSB | 1 LSB (0 at tt, ss_cold and ss_hot) | convert, ff_hot reads 512 for 511 and 513 for 512, extracted array |
 | Eight DC inputs at 2 MS/s, stretch | 1.5 LSB | 1 LSB | convert at 24 MHz, tt (768 for 767), extracted array |
 | Eight DC inputs at 2 MS/s at ss_cold, own stretch row | 1.5 LSB | 1 LSB | convert at 24 MHz, ss_cold (768 for 767), extracted array |
-| LSB-half weight error (lsb_weight) | 0.25 LSB | 0.041 LSB | cdac_weight, ss_cold, worst of outer leads at 0.8, 1.0 and 1.2 times, extracted array |
-| Tracking error through 1 kOhm (tracking) | 0.25 LSB | 0.022 LSB | tracking, tt, extracted array |
+| LSB-half weight error (lsb_weight) | 0.25 LSB | 0.040 LSB | cdac_weight, ss_cold, worst of outer leads at 0.8, 1.0 and 1.2 times, extracted array |
+| Tracking error through 1 kOhm (tracking) | 0.25 LSB | 0.014 LSB | tracking, tt, extracted array |
 | Input-referred noise (noise) | 0.5 LSB rms | 0.281 LSB rms | noise, ff_hot, extracted array |
 | Noise, stretch | 0.3 LSB rms | 0.281 LSB rms | noise, ff_hot |
-| Power at 1 MS/s (power) | 260 µW | 111.1 µW | power, tt, logic as kit cells from the Yosys netlist, extracted array |
+| Power at 1 MS/s (power) | 260 µW | 111.2 µW | power, tt, logic as kit cells from the Yosys netlist, extracted array |
 | Top-plate parasitic Cp_L, own row of cdac.toml | 5 % of a unit | 22.8 % at tt, 26.9 % at ff_hot, unmet | cp_topl, extracted array with top_switch's topl leg |
 | Unit matching sigma, own row | 0.17 % | 0.142 % | unit_match, tt, 30 samples of the kit's MIM mismatch |
 | Preamplifier tail margin over Vdsat, own row | 50 mV | 65.6 mV | preamp_ac, ss_cold, schematic |
