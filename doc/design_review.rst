@@ -536,7 +536,7 @@ C4: run time of convert and power
   ran about 14 processes. The logic's cells need chgtol=1e-16, which keeps power's time steps short at every clkb
   edge. Their `minutes` in signoff/sar_adc.toml are therefore 45 for power and 30 for convert, three times the
   longest run seen on a loaded machine, so that each finishes within a third of its time-out. `make` runs only the
-  typical set (tracking, noise, cdac_weight and convert at tt, about 4 min on an idle machine), one bench at a time
+  typical set (tracking, noise, cdac_weight and convert at tt, 4.8 min on an idle machine with the views built), one bench at a time
   with each command echoed, and power, the offset samples and the other corners are the targets power, offset,
   corners and long.
 

@@ -101,14 +101,15 @@ asynchronously.
 ## Commands
 
 ```
-make          # builds every view, then prints the typical figures bench by bench (about 4 min)
+make          # builds every view, then prints the typical figures bench by bench (about 5 min)
 make test     # the test command: views, unit tests, signoff run of cdac.toml and sar_adc.toml, signoff/pending
 ```
 
 `make` builds the gm/ID and delay tables (characterization/), the Verilator library for d_cosim (build/rtl/), the
 Yosys netlist of the logic in kit cells (build/logic/) and the array's GDS (build/layout/cdac.gds), then runs
 tracking, noise, cdac_weight and convert at tt one after another, echoing each command and printing its figures as
-it ends. Longer sets are targets of their own: `make power` (gate-level power at tt, 11 min to 15 min), `make
+it ends (4.8 min with the views built, on an idle machine, and about 1.5 min more for the views on a fresh clone).
+Longer sets are targets of their own: `make power` (gate-level power at tt, 11 min to 15 min), `make
 offset` (30 mismatch samples), `make corners` (the converter benches at ss_cold, ss_hot and ff_hot) and `make long`
 (all three). `make bridge` resizes the bridge from the extracted array and rewrites cells/cdac.py and
 cells/cdac.spice. `make plot` redraws doc/conversion.png and doc/cdac_layout.png.
@@ -135,7 +136,8 @@ listed in signoff/pending.
 
 ![one conversion at tt](doc/conversion.png)
 
-The plot is the second conversion of the convert bench at tt on the schematic, drawn by doc/plot_conversion.py.
+The plot is the second conversion of the convert bench at tt, with the blocks as schematics and the array as extracted
+(`make` run, build/signoff/typical-convert), drawn by doc/plot_conversion.py.
 
 ![cdac as drawn](doc/cdac_layout.png)
 
