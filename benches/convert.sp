@@ -32,9 +32,8 @@ xadc vdd 0 vin vrefp vrefn vcm ibias clk rst_n start
 * the logic here is a cosim model with no charge nodes, so the default chgtol serves. the 1e-16 of the
 * spice options, set for the gate-level logic of power, doubled the time steps and moved no residue
 * by more than 0.002 lsb. the 2 ns maximum step only covers the settled stretches.
-* the last eoc falls one cycle later than twelve a conversion, because a start from hold tracks three cycles
 .option chgtol=1e-14
-.tran 0.5n {trun+8*tc+4*tclk} 0 2n
+.tran 0.5n {trun+8*tc+3*tclk} 0 2n
 
 .control
 save v(eoc) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)

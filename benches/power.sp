@@ -23,8 +23,7 @@ xadc vdd 0 vin vrefp vrefn vcm ibias clk rst_n start
 
 * klu factors this matrix faster than the default sparse solver, and power has no .noise
 .option klu
-* a start from hold tracks three cycles, so the last eoc falls one cycle later than twelve a conversion
-.tran 0.5n {trun+3*tc+4*tclk} 0 2n
+.tran 0.5n {trun+3*tc+3*tclk} 0 2n
 
 .control
 save v(eoc) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)

@@ -6,7 +6,7 @@
 UNIT = "sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2"
 BRIDGE_W = 3.80
 BRIDGE_L = 2.8
-BRIDGE_PASS = {'cu_msb': '23.04 fF', 'cu_lsb': '23.13 fF', 'cp_l': '5.52 fF', 'c(top, topl)': '0.59 fF', 'cb': '23.36 fF'}
+BRIDGE_PASS = {'cu_msb': '23.04 fF', 'cu_lsb': '23.13 fF', 'cp_l': '5.79 fF', 'c(top, topl)': '0.59 fF', 'cb': '23.37 fF'}
 DUMMIES = 36
 
 
@@ -30,7 +30,7 @@ def main():
     lines += ["* termination", f"xterm topl term {UNIT}", "",
               "* bridge, capm on topl and met3 plate on top",
               "* cb = cu_msb (32 cu_lsb + cp_l) / (32 cu_lsb - cu_msb) - c(top, topl), with the units' own",
-              "* fringe in cu and the outer lead estimates of array_wires in cp_l and c(top, topl).",
+              "* fringe in cu and the outer wire estimates of array_wires in cp_l and c(top, topl).",
               "* last pass of layout/bridge.py on the extracted array at tt: " + ", ".join(f"{key} {value}" for key, value in BRIDGE_PASS.items()),
               f"xbridge topl top sky130_fd_pr__cap_mim_m3_1 w={BRIDGE_W:.2f} l={BRIDGE_L:.2f}", "",
               "* dummy ring around the 8 x 8 core"]

@@ -89,8 +89,8 @@ xterm topl term sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * bridge, capm on topl and met3 plate on top
 * cb = cu_msb (32 cu_lsb + cp_l) / (32 cu_lsb - cu_msb) - c(top, topl), with the units' own
-* fringe in cu and the outer lead estimates of array_wires in cp_l and c(top, topl).
-* last pass of layout/bridge.py on the extracted array at tt: cu_msb 23.04 fF, cu_lsb 23.13 fF, cp_l 5.52 fF, c(top, topl) 0.59 fF, cb 23.36 fF
+* fringe in cu and the outer wire estimates of array_wires in cp_l and c(top, topl).
+* last pass of layout/bridge.py on the extracted array at tt: cu_msb 23.04 fF, cu_lsb 23.13 fF, cp_l 5.79 fF, c(top, topl) 0.59 fF, cb 23.37 fF
 xbridge topl top sky130_fd_pr__cap_mim_m3_1 w=3.80 l=2.80
 
 * dummy ring around the 8 x 8 core

@@ -150,11 +150,13 @@ causes.
    * - C2
      - The first conversion after reset read 4 for 1 at 24 MHz at ss_cold. topl floats in hold and sat near
        0.1 V, and the topl PMOS of top_switch brought it only to 43 mV below vrefp in the 83 ns window.
-     - A start from hold tracks three cycles instead of two. A low-Vt NMOS beside the PMOS also worked but
-       added 0.27 fF to Cp_L. A falling input step of most of the range at 24 MHz at ss_cold still samples topl
-       short, and no bench covers it yet.
-     - `signoff sim signoff/sar_adc.toml convert --corner ss_cold`, whose stretch row dc_accuracy_2msps_ss_cold
-       runs at 24 MHz: max_error_lsb = 0 at 12 MHz and at 24 MHz, schematic
+     - topl's leg of top_switch is a transmission gate: a minimum low-Vt NMOS on trke beside the PMOS, which
+       brings topl to 3.5 mV of vrefp in the window. It adds 0.27 fF to Cp_L. A third tracking cycle for a start
+       from hold, tried first in the logic, fixed this case but lengthened the first conversion and left a falling
+       input step, which pulls topl toward vrefn the same way, uncovered; it was taken out.
+     - `signoff run signoff/sar_adc.toml` (DR7), convert at ss_cold with the stretch row
+       dc_accuracy_2msps_ss_cold at 24 MHz: the first conversion reads 1, max_error_lsb = 0 at 12 MHz and 1 at
+       24 MHz (768 for 767), extracted array
    * - C3
      - The tracking bench drove trk from an ideal source with 0.1 ns edges.
      - trk and the code inputs come from sources through 50 Ohm, as in the other benches.
@@ -224,9 +226,11 @@ DR1: 24 MHz at ss_cold
   eight exactly at both clocks (`signoff sim signoff/sar_adc.toml convert --corner ff_hot`).
 
 DR7: wall time of a whole sign-off run
-  With the second drawing of the array, the repairs and the own rows, `signoff run signoff/sar_adc.toml` took
-  10 min 39 s alone on 8 cores (53 CPU-min, SIGNOFF OPEN, the planted fault included), and with the third drawing
-  17 min 38 s (58 CPU-min) while a second whole run shared the cores. `signoff run signoff/cdac.toml` takes 6 s. On the
+  With the third drawing of the array, the repairs and the own rows, `signoff run signoff/sar_adc.toml` took
+  10 min 24 s alone on 8 cores (49 CPU-min, SIGNOFF OPEN, the planted fault included). Its longest runs were
+  power at tt (547 s against 45 minutes), convert (194 s to 246 s a run against 30 minutes), bootstrap_stress
+  (111 s against 15 minutes), tracking (57 s to 70 s against 10 minutes) and dac_settle (39 s to 53 s against
+  10 minutes), each from its deck's start to its log's end. `signoff run signoff/cdac.toml` takes 6 s. On the
   first cut, SIGNOFF OPEN both times: 1074 s on 8 cores and 2274 s with
   `taskset -c 0,1 signoff run signoff/sar_adc.toml -j 2`. The gate-level power bench is the longest single run
   (about 17 min on one core), so it sets the wall time on 8 cores. The model, the linearity and agreement benches,
@@ -530,7 +534,7 @@ C4: run time of convert and power
   the same deck's CPU time moved by 20 % between runs. The power run before is the first cut's deck run by
   ngspice on one thread with repair C1 in place. No code moved with the run-time changes in the scratch copy of
   convert, and every corner gives max_error_lsb = 0 at 12 MHz after them. total_uw is 109.77 before
-  and 110.18 after (the three-cycle first tracking changes the logic), and 110.27 with KLU.
+  and 110.18 after (with a three-cycle first tracking that was later taken out, see C2), and 110.27 with KLU.
 
   power still takes 11 min to 15 min on a loaded machine, and convert at ff_hot took 8.0 min while the machine
   ran about 14 processes. The logic's cells need chgtol=1e-16, which keeps power's time steps short at every clkb
@@ -572,8 +576,8 @@ Bottom plates
 
 Top plates
   Each unit's capm plate carries one via3 to a 0.3 µm met4 strap that runs north over the column's units. The
-  MSB straps join a met4 bar north of the core, over the north dummy row, which leads west to the top pin. The LSB
-  straps join their own bar, which leads east to the topl pin. A vss met4 wire runs between the two bars, and a
+  MSB straps join a met4 bar north of the core, over the north dummy row, which runs west to the top pin. The LSB
+  straps join their own bar, which runs east to the topl pin. A vss met4 wire runs between the two bars, and a
   vss met2 line runs in the boundary channel between the halves. No topl metal passes over an MSB bottom plate,
   and no top metal over an LSB bottom plate.
 
@@ -581,12 +585,12 @@ Bridge
   The bridge's capm plate is on topl and its met3 plate on top, so that the met3 plate's substrate capacitance
   adds to top (attenuation only) and not to Cp_L. Its width is the one free dimension: it is computed as
   Cb = (32 Cu + Cp_L) / 31 − C(top, topl) from the extracted netlist, with top_switch's topl leg and the outer
-  lead estimate added to Cp_L, drawn on the nearest 0.01 µm step, and extracted again until no step moves.
+  wire estimate added to Cp_L, drawn on the nearest 0.01 µm step, and extracted again until no step moves.
 
 Budget for Cp_L
   At cap low a unit is 18.9 fF, so the 5 % row allows 0.95 fF on topl. top_switch's topl leg takes 0.56 fF in the
   schematic, which leaves about 0.4 fF for the LSB straps and bar, the plate edges toward the dummies and the
-  vss shield, and the lead outside the cell.
+  vss shield, and the wire outside the cell.
 
 Floorplan review
 ----------------
@@ -651,7 +655,7 @@ notes and the coefficients of the kit's Magic technology file, except where a ru
      - top and topl pins on opposite edges leave top_switch far from one of them.
      - high
      - Both pins are on the northern edge, 6.8 µm apart, with the dummy above the MSB boundary column between them.
-     - cells/array_wires.spice estimates 3 µm of topl lead and 15 µm of top lead outside the cell
+     - cells/array_wires.spice estimates 3 µm of topl wire and 15 µm of top wire outside the cell
    * - FP8
      - Dummy connections were unspecified, and a floating capm breaks LVS.
      - medium
@@ -680,7 +684,7 @@ Array layout
 
 cdac is drawn by layout/cdac.py with gdstk into build/layout/cdac.gds and extracted by signoff's Magic flow
 (`signoff run signoff/cdac.toml`: DRC clean in KLayout and Magic, LVS match). Every converter bench simulates the
-extracted array through the layout key of signoff/sar_adc.toml. cells/array_wires.spice holds only the leads
+extracted array through the layout key of signoff/sar_adc.toml. cells/array_wires.spice holds only the wires
 outside the cell (1.8 fF on top, 0.4 fF on topl, 0.02 fF between them, 12 fF on the input bus), each scaled by
 wire = 0.8, 1.0 and 1.2 in cdac_weight.
 
@@ -752,7 +756,7 @@ Bridge
 
   where Cu of each half is the model's unit plus the extracted capacitance between the half's top node and its
   own bottom plates divided by its number of units, Cp_L is the extracted capacitance from topl to vss, substrate
-  and the MSB bottom plates plus top_switch's topl leg (0.565 fF, cp_topl at tt) and the outer topl lead, and
+  and the MSB bottom plates plus top_switch's topl leg (0.832 fF, cp_topl at tt) and the outer topl wire, and
   C(top, topl) is the extracted coupling, the bridge's own fringe included, plus the outer estimate. The width is
   drawn on the nearest 0.01 µm step, and the loop stops when a pass moves it by one step or less (at most eight
   passes, keeping the width with the smallest residual). The last pass is printed beside the bridge in
@@ -769,7 +773,8 @@ Top-plate parasitic
   1. floorplan as reviewed, topl bar over the north        6.67 fF       29.7         35.2
      dummies, topl pin on the east edge, vss met4 shield
   2. FP1, FP3 and FP7 applied                              6.32 fF       28.2         33.3
-  3. LSB half packed, shared plates (drawn now)            5.12 fF       22.8         26.9
+  3. LSB half packed, shared plates                        5.12 fF       22.8         26.9
+  3 with the topl transmission gate of C2 (drawn now)      5.39 fF       24.0         28.2
   ======================================================  ============  ===========  ============
 
   The first drawing's figure was taken with the MSB lines and term following topl. In the second, 5.06 fF of
@@ -780,16 +785,16 @@ Top-plate parasitic
   a 4 by 8 block with the same unit showed 6.05 fF to substrate at the drawn 6.8 µm column pitch, 4.65 fF at
   5.0 µm, 3.81 fF with the plates of a column merged and 3.24 fF with merged plates at the minimum 4.04 µm capm
   pitch, against 0.45 fF with a via pad on each unit and no strap. Even the densest LSB half would leave about
-  14 % of a unit at tt, so after three drawings the 5 % row stays open in signoff/pending with the third
-  drawing's figure. A bridge
+  14 % of a unit at tt, so after three drawings the 5 % row stays open in signoff/pending with the figure of
+  the third drawing and the present top_switch, whose topl leg is 0.832 fF since repair C2. A bridge
   that counts Cp_L keeps the converter's weights, and lsb_weight holds on the extracted array.
 
 Bridge passes
   `make bridge` on the second drawing: pass 1 drew 3.77 µm and wanted 3.80 µm, pass 2 drew 3.80 µm and wanted
-  3.80 µm. On the third drawing, pass 1 drew 3.80 µm and wanted 3.81 µm, one step, so the loop stopped (cu_msb
-  23.04 fF, cu_lsb 23.13 fF, cp_l 5.52 fF, c(top, topl) 0.59 fF, bridge MIM 23.36 fF).
+  3.80 µm. On the third drawing with the present top_switch, pass 1 drew 3.80 µm and wanted 3.81 µm, one step, so
+  the loop stopped (cu_msb 23.04 fF, cu_lsb 23.13 fF, cp_l 5.79 fF, c(top, topl) 0.59 fF, bridge MIM 23.37 fF).
 
 lsb_weight on the extracted array
-  `signoff sim signoff/sar_adc.toml cdac_weight --corner C`, extracted array, worst of the outer lead estimates at
-  0.8, 1.0 and 1.2 times, third drawing: 0.034 LSB at tt, 0.040 LSB at ss_cold, 0.039 LSB at ss_hot and 0.024 LSB
-  at ff_hot.
+  `signoff sim signoff/sar_adc.toml cdac_weight --corner C`, extracted array, worst of the outer wire estimates at
+  0.8, 1.0 and 1.2 times, third drawing, from the whole run of DR7: 0.024 LSB at tt, 0.030 LSB at ss_cold,
+  0.029 LSB at ss_hot and 0.013 LSB at ff_hot.

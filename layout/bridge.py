@@ -21,10 +21,8 @@ AREA_CAP = 2.0e-15
 STEP = 0.01
 PASSES = 8
 
-# top_switch's topl leg (cp_topl at tt) and the outer leads of cells/array_wires.spice at wire = 1
-TOPL_LEG = 0.565e-15
-OUTER_TOPL = 0.4e-15
-OUTER_COUPLE = 0.02e-15
+# top_switch's topl leg, topl_leg_ff of cp_topl at tt (`signoff run signoff/cdac.toml`)
+TOPL_LEG = 0.832e-15
 
 MSB_NETS = {"bot9", "bot8", "bot7", "bot6", "bot5"}
 LSB_NETS = {"bot4", "bot3", "bot2", "bot1", "bot0", "term"}
@@ -32,6 +30,15 @@ LSB_NETS = {"bot4", "bot3", "bot2", "bot1", "bot0", "term"}
 
 def mim(width, length):
     return AREA_CAP * (width + 0.15) * (length + 0.15)
+
+
+def outer(name):
+    """One capacitor of cells/array_wires.spice at wire = 1, such as ctopl {0.4f * wire}."""
+    text = (ROOT / "cells" / "array_wires.spice").read_text()
+    value = re.search(rf"^{name} \S+ \S+ {{([0-9.]+)f \* wire}}", text, flags=re.M)
+    if not value:
+        sys.exit(f"bridge: no {name} in cells/array_wires.spice")
+    return float(value.group(1)) * 1e-15
 
 
 def parasitics(netlist):
@@ -49,8 +56,8 @@ def size(pairs):
     to_topl = {net: value for pair, value in pairs.items() if "topl" in pair and len(pair) == 2 for net in pair - {"topl"}}
     cu_msb = unit + sum(to_top.get(net, 0.0) for net in MSB_NETS) / 31
     cu_lsb = unit + sum(to_topl.get(net, 0.0) for net in LSB_NETS) / 32
-    cp_l = sum(value for net, value in to_topl.items() if net not in LSB_NETS | {"top"}) + TOPL_LEG + OUTER_TOPL
-    coupling = to_topl.get("top", 0.0) + OUTER_COUPLE
+    cp_l = sum(value for net, value in to_topl.items() if net not in LSB_NETS | {"top"}) + TOPL_LEG + outer("ctopl")
+    coupling = to_topl.get("top", 0.0) + outer("ccouple")
     bridge = cu_msb * (32 * cu_lsb + cp_l) / (32 * cu_lsb - cu_msb) - coupling
     width = round(bridge / (AREA_CAP * (schematic.BRIDGE_L + 0.15)) - 0.15, 2)
     numbers = {"cu_msb": cu_msb, "cu_lsb": cu_lsb, "cp_l": cp_l, "c(top, topl)": coupling, "cb": bridge}

@@ -20,7 +20,7 @@ module sar_logic (
   state_t     state;
   logic       run_n;
   logic       start_q;
-  logic [1:0] track_left;
+  logic       track_last;
   logic [9:0] trial;
   logic [9:0] decided;
 
@@ -45,7 +45,7 @@ module sar_logic (
     if (!run_n) begin
       state      <= HOLD;
       trk        <= 1'b0;
-      track_left <= 2'd0;
+      track_last <= 1'b0;
       trial      <= 10'd0;
       code       <= 10'd0;
       data       <= 10'd0;
@@ -53,21 +53,18 @@ module sar_logic (
     end else begin
       eoc <= 1'b0;
       case (state)
-        // a start from hold tracks for three cycles, because topl floats in hold and can
-        // sit near vrefn (after power-up or a long idle), and top_switch needs the extra
-        // cycle to bring it to vrefp at 24 MHz
         HOLD: begin
           code <= 10'd0;
           if (start_q) begin
             state      <= TRACK;
             trk        <= 1'b1;
-            track_left <= 2'd2;
+            track_last <= 1'b0;
           end
         end
 
         TRACK: begin
-          track_left <= track_left - 2'd1;
-          if (track_left == 2'd0) begin
+          track_last <= 1'b1;
+          if (track_last) begin
             state <= CONVERT;
             trk   <= 1'b0;
             trial <= 10'b10_0000_0000;
@@ -82,7 +79,7 @@ module sar_logic (
             state      <= HOLD;
             if (start_q) state <= TRACK;
             trk        <= start_q;
-            track_left <= 2'd1;
+            track_last <= 1'b0;
             trial      <= 10'd0;
             code       <= 10'd0;
           end else begin

@@ -9,7 +9,7 @@ d_cosim and Verilator, and synthesised to sky130_fd_sc_hd for the power bench.
 
 Every block is a transistor-level schematic except the MIM array, which is drawn by layout/cdac.py, checked on its
 own by signoff/cdac.toml (DRC in KLayout and Magic, LVS) and simulated in every converter bench as Magic extracted
-it. The leads outside the array remain estimates (cells/array_wires.spice). The real-number model, the logic's own
+it. The wires outside the array remain estimates (cells/array_wires.spice). The real-number model, the logic's own
 benches and its flow are not built yet. signoff/pending lists what is open.
 
 ## Block diagram
@@ -25,10 +25,9 @@ benches and its flow are not built yet. signoff/pending lists what is open.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/sar_adc.toml` (SIGNOFF OPEN, 58 CPU-min, 17 min 38 s wall
-on 8 cores shared with a second whole run) or `signoff run signoff/cdac.toml` (6 s), unless the row names another
-run. Alone on 8 cores, the whole sar_adc run took 10 min 39 s (53 CPU-min) with the second drawing of the array. In every converter bench
-the MIM array is Magic's extraction of the drawn cdac, and the other blocks are schematics with estimated leads
+Every figure below comes from one `signoff run signoff/sar_adc.toml` (SIGNOFF OPEN, 10 min 24 s wall alone on
+8 cores, 49 CPU-min) or `signoff run signoff/cdac.toml` (6 s), unless the row names another run. In every converter bench
+the MIM array is Magic's extraction of the drawn cdac, and the other blocks are schematics with estimated wires
 (cells/array_wires.spice). No figure comes from a model.
 
 | Row | Limit | Result | Bench, corner and source |
@@ -37,12 +36,12 @@ the MIM array is Magic's extraction of the drawn cdac, and the other blocks are 
 | Eight DC inputs at every corner (dc_accuracy) | 1.5 LSB | 1 LSB (0 at tt, ss_cold and ss_hot) | convert, ff_hot reads 512 for 511 and 513 for 512, extracted array |
 | Eight DC inputs at 2 MS/s, stretch | 1.5 LSB | 1 LSB | convert at 24 MHz, tt (768 for 767), extracted array |
 | Eight DC inputs at 2 MS/s at ss_cold, own stretch row | 1.5 LSB | 1 LSB | convert at 24 MHz, ss_cold (768 for 767), extracted array |
-| LSB-half weight error (lsb_weight) | 0.25 LSB | 0.040 LSB | cdac_weight, ss_cold, worst of outer leads at 0.8, 1.0 and 1.2 times, extracted array |
-| Tracking error through 1 kOhm (tracking) | 0.25 LSB | 0.014 LSB | tracking, tt, extracted array |
+| LSB-half weight error (lsb_weight) | 0.25 LSB | 0.030 LSB | cdac_weight, ss_cold, worst of outer wires at 0.8, 1.0 and 1.2 times, extracted array |
+| Tracking error through 1 kOhm (tracking) | 0.25 LSB | 0.0086 LSB | tracking, tt, extracted array |
 | Input-referred noise (noise) | 0.5 LSB rms | 0.281 LSB rms | noise, ff_hot, extracted array |
 | Noise, stretch | 0.3 LSB rms | 0.281 LSB rms | noise, ff_hot |
-| Power at 1 MS/s (power) | 260 µW | 111.2 µW | power, tt, logic as kit cells from the Yosys netlist, extracted array |
-| Top-plate parasitic Cp_L, own row of cdac.toml | 5 % of a unit | 22.8 % at tt, 26.9 % at ff_hot, unmet | cp_topl, extracted array with top_switch's topl leg |
+| Power at 1 MS/s (power) | 260 µW | 110.7 µW | power, tt, logic as kit cells from the Yosys netlist, extracted array |
+| Top-plate parasitic Cp_L, own row of cdac.toml | 5 % of a unit | 24.0 % at tt, 28.2 % at ff_hot, unmet | cp_topl, extracted array with top_switch's topl leg |
 | Unit matching sigma, own row | 0.17 % | 0.142 % | unit_match, tt, 30 samples of the kit's MIM mismatch |
 | Preamplifier tail margin over Vdsat, own row | 50 mV | 65.6 mV | preamp_ac, ss_cold, schematic |
 | Bootstrap largest terminal voltage at 1.89 V, own row | 1.95 V | 1.932 V | bootstrap_stress, ff_hot, schematic |
@@ -88,10 +87,8 @@ enter the DNL once the model is built.
 The logic runs on clkb, clk delayed by 4 ns to 8 ns in clockgen, and the latch fires on the rising edge of clk, so
 the array and the preamplifier settle for almost a whole cycle before each decision. After reset, and whenever start
 is low at the end of a conversion, the converter waits in hold with trk low, every bottom plate on vrefn and the boost
-capacitor charging. A conversion that starts from hold tracks for three cycles, because topl floats in hold and needs
-the extra cycle to return to vrefp at 24 MHz. It then decides ten bits MSB first, loads data[9:0] and raises eoc, 13
-cycles after the start. With start held high the following conversions track for two cycles, so the converter runs
-at exactly one conversion every twelve clock cycles.
+capacitor charging. A conversion tracks for two cycles, then decides ten bits MSB first, loads data[9:0] and raises
+eoc. With start held high it runs at exactly one conversion every twelve clock cycles.
 
 start and the release of rst_n are taken on the falling edge of clkb, half a cycle away from the edge that uses
 them. start must therefore be stable from the falling edge of clk until 10 ns after it. Driving start from the
@@ -109,7 +106,7 @@ make test     # the test command: views, unit tests, signoff run of cdac.toml an
 Yosys netlist of the logic in kit cells (build/logic/) and the array's GDS (build/layout/cdac.gds), then runs
 tracking, noise, cdac_weight and convert at tt one after another, echoing each command and printing its figures as
 it ends (4.8 min with the views built, on an idle machine, and about 1.5 min more for the views on a fresh clone).
-Longer sets are targets of their own: `make power` (gate-level power at tt, 11 min to 15 min), `make
+Longer sets are targets of their own: `make power` (gate-level power at tt, 9 min alone to 15 min on a busy machine), `make
 offset` (30 mismatch samples), `make corners` (the converter benches at ss_cold, ss_hot and ff_hot) and `make long`
 (all three). `make bridge` resizes the bridge from the extracted array and rewrites cells/cdac.py and
 cells/cdac.spice. `make plot` redraws doc/conversion.png and doc/cdac_layout.png.

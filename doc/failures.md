@@ -98,8 +98,9 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 ### First conversion after reset off by 3 LSB at 24 MHz at ss_cold
 - Symptom: code 4 for an input at the centre of code 1 in the first conversion after reset; the other seven inputs converted exactly (`signoff sim signoff/sar_adc.toml convert --corner ss_cold --at fclk=24e6`).
 - Cause: topl is not driven in hold, so after power-up it sits near the vrefn level (0.10 V). Its leg in top_switch is a PMOS from vrefp with only 0.9 V of gate drive, which in the 83 ns window brought topl to 0.856 V, 43 mV short of vrefp. The missing charge pulled top down by 2.8 LSB through the bridge (scratch copy of convert at ss_cold and 24 MHz with topl saved). At 12 MHz the 167 ns window is long enough. Later conversions in the bench start with topl above vrefp, where the PMOS is strong.
-- Fix: a start from hold tracks for three cycles instead of two. topl then ends 6 mV short and the first conversion reads 1 with a residue error of −0.29 LSB (same scratch deck). A minimum low-Vt NMOS beside the PMOS also fixed it (3.5 mV short, −0.08 LSB) but added 0.27 fF to Cp_L and moved lsb_half_error_lsb from 0.041 to 0.052 at tt, so it was not kept.
-- Open: a falling input step of most of the range puts topl near 0.1 V at the start of tracking as well, so at 24 MHz at ss_cold such a conversion still samples topl short. The convert bench's inputs only rise, and 2 MS/s is specified at typical only.
+- Tried first: a start from hold tracked for three cycles instead of two. topl then ended 6 mV short and the first conversion read 1 with a residue error of −0.29 LSB (same scratch deck). It lengthened the first conversion to 13 cycles and left the same shortfall after a falling input step of most of the range, which pulls topl toward vrefn as well, so it was taken out of the logic again.
+- Fix: a minimum low-Vt NMOS on trke beside the PMOS, so topl's leg is a transmission gate. topl ends 3.5 mV short and the residue error is −0.08 LSB (same scratch deck). It adds 0.27 fF to Cp_L (topl_leg_ff 0.832 against 0.565 in cp_topl at tt).
+- Open: no bench steps the input down by most of the range at 24 MHz, because the convert bench's inputs only rise.
 
 ### Run time of convert and power
 - Symptom: `signoff sim signoff/sar_adc.toml convert --corner tt` took 678 CPU-s for its two runs (12 MHz and 24 MHz), and power took 718 CPU-s and 13.8 min of wall time on a loaded machine; on a fresh clone sharing the 8 cores power passed its 30 minutes.
@@ -116,7 +117,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 
 ### Top-plate parasitic of the first drawing
 - Symptom: Cp_L of 6.67 fF, 29.7 % of a unit at tt and 35.2 % at ff_hot, against 5 % (cp_topl in `signoff run signoff/cdac.toml`).
-- Cause: Magic gives every met4 edge about 37 aF/µm of fringe to substrate whatever lies below, and the topl straps, bar and lead are about 190 µm of met4. A bar over the vss dummies and a vss met4 shield beside it added 0.86 fF to vss.
+- Cause: Magic gives every met4 edge about 37 aF/µm of fringe to substrate whatever lies below, and the topl straps, bar and outgoing wire are about 190 µm of met4. A bar over the vss dummies and a vss met4 shield beside it added 0.86 fF to vss.
 - Fix: the second drawing (Floorplan review, FP1, FP3 and FP7) gives 6.32 fF, 28.2 % at tt, and the third, with the LSB half packed and runs of one bit on one plate, 5.12 fF, 22.8 % at tt and 26.9 % at ff_hot. The row is still open and listed in signoff/pending, with the extractions that bound it in the design review.
 
 ### Termination unit counted as parasitic
@@ -133,3 +134,22 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Symptom: lsb_half_error_lsb of 0.24 LSB to 0.31 LSB, over the 0.25 LSB of lsb_weight at tt and ff_hot, on a first version of the third drawing (`signoff sim signoff/sar_adc.toml cdac_weight --corner C`, extracted array).
 - Cause: the bot4 plate of the packed LSB half faced the bridge's met3 plate, which is on top, across the boundary channel, and Magic extracted 0.15 fF between bot4 and top. A coupling straight onto top counts 32 times more than one on topl.
 - Fix: the LSB column beside the bridge holds term at the bridge's row and the smaller bits elsewhere, with their lines 1.2 µm from the bridge's plate behind the vss line. bot4 to top is then below 0.001 fF, and lsb_weight is 0.040 LSB at worst.
+
+## Attempts at missed limits
+
+### Top-plate parasitic (cdac:spec:top_plate_parasitic, 5 % of a unit)
+Each attempt is a drawing of layout/cdac.py extracted by `signoff run signoff/cdac.toml` (cp_topl, extracted array).
+
+| Attempt | What was tried | Cp_L at tt | % at tt | % at ff_hot |
+|---|---|---|---|---|
+| 1 | floorplan as reviewed: 3.0 µm channels everywhere, topl bar over the north dummies, topl pin on the east edge, vss met4 beside the bar | 6.67 fF | 29.7 | 35.2 |
+| 2 | topl bar over the LSB half's own north row, both pins on the north edge, no vss met4, bridge strap stopped on the bridge's plate | 6.32 fF | 28.2 | 33.3 |
+| 3 | LSB half packed at the 1.2 µm plate spacing, runs of one bit on one met3 plate, term facing the bridge | 5.12 fF | 22.8 | 26.9 |
+
+Repair C2 later made top_switch's topl leg a transmission gate (0.832 fF in place of 0.565 fF), which puts the third drawing at 5.39 fF, 24.0 % at tt and 28.2 % at ff_hot. Shielding pieces tied to bot4 under the strap crossings were tried on a two-unit extraction (0.361 fF to 0.351 fF from strap to substrate) and not drawn. Extractions of a 4 by 8 block bound what packing can give at about 14 % of a unit at tt.
+
+### Preamplifier recovery (sar_adc:spec:preamp_recovery, 20 ns at ss_cold)
+No change has aimed at it yet. The wider tail of repair C5 moved it from 34.7 ns to 35.6 ns at ss_cold (preamp_ac, schematic). Every corner and crossing gives 25.3 ns to 38.7 ns.
+
+### Array settling (sar_adc:spec:array_settling, 8 ns)
+No change has aimed at it yet. With the preamplifier outputs held by sources, top settled in 15.3 ns with the present tail and 6.5 ns with the former one (scratch copy of dac_settle at tt), which places the cause in the preamplifier's recovery through its input device. The whole run gives 15.4 ns to 28.5 ns.
