@@ -120,7 +120,7 @@ foreach tag low nom high
 end
 echo "lsb_half_error_lsb = $&worst"
 
-* outer parasitics at 1 MHz: top_switch and the leads outside cdac, whose own share is in
+* outer parasitics at 1 MHz: top_switch and the wires outside cdac, whose own share is in
 * cp_topl of signoff/cdac.toml
 ac lin 1 1meg 1meg
 let omega = 2 * pi * 1e6

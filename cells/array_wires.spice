@@ -1,10 +1,10 @@
 .subckt array_wires top topl bus vss wire=1
 
-* top lead
+* top wire
 * 15 um of met4 from the north pin of cdac to top_switch and the preamp, 0.12 fF/um
 ctop top vss {1.8f * wire}
 
-* topl lead
+* topl wire
 * 3 um of met4 from the north pin of cdac to top_switch's topl device, 0.12 fF/um
 ctopl topl vss {0.4f * wire}
 

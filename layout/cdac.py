@@ -100,11 +100,11 @@ def placement():
     return slots
 
 
-def unit(cell, x, y, width=UNIT, length=UNIT, bottom_extra=0.0):
-    """One MIM unit with its met3 plate at (x, y) and a via3 on the capm centre, returned."""
-    rect(cell, MET3, x, y, x + width + 2 * ENCLOSURE, y + length + 2 * ENCLOSURE + bottom_extra)
-    rect(cell, CAPM, x + ENCLOSURE, y + ENCLOSURE + bottom_extra, x + ENCLOSURE + width, y + ENCLOSURE + bottom_extra + length)
-    return x + ENCLOSURE + width / 2, y + ENCLOSURE + bottom_extra + length / 2
+def unit(cell, x, y):
+    """One MIM unit with its met3 plate at (x, y); returns the centre of its capm."""
+    rect(cell, MET3, x, y, x + PLATE, y + PLATE)
+    rect(cell, CAPM, x + ENCLOSURE, y + ENCLOSURE, x + ENCLOSURE + UNIT, y + ENCLOSURE + UNIT)
+    return x + PLATE / 2, y + PLATE / 2
 
 
 def draw(bridge_width, bridge_length):
@@ -179,7 +179,6 @@ def draw(bridge_width, bridge_length):
         rect(cell, MET2, xl - 0.16, bar_y[net] - 0.16, xl + 0.16, bar_y[net] + 0.16)
         low, high = bar_span.get(net, (xl, xl))
         bar_span[net] = (min(low, xl), max(high, xl))
-    left = -1.0
     for net, (low, high) in bar_span.items():
         yb = bar_y[net]
         rect(cell, MET1, low - 0.2, yb - BAR_WIDTH / 2, high + 0.2, yb + BAR_WIDTH / 2)
@@ -253,7 +252,7 @@ def draw(bridge_width, bridge_length):
         via(cell, VIA3, *tab)
         rect(cell, MET4, min(centre[0], tab[0]) - 0.165, min(centre[1], tab[1]) - 0.165, max(centre[0], tab[0]) + 0.165, max(centre[1], tab[1]) + 0.165)
 
-    # ring links on met3 through the gaps, none under the topl lead
+    # ring links on met3 through the gaps, none under the topl wire
     for column, row in ring:
         x, y = plate_origin(column, row)
         if row in (0, 9) and column < 9 and (row, column) != (9, 4):
