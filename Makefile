@@ -64,11 +64,20 @@ corners: views
 
 long: power offset corners
 
+# the code records come from a linearity run of the model, which this target does not start:
+# make plot LINEARITY_RUN=folder, or RAMP=file SINE=file
+LINEARITY_RUN ?= $(RESULTS)/linearity/spec/linearity/tt
+RAMP ?= $(LINEARITY_RUN)/ramp_codes.txt
+SINE ?= $(LINEARITY_RUN)/sine_codes.txt
+
 plot: views
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q --no-cache-dir matplotlib
 	signoff sim $(CONFIG) convert --corner tt
 	$(PYTHON) doc/plot_conversion.py
 	$(PYTHON) doc/plot_layout.py
+	signoff sim $(CONFIG) noise --corner tt --samples 0 --out $(RESULTS)/plot-noise
+	$(PYTHON) doc/plot_noise.py $(RESULTS)/plot-noise/spec/noise/tt/run.log
+	$(PYTHON) doc/plot_linearity.py $(RAMP) $(SINE)
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
