@@ -148,8 +148,17 @@ Each attempt is a drawing of layout/cdac.py extracted by `signoff run signoff/cd
 
 Repair C2 later made top_switch's topl leg a transmission gate (0.832 fF in place of 0.565 fF), which puts the third drawing at 5.39 fF, 24.0 % at tt and 28.2 % at ff_hot. Shielding pieces tied to bot4 under the strap crossings were tried on a two-unit extraction (0.361 fF to 0.351 fF from strap to substrate) and not drawn. Extractions of a 4 by 8 block bound what packing can give at about 14 % of a unit at tt.
 
-### Preamplifier recovery (sar_adc:spec:preamp_recovery, 20 ns at ss_cold)
-No change has aimed at it yet. The wider tail of repair C5 moved it from 34.7 ns to 35.6 ns at ss_cold (preamp_ac, schematic). Every corner and crossing gives 25.3 ns to 38.7 ns.
+### Preamplifier recovery and array settling (sar_adc:spec:preamp_recovery, 20 ns at ss_cold; sar_adc:spec:array_settling, 8 ns)
+Both rows are set by the preamplifier. The figures of the present design come from `signoff sim signoff/sar_adc.toml preamp_ac --corner tt,ss_cold,ss_hot,ff_hot` (schematic) and `signoff sim signoff/sar_adc.toml dac_settle --corner C` at the same four corners (extracted array, the other cells from their schematics). The wider tail of repair C5 had moved the recovery at ss_cold from 34.7 ns to 35.6 ns.
 
-### Array settling (sar_adc:spec:array_settling, 8 ns)
-No change has aimed at it yet. With the preamplifier outputs held by sources, top settled in 15.3 ns with the present tail and 6.5 ns with the former one (scratch copy of dac_settle at tt), which places the cause in the preamplifier's recovery through its input device. The whole run gives 15.4 ns to 28.5 ns.
+The falling edge of dac_settle leaves top 0.36 V below vcm, so xinp carries the whole tail current. outn then rises to the diode's voltage at 30 µA (1.284 V at tt) while the common-source node follows top down to 1.310 V, which leaves xinp 26 mV from drain to source, deep in triode. Its gate-channel capacitance then ties top to outn and the common-source node, and both settle with the diode load, so top still moved 7 mV after the first 1 ns of the edge (scratch copy of dac_settle at tt with these nodes saved). The starved output (outp) decays through its diode below threshold for the whole window, and its drain junction on the common-source node pulls on it as well. Two scratch copies of the same run separated the causes. Holding the tail's gate with 1 µF to vdd did not help (35.7 ns), because that node moved by less than 3 mV. Moving the sources of both diode loads 0.45 V below vss with a voltage source in the scratch deck, which keeps xinp in saturation, brought the settling to 10.9 ns at tt and 7.2 ns at ss_hot, and 0.3 V gave 12.8 ns and 30.5 ns. Once xinp stays in saturation, the kick of the common-source node through the tail's Cgd into its gate, which recovers in about 20 ns, and the starved output are what remain. A diode-loaded stage with a gain of 4 keeps its outputs near 1 V, and the latch's NMOS input pair needs them there, so the output level cannot simply be lowered.
+
+| Attempt | What was tried | recovery_ns at tt, ss_cold, ss_hot, ff_hot | gain at ss_cold | settle_ns at tt, ss_cold, ss_hot, ff_hot | Kept |
+|---|---|---|---|---|---|
+| present design | tail 288/1, mirror 48/1 (30 µA), pair 50/0.4, diodes 1.15/3 | 30.3, 35.6, 38.7, 28.4 | 4.36 | 28.5, 15.4, 27.2, 22.0 | |
+| 1 | twice the current: tail 576/1 with the 48/1 mirror (60 µA), pair 100/0.4, diodes 1.35/1.5 | 16.7, 19.6, 20.8, 15.5 | 4.15 | 41.7, 41.7, 32.5, 36.7 | no |
+| 2 | as 1 with the tail and mirror at half length: tail 288/0.5, mirror 24/0.5 | 16.7, 21.4, 21.3, 14.4 | 3.69 | 26.5, 13.9, 20.3, 10.8 | no |
+
+Attempt 1 keeps the gain above 4 and the tail margin at 65.4 mV at ss_cold, and meets the recovery row at ss_cold by 0.4 ns (`signoff sim signoff/sar_adc.toml preamp_ac --corner tt,ss_cold,ss_hot,ff_hot`, schematic, cells/preamp.spice changed). It was dropped because the doubled pair and tail made the settling of top worse at every corner (`signoff sim signoff/sar_adc.toml dac_settle --corner tt,ss_cold` and `--corner ss_hot,ff_hot`, extracted array). At 24 MHz the tail of that settling would reach the next decision. It also doubles the preamplifier's power.
+
+Attempt 2 lightens the tail's gate node, and the settling improved at every corner in the same runs. It was dropped because neither row is met, and the short mirror moves the tail current from 42.8 µA at ss_cold to 79.8 µA at ff_hot, so the gain fell to 3.69 at ss_cold, under the 4 of the plan. Diodes of 1.1/1.5 bring the gain back to 4.17 at ss_cold but the recovery there to 23.3 ns (scratch copy of preamp_ac). Neither attempt reached the convert, noise, offset or power benches, and no bench was changed. cells/preamp.spice is as before both attempts.
