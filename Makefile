@@ -7,7 +7,7 @@ TYPICAL := tracking noise cdac_weight convert
 CORNERS := ss_cold,ss_hot,ff_hot
 RESULTS := build/signoff
 
-.PHONY: all deps views tables cosim gates layout bridge typical power offset corners long test unit signoff pending plot clean
+.PHONY: all deps views tables cosim gates flow layout bridge typical power offset corners long test unit signoff pending plot clean
 
 all: views typical
 
@@ -15,7 +15,7 @@ all: views typical
 deps:
 	@$(PYTHON) -c 'import numpy, pytest, gdstk' 2>/dev/null || $(PYTHON) -m pip install -q --no-cache-dir numpy pytest gdstk
 
-views: deps tables cosim gates layout
+views: deps tables cosim gates flow layout
 
 layout: build/layout/cdac.gds
 
@@ -45,6 +45,21 @@ build/logic/sar_logic_gates.spice: rtl/sar_logic.sv rtl/synth.tcl rtl/gatelevel.
 	mkdir -p build/logic
 	LIBERTY=$(LIBERTY) TMPDIR=/tmp yosys -q -l build/logic/synth.log -c rtl/synth.tcl
 	$(PYTHON) rtl/gatelevel.py build/logic/sar_logic.json $@
+
+# the stock OpenROAD flow, and the routed netlist with each net's wire capacitance for the power bench
+ROUTED := build/flow/results/sky130hd/sar_logic/base
+
+flow: build/logic/sar_logic_routed.spice
+
+$(ROUTED)/6_final.v: rtl/sar_logic.sv flow/config.mk flow/sar_logic.sdc flow/run.py flow/timing.tcl
+	$(PYTHON) flow/run.py build/flow
+
+$(ROUTED)/6_final.spef: $(ROUTED)/6_final.v
+
+build/logic/sar_logic_routed.spice: $(ROUTED)/6_final.v $(ROUTED)/6_final.spef rtl/gatelevel.py
+	mkdir -p build/logic
+	yosys -q -l build/logic/routed.log -p 'read_liberty -lib $(LIBERTY); read_verilog $<; hierarchy -check -top sar_logic; write_json build/logic/sar_logic_routed.json'
+	$(PYTHON) rtl/gatelevel.py build/logic/sar_logic_routed.json $@ $(ROUTED)/6_final.spef
 
 # the typical figures in a few minutes, one bench at a time so that each prints as it ends
 typical: $(addprefix typical-,$(TYPICAL))

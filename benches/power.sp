@@ -1,6 +1,6 @@
-coolsar power: three conversions at 1 MS/s with the logic as kit cells, power over the last two
+coolsar power: three conversions at 1 MS/s with the routed logic as kit cells, power over the last two
 .include ../cells/sar_adc.spice
-.include ../build/logic/sar_logic_gates.spice
+.include ../build/logic/sar_logic_routed.spice
 
 .param fclk=12e6
 .param tclk={1/fclk}

@@ -1,8 +1,10 @@
-"""Type out the Yosys netlist of sar_logic as a SPICE subcircuit of the kit's sky130_fd_sc_hd cells.
+"""Type out a Yosys netlist of sar_logic as a SPICE subcircuit of the kit's sky130_fd_sc_hd cells.
 
     python3 rtl/gatelevel.py build/logic/sar_logic.json build/logic/sar_logic_gates.spice
+    python3 rtl/gatelevel.py build/logic/sar_logic_routed.json build/logic/sar_logic_routed.spice 6_final.spef
 
-The subcircuit has the ports of the cosim view (rtl/sar_logic.spice), so one top level serves both.
+The subcircuit has the ports of the cosim view (rtl/sar_logic.spice), so one top level serves both. With a
+SPEF, each net's total wire capacitance is lumped into one capacitor to vss.
 """
 
 import json
@@ -26,7 +28,36 @@ def kit_pins():
     return pins
 
 
-def main(source, target):
+def wire_loads(spef):
+    text = Path(spef).read_text()
+    unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(PF|FF)\s*$", text, re.MULTILINE)
+    if not unit:
+        raise SystemExit(f"{spef}: no *C_UNIT in PF or FF")
+    scale = float(unit.group(1)) * (1e-12 if unit.group(2) == "PF" else 1e-15)
+    aliases = dict(re.findall(r"^(\*\d+)\s+(\S+)\s*$", text.split("*D_NET", 1)[0], re.MULTILINE))
+    loads = {}
+    for net, value in re.findall(r"^\*D_NET\s+(\S+)\s+(\S+)\s*$", text, re.MULTILINE):
+        if net.startswith("*") and net not in aliases:
+            raise SystemExit(f"{spef}: {net} is not in the name map")
+        loads[re.sub(r"\\(.)", r"\1", aliases.get(net, net))] = float(value) * scale
+    if not loads or len(loads) != text.count("*D_NET"):
+        raise SystemExit(f"{spef}: unreadable *D_NET lines")
+    return loads
+
+
+def bus_bits(module):
+    bits = {}
+    for name, net in module["netnames"].items():
+        if len(net["bits"]) == 1:
+            bits[name] = net["bits"][0]
+            continue
+        offset = net.get("offset", 0)
+        for index, bit in enumerate(reversed(net["bits"]) if net.get("upto") else net["bits"]):
+            bits[f"{name}[{offset + index}]"] = bit
+    return bits
+
+
+def main(source, target, spef=None):
     module = json.loads(Path(source).read_text())["modules"]["sar_logic"]
     names = {}
     for name, port in module["ports"].items():
@@ -61,10 +92,25 @@ def main(source, target):
                 raise SystemExit(f"{source}: pin {pin} of {name} ({kind}) is unconnected or constant")
             nodes.append(names.get(bits[0], f"n{bits[0]}"))
         lines.append(f"x{index} " + " ".join(nodes) + f" {kind}")
+
+    total = 0.0
+    if spef:
+        lines += ["", f"* wire capacitance of each net from {Path(spef).name}"]
+        bits = bus_bits(module)
+        for net, farads in sorted(wire_loads(spef).items()):
+            if net not in bits:
+                raise SystemExit(f"{spef}: net {net} is not in {source}")
+            if isinstance(bits[net], int):
+                node = names.get(bits[net], f"n{bits[net]}")
+                lines.append(f"cwire_{node} {node} vss {farads:.4g}")
+                total += farads
     lines.append(".ends")
     Path(target).write_text("\n".join(lines) + "\n")
-    print(f"gatelevel: {len(module['cells'])} cells in {target}")
+    wires = f", {total * 1e15:.1f} fF of wire" if spef else ""
+    print(f"gatelevel: {len(module['cells'])} cells{wires} in {target}")
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit(__doc__)
+    main(*sys.argv[1:])
