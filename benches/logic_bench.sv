@@ -37,7 +37,7 @@ module logic_bench;
     return 0.1 + (code + 0.5) * LSB;
   endfunction
 
-  // inputs: both ends of the range, the ends themselves, beyond the range, and fixed-seed codes
+  // both ends of the range, its edges, inputs beyond it that clip, and fixed-seed codes
   real inputs[INPUTS];
   int  next_input = 0;
   int  seed = 7;
@@ -50,9 +50,9 @@ module logic_bench;
     inputs[4] = centre(1023);
     inputs[5] = centre(1022);
     inputs[6] = 0.0;
-    inputs[7] = centre(1);
+    inputs[7] = centre(1022);
     inputs[8] = 1.2;
-    inputs[9] = centre(1022);
+    inputs[9] = centre(1);
     inputs[10] = 0.1;
     inputs[11] = 0.9;
     inputs[12] = centre(31);

@@ -29,6 +29,6 @@ set_input_delay -clock clk -min [expr {$period - 8.0}] [get_ports cmp]
 set_input_delay -clock clk -clock_fall -max [expr {$period - 4.0}] [get_ports {start rst_n}]
 set_input_delay -clock clk -clock_fall -min 2.0 [get_ports {start rst_n}]
 
-# outputs settle within the 2 ns that the bit cycle gives the logic
+# the bit cycle gives the logic and the switch drivers 2 ns together, and the logic is held to all of it
 set_output_delay -clock clk -max [expr {$period - 2.0}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]

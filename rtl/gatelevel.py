@@ -30,13 +30,13 @@ def kit_pins():
 
 def wire_loads(spef):
     text = Path(spef).read_text()
-    unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(PF|FF)\s*$", text, re.MULTILINE)
+    unit = re.search(r"^\*C_UNIT[ \t]+(\S+)[ \t]+(PF|FF)[ \t]*$", text, re.MULTILINE)
     if not unit:
         raise SystemExit(f"{spef}: no *C_UNIT in PF or FF")
     scale = float(unit.group(1)) * (1e-12 if unit.group(2) == "PF" else 1e-15)
-    aliases = dict(re.findall(r"^(\*\d+)\s+(\S+)\s*$", text.split("*D_NET", 1)[0], re.MULTILINE))
+    aliases = dict(re.findall(r"^(\*\d+)[ \t]+(\S+)[ \t]*$", text.split("*D_NET", 1)[0], re.MULTILINE))
     loads = {}
-    for net, value in re.findall(r"^\*D_NET\s+(\S+)\s+(\S+)\s*$", text, re.MULTILINE):
+    for net, value in re.findall(r"^\*D_NET[ \t]+(\S+)[ \t]+(\S+)[ \t]*$", text, re.MULTILINE):
         if net.startswith("*") and net not in aliases:
             raise SystemExit(f"{spef}: {net} is not in the name map")
         loads[re.sub(r"\\(.)", r"\1", aliases.get(net, net))] = float(value) * scale
