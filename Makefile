@@ -7,7 +7,7 @@ TYPICAL := tracking noise cdac_weight convert
 CORNERS := ss_cold,ss_hot,ff_hot
 RESULTS := build/signoff
 
-.PHONY: all deps views tables cosim gates layout bridge typical power offset corners long test unit signoff pending plot clean
+.PHONY: all deps views tables cosim gates layout bridge typical power offset corners long model agreement test unit signoff pending plot clean
 
 all: views typical
 
@@ -63,6 +63,13 @@ corners: views
 	signoff sim $(CONFIG) convert tracking noise cdac_weight --corner $(CORNERS) --samples 0 --out $(RESULTS)/corners
 
 long: power offset corners
+
+# the real-number model at tt: linearity over the row's ten mismatch samples, and agreement with the transistors
+model: views
+	signoff sim $(CONFIG) linearity --corner tt -j 2 --out $(RESULTS)/model
+
+agreement: views
+	signoff sim $(CONFIG) agreement --corner tt --out $(RESULTS)/agreement
 
 plot: views
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q --no-cache-dir matplotlib

@@ -153,3 +153,45 @@ No change has aimed at it yet. The wider tail of repair C5 moved it from 34.7 ns
 
 ### Array settling (sar_adc:spec:array_settling, 8 ns)
 No change has aimed at it yet. With the preamplifier outputs held by sources, top settled in 15.3 ns with the present tail and 6.5 ns with the former one (scratch copy of dac_settle at tt), which places the cause in the preamplifier's recovery through its input device. The whole run gives 15.4 ns to 28.5 ns.
+
+## Model
+
+### Bottom-line capacitances read as zero
+- Symptom: every c_top_LINE and c_topl_LINE of the array deck printed 0 while the totals were right (scratch run of the deck at tt).
+- Cause: `alter @v$line[acmag] = 1` inside a foreach loop changed nothing and raised no error; ngspice does not expand a variable inside the @device[parameter] form.
+- Fix: the deck uses `alter v$line acmag = 1`. The bench also refuses a non-positive main capacitance.
+
+### Three sampled-offset runs took 19 s
+- Symptom: the sampling deck spent 19 CPU-s on three samples of 300 ns, against the 30 s that a whole linearity sample may take (scratch run at tt).
+- Cause: each alterparam and reset expands the netlist again, about 4.4 s for the eleven dac_switch groups and the bootstrap, before a transient of about 2.6 s.
+- Fix: one circuit, two transient runs and no reset: the sample at 0.1 V on a 0.5 ns step, then the whole run on a 2 ns step for the sine. The deck takes 11 s at tt. The sampled offset is taken at 0.1 V only; a scratch run at ff_hot gave 100.7 µV at 0.1 V and 111.3 µV at 0.9 V (0.015 LSB).
+
+### Tracking distortion above 0.1 LSB
+- Symptom: over one period of a −0.5 dBFS sine at 499 kHz through 1 kOhm, the sampled input differs from the source by a delay of 4.3 ns and, once delay and gain are taken out, by 0.11 LSB rms and 0.22 LSB peak at tt (sampling deck, tt).
+- Cause: the input legs of dac_switch are not bootstrapped, so their resistance and the lag follow the input level (2.0 ns at 0.1 V to 2.4 ns at 0.9 V on the plates alone).
+- Fix: the model takes the error as slope × b(level) + slope² × c(level), cubic in the level, fitted at each corner and sample. It is 0.11 LSB rms at tt and ff_hot and 0.13 LSB rms at ss_cold (linearity, `--samples 2`), so it is kept rather than shown negligible.
+
+### Comparator offset lower than in the converter
+- Symptom: agreement at ff_hot gave max_diff_lsb = 1 (model 511 and 512 where the transistors read 512 and 513), the limit itself (`signoff sim signoff/sar_adc.toml agreement --corner ff_hot`).
+- Cause: in a scratch copy of convert at ff_hot with top saved, top at each of the last decisions lay within 0.03 LSB of the model's value, and the transistors kept the MSB of the 511 input with top 94 µV above vcm. The comparator deck had driven inp from a stiff source through 100 Ohm, and gave a trip point of −11 µV. With inp floating on a capacitance, the latch's kick back through the preamplifier moves inp and not inn (vcm through 100 Ohm): 74 µV on 800 fF, and 109 µV on the extracted array.
+- Fix: inp floats on the extracted array and its wires through 1 GOhm in the comparator deck. Agreement then gives max_diff_lsb = 0 at ff_hot and tt.
+
+### Icarus matched a case on a string wrongly
+- Symptom: an unknown name in the parameter file set c_top_total (scratch test of the parameter reader).
+- Cause: Icarus 13 matches `case` on a string variable against the first item, and rejects a ternary that returns strings.
+- Fix: an if chain and an if in the line-name function. The tests hold an unknown name and a garbled line, and both must stop the run.
+
+### Model run time in the comparator function
+- Symptom: the ramp of 16896 conversions took 7.2 s (model, tt).
+- Cause: the loop over the eleven lines in the function that the comparator calls took about 20 µs a call in Icarus.
+- Fix: the weights are computed once after the parameters are read, and the sum over the ten bits is written out. The ramp takes 2.2 s.
+
+### Sine read on a grid that slid against the sample
+- Symptom: the ideal model gave 59.3 dB for the −0.5 dBFS sine with kT/C noise on, where 60.3 dB was expected (scratch run).
+- Cause: the bench moved vin every 0.5 ns from time 0, and with a clock period of 83.334 ns the sampling edge slid against that grid, so vin was up to 0.5 ns old by a varying amount, a jitter of up to 0.8 LSB.
+- Fix: the sine moves every 0.5 ns from 0.25 ns after each rising clk edge for 10 ns, so every sample sees a value of the same age.
+
+### Code 511 nearly missing
+- Symptom: dnl_lsb reached 0.94 to 1.0 LSB at code 511 in 9 of the 40 runs of the dnl row (tt samples 3, 6 and 10, ss_cold 10, ss_hot 6, ff_hot 3, 6, 7 and 10), against 0.9 (`signoff sim signoff/sar_adc.toml linearity --corner tt,ss_cold,ss_hot,ff_hot -j 1`, model, extracted array). Every other code stays within 0.6 LSB.
+- Cause: on the extracted array without mismatch, bit 9 is only 0.28 LSB (tt) and 0.17 LSB (ff_hot) wider than bits 8 to 0 together, so code 511 is already 0.72 LSB and 0.83 LSB narrow before any mismatch (model weights of the agreement runs at tt and ff_hot). In units of bit 5, bits 6, 7 and 8 weigh 64.08, 128.27 and 256.25 at tt against 511.90 for bit 9, which is the per-bit fringe between top and the bottom plates of the MSB half note above (0.633 fF a unit for bit 7 against 0.580 fF for bit 9). The unit mismatch between bit 9 and the rest, about 0.25 LSB sigma, then closes the code in about a quarter of the samples. The transistors show the same narrow code at ff_hot, where convert reads 512 for an input at the centre of 511.
+- Fix: none yet. The bridge trims only the LSB half, so the MSB bits must get equal fringe per unit in the drawing of cdac. The row dnl is unmet.
