@@ -169,4 +169,6 @@ off C(top, topl), and carries the width that such a pass writes into cells/cdac.
 3.80 µm). The drawn bridge is about 0.6 fF too large, and the LSB half weighs 0.86 LSB to 0.88 LSB too much
 at tt, which leaves a missing code (dnl_lsb = 1.0) in both samples of
 `signoff sim signoff/sar_adc.toml linearity --corner tt --samples 2` on a patched copy (model, extracted
-array). The [[fault]] entry bridge_without_coupling expects spec:dnl to fail.
+array). At ss_cold it closes codes 255, 511 and 767 in sample 1 and 511 in sample 2. The [[fault]] entry
+bridge_without_coupling expects spec:dnl to fail. While the row fails without the fault at code 511, the
+faults check cannot show the catch, so the entry is effective only once the drawing of cdac closes that code.
