@@ -66,7 +66,7 @@ long: power offset corners
 
 # the real-number model at tt: linearity over the row's ten mismatch samples, and agreement with the transistors
 model: views
-	signoff sim $(CONFIG) linearity --corner tt -j 2 --out $(RESULTS)/model
+	signoff sim $(CONFIG) linearity --corner tt -j 1 --out $(RESULTS)/model
 
 agreement: views
 	signoff sim $(CONFIG) agreement --corner tt --out $(RESULTS)/agreement
