@@ -7,7 +7,7 @@ TYPICAL := tracking noise cdac_weight convert
 CORNERS := ss_cold,ss_hot,ff_hot
 RESULTS := build/signoff
 
-.PHONY: all deps views tables cosim gates flow layout bridge typical power offset corners long test unit signoff pending plot clean
+.PHONY: all deps views tables cosim gates flow layout bridge typical power offset corners long model agreement test unit signoff pending plot clean
 
 all: views typical
 
@@ -78,6 +78,13 @@ corners: views
 	signoff sim $(CONFIG) convert tracking noise cdac_weight --corner $(CORNERS) --samples 0 --out $(RESULTS)/corners
 
 long: power offset corners
+
+# the real-number model at tt: linearity over the row's ten mismatch samples, and agreement with the transistors
+model: views
+	signoff sim $(CONFIG) linearity --corner tt -j 1 --out $(RESULTS)/model
+
+agreement: views
+	signoff sim $(CONFIG) agreement --corner tt --out $(RESULTS)/agreement
 
 # the code records come from a linearity run of the model, which this target does not start:
 # make plot LINEARITY_RUN=folder, or RAMP=file SINE=file
