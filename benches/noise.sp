@@ -17,7 +17,7 @@ ibias_pre ibias_pre 0 5u
 ibias_rep ibias_rep 0 5u
 btemp kelvin 0 v=temper+273.15
 
-* array in conversion, all bottom plates stepped together: alpha
+* array in conversion, all bottom plates stepped together: alpha, the coupling onto top over its capacitance
 vbottom bottom 0 0.5 ac 1
 xarray_alpha top_alpha topl_alpha bottom bottom bottom bottom bottom bottom bottom bottom bottom bottom bottom 0 cdac
 xtop_alpha vdd 0 top_alpha topl_alpha vcm vrefp 0 vdd top_switch
@@ -25,9 +25,13 @@ xwires_alpha top_alpha topl_alpha 0 0 array_wires wire=1
 xpre_alpha vdd 0 top_alpha vcm outp_alpha outn_alpha ibias_alpha preamp
 xlat_alpha vdd 0 outp_alpha outn_alpha 0 cmp_alpha cmpn_alpha latch
 
-* same array with a test current into top: total capacitance on top
+* top is held at vcm by a source whose current gives the coupling of the plates onto top. left
+* floating, top has no dc path and settles near vss with the preamplifier fully steered.
+vhold_alpha top_alpha 0 dc 0.55 ac 0
+
+* same array with top driven: total capacitance on top
 vbottom_ground bottom_ground 0 0.5
-itest 0 top_total dc 0 ac 1
+vhold_total top_total 0 dc 0.55 ac 1
 xarray_total top_total topl_total bottom_ground bottom_ground bottom_ground bottom_ground bottom_ground bottom_ground
 + bottom_ground bottom_ground bottom_ground bottom_ground bottom_ground 0 cdac
 xtop_total vdd 0 top_total topl_total vcm vrefp 0 vdd top_switch
@@ -56,7 +60,7 @@ rint_p vdd drain_p 10k
 rint_n vdd drain_n 10k
 
 .control
-save v(vdd) v(kelvin) v(drain_p) v(drain_n) v(top_alpha) v(bottom) v(top_total) v(outp_pre) v(outn_pre)
+save v(vdd) v(kelvin) v(drain_p) v(drain_n) i(vhold_alpha) v(bottom) i(vhold_total) v(outp_pre) v(outn_pre)
 op
 let pair_current = (v(vdd) - v(drain_p)) / 10k
 let r_int = 0.45 / (2 * pair_current)
@@ -72,8 +76,8 @@ let temperature = v(kelvin)
 set kelvin = "$&temperature"
 
 ac lin 1 1meg 1meg
-let alpha = mag(v(top_alpha)) / mag(v(bottom))
-let c_top = 1 / (2 * pi * 1e6 * mag(v(top_total)))
+let c_top = mag(i(vhold_total)) / (2 * pi * 1e6)
+let alpha = mag(i(vhold_alpha)) / (2 * pi * 1e6 * c_top) / mag(v(bottom))
 let c_top_ff = c_top * 1e15
 echo "alpha = $&alpha"
 echo "c_top_ff = $&c_top_ff"

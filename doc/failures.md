@@ -108,6 +108,11 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Fix: convert sets `.option chgtol=1e-14` for itself, because its logic is a cosim model without charge nodes, and power keeps 1e-16. Both take a 2 ns maximum step, and the supply ramps in 0.3 µs with reset released at 0.55 µs. power also uses KLU. The residues of a scratch copy of convert moved by at most 0.002 LSB. convert at tt dropped to 297 CPU-s for both runs, but power still took 655 CPU-s to 782 CPU-s and 11 min to 15 min of wall time on a loaded machine (`signoff sim signoff/sar_adc.toml power --corner tt`), against 10 min. Its gate-level logic still forces short steps at every clkb edge, so this stays open.
 
 
+### Noise bench at the wrong operating point
+- Symptom: the noise bench gave an attenuation (alpha) of 0.824 and 898 fF on top at tt, where the array deck of the model, with top driven, gives 0.913 and 807 fF (noise and linearity, tt).
+- Cause: top has no dc path in conversion, so the operating point left it at 9.7 mV with the preamplifier fully steered. Holding top at vcm through 1 GOhm and keeping it floating for the ac analysis then gave alpha = 1.31 at tt, because the preamplifier's input node, left floating in a small-signal analysis, moves with both outputs in common mode by about ten times the input (scratch copies of the noise deck with and without the preamplifier, 0.985 without it).
+- Fix: top is driven at 0.55 V in both ac measurements, and alpha is the current of the plates onto top over its capacitance. alpha is now 0.900 to 0.926 and top 692 fF to 939 fF over the corners, and total_lsb 0.191 to 0.258, against 0.205 to 0.281 from the wrong point (`signoff sim signoff/sar_adc.toml noise --corner tt,ss_cold,ss_hot,ff_hot`, extracted array).
+
 ## cdac layout
 
 ### Via enclosures of the first drawing
