@@ -74,7 +74,7 @@ logic_bench.
 | Figure | Limit | Result | Run |
 |---|---|---|---|
 | unknown_outputs | 0 | 0 | `signoff sim signoff/sar_adc.toml logic_reset --corner tt`, RTL |
-| failures | 0 | not measured | logic_bench has not been run on the project's model yet |
+| failures | 0 | 0 in 82 conversions | `signoff sim signoff/sar_adc.toml logic_bench --corner tt`, RTL around the ideal model |
 | setup_slack_ns | at least 0 | 0.126 ns at ss (cmp to code1), 0.779 ns at ff | `signoff sim signoff/sar_adc.toml logic_flow --corner tt`, routed layout |
 | hold_slack_ns | at least 0 | 0.303 ns at ff (trk to itself), 0.898 ns at ss | the same run |
 | route_violations | 0 | 0 | the same run |
