@@ -9,8 +9,10 @@ d_cosim and Verilator, and synthesised to sky130_fd_sc_hd for the power bench.
 
 Every block is a transistor-level schematic except the MIM array, which is drawn by layout/cdac.py, checked on its
 own by signoff/cdac.toml (DRC in KLayout and Magic, LVS) and simulated in every converter bench as Magic extracted
-it. The wires outside the array remain estimates (cells/array_wires.spice). The real-number model, the logic's own
-benches and its flow are not built yet. signoff/pending lists what is open.
+it. The wires outside the array remain estimates (cells/array_wires.spice). A real-number model of the analog
+blocks around the same RTL (model/) gives the DNL, INL and SNDR rows from block runs of the transistors, and the
+logic is placed and routed in the kit's stock OpenROAD flow (flow/). signoff/pending lists what is open. The
+datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -127,9 +129,11 @@ listed in signoff/pending.
 | benches/ | ngspice decks |
 | characterization/ | gm/ID and delay sweeps |
 | coolsar/ | measurement code: codes, histogram DNL and INL, SNDR |
+| model/ | the real-number model, its block decks and the script that turns their runs into parameters |
+| flow/ | the stock OpenROAD flow of sar_logic: configuration, constraints, run and timing scripts |
 | signoff/ | the configurations of the converter and of the array alone, the copied limits file and the pending list |
-| tests/ | unit tests, and the planted faults (tests/faults/) that signoff applies to a copy |
-| doc/ | design review, failure notes, plots and their scripts |
+| tests/ | unit tests with their inputs (tests/cases/), and the planted faults (tests/faults/) that signoff applies to a copy |
+| doc/ | datasheet, design review, failure notes, notes on the model and the logic, plots and their scripts |
 
 ![one conversion at tt](doc/conversion.png)
 
