@@ -10,7 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from coolsar.measure import histogram_linearity, sndr_db, worst  # noqa: E402
 from model import parameters, simulate  # noqa: E402
 
-HITS_PER_CODE = 16
+# one more than the 16 that coolsar.measure needs, because a converter LSB even slightly wider than
+# the ramp's leaves the inner codes a hit or two short of 16 each
+HITS_PER_CODE = 17
 OVERRANGE_LSB = 16
 SINE_POINTS = 1024
 SINE_CYCLES = 511

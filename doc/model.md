@@ -113,7 +113,7 @@ ss_cold, so the input legs of dac_switch do distort a sine near Nyquist and the 
 
 Both are command benches of signoff/sar_adc.toml that list the seven cells, and each makes its own block runs.
 
-linearity runs a ramp from 0.1 V − 16 LSB to 0.9 V + 16 LSB in 16896 conversions (16 a code) with noise
+linearity runs a ramp from 0.1 V − 16 LSB to 0.9 V + 16 LSB in 17952 conversions (17 a code) with noise
 off, and takes DNL and INL from its histogram with coolsar.measure, the two end codes left out. It then runs
 a 1024-point sine of 511 cycles at −0.5 dBFS (0.3776 V around 0.5 V) with noise on and the model's seed set
 to one more than the mismatch sample, and takes SNDR from its spectrum. The run fails if the ramp misses
