@@ -6,7 +6,8 @@
 UNIT = "sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2"
 BRIDGE_W = 3.80
 BRIDGE_L = 2.8
-BRIDGE_PASS = {'cu_msb': '23.04 fF', 'cu_lsb': '23.13 fF', 'cp_l': '5.79 fF', 'c(top, topl)': '0.59 fF', 'cb': '23.37 fF'}
+TRIM_W = 0.36
+BRIDGE_PASS = {'cu_msb': '23.08 fF', 'cu_lsb': '23.13 fF', 'cp_l': '5.79 fF', 'c(top, topl)': '0.59 fF', 'c(top, lsb)': '0.08 fF', 'cb': '23.32 fF', 'fringe bit 9': '0.631 fF', 'fringe bits 8 to 5': '0.632 fF'}
 DUMMIES = 36
 
 
@@ -29,10 +30,12 @@ def main():
         lines.append("")
     lines += ["* termination", f"xterm topl term {UNIT}", "",
               "* bridge, capm on topl and met3 plate on top",
-              "* cb = cu_msb (32 cu_lsb + cp_l) / (32 cu_lsb - cu_msb) - c(top, topl), with the units' own",
-              "* fringe in cu and the outer wire estimates of array_wires in cp_l and c(top, topl).",
+              "* cb = (cu_msb - d) (32 cu_lsb + cp_l) / (32 cu_lsb - cu_msb + d) - c(top, topl), with the units' own",
+              "* fringe in cu, the outer wire estimates of array_wires in cp_l and c(top, topl), and d = 32/31 of",
+              "* the coupling from bot4 to bot0 straight onto top, c(top, lsb).",
               "* last pass of layout/bridge.py on the extracted array at tt: " + ", ".join(f"{key} {value}" for key, value in BRIDGE_PASS.items()),
-              f"xbridge topl top sky130_fd_pr__cap_mim_m3_1 w={BRIDGE_W:.2f} l={BRIDGE_L:.2f}", "",
+              f"xbridge topl top sky130_fd_pr__cap_mim_m3_1 w={BRIDGE_W:.2f} l={BRIDGE_L:.2f}",
+              f"* the met4 strap is {TRIM_W:.2f} um wide over each bit 9 unit, as sized by the same pass", "",
               "* dummy ring around the 8 x 8 core"]
     lines += group("dummy", "vss", "vss", DUMMIES)
     lines += ["", ".ends"]

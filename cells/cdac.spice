@@ -88,10 +88,12 @@ xlsb0_0 topl bot0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xterm topl term sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * bridge, capm on topl and met3 plate on top
-* cb = cu_msb (32 cu_lsb + cp_l) / (32 cu_lsb - cu_msb) - c(top, topl), with the units' own
-* fringe in cu and the outer wire estimates of array_wires in cp_l and c(top, topl).
-* last pass of layout/bridge.py on the extracted array at tt: cu_msb 23.04 fF, cu_lsb 23.13 fF, cp_l 5.79 fF, c(top, topl) 0.59 fF, cb 23.37 fF
+* cb = (cu_msb - d) (32 cu_lsb + cp_l) / (32 cu_lsb - cu_msb + d) - c(top, topl), with the units' own
+* fringe in cu, the outer wire estimates of array_wires in cp_l and c(top, topl), and d = 32/31 of
+* the coupling from bot4 to bot0 straight onto top, c(top, lsb).
+* last pass of layout/bridge.py on the extracted array at tt: cu_msb 23.08 fF, cu_lsb 23.13 fF, cp_l 5.79 fF, c(top, topl) 0.59 fF, c(top, lsb) 0.08 fF, cb 23.32 fF, fringe bit 9 0.631 fF, fringe bits 8 to 5 0.632 fF
 xbridge topl top sky130_fd_pr__cap_mim_m3_1 w=3.80 l=2.80
+* the met4 strap is 0.36 um wide over each bit 9 unit, as sized by the same pass
 
 * dummy ring around the 8 x 8 core
 xdummy_00 vss vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2

@@ -739,10 +739,12 @@ Bottom plates
   bot0 and term) below the ring, which carries the pin. No met2 runs under a plate.
 
 Top plates and pins
-  Each unit has a via3 on its capm and a 0.34 µm met4 strap along its column. The MSB straps join a bar in the row
-  gap north of the core, and the LSB straps join a bar over the northern core row. Both pins are on the northern
-  edge: top leaves through the channel west of the MSB boundary column and topl through the boundary channel, with
-  the dummy above the MSB boundary column between them. A vss met2 line runs down the west side of the boundary
+  Each unit has a via3 on its capm and a 0.34 µm met4 strap along its column. The MSB straps begin in the middle
+  of the row gap south of the core and join a bar in the row gap north of it, so that the southern unit of a
+  column sees the strap cross its plate and the gap beyond, as the others do. Over every bit 9 unit the strap
+  widens to a trim width (0.36 µm) that `make bridge` sizes. The LSB straps join a bar over the northern core
+  row. Both pins are on the northern edge: top leaves through the channel west of the MSB boundary column and
+  topl through the boundary channel, with the dummy above the MSB boundary column between them. A vss met2 line runs down the west side of the boundary
   channel, between the bridge and the LSB lines.
 
 Bridge
@@ -752,15 +754,18 @@ Bridge
   the first LSB column. Its width is the free dimension (`make bridge`, layout/bridge.py). Each pass draws the
   array, extracts it and sizes the bridge at tt from
 
-  Cb = Cu_MSB (32 Cu_LSB + Cp_L) / (32 Cu_LSB − Cu_MSB) − C(top, topl)
+  Cb = (Cu_MSB − d) (32 Cu_LSB + Cp_L) / (32 Cu_LSB − Cu_MSB + d) − C(top, topl)
 
   where Cu of each half is the model's unit plus the extracted capacitance between the half's top node and its
   own bottom plates divided by its number of units, Cp_L is the extracted capacitance from topl to vss, substrate
-  and the MSB bottom plates plus top_switch's topl leg (0.832 fF, cp_topl at tt) and the outer topl wire, and
-  C(top, topl) is the extracted coupling, the bridge's own fringe included, plus the outer estimate. The width is
-  drawn on the nearest 0.01 µm step, and the loop stops when a pass moves it by one step or less (at most eight
-  passes, keeping the width with the smallest residual). The last pass is printed beside the bridge in
-  cells/cdac.spice.
+  and the MSB bottom plates plus top_switch's topl leg (0.832 fF, cp_topl at tt) and the outer topl wire,
+  C(top, topl) is the extracted coupling, the bridge's own fringe included, plus the outer estimate, and d is
+  32/31 of the extracted coupling from bot4 to bot0 straight onto top. A line's coupling to top counts about
+  32 times its share on topl, so d is taken off the MSB unit that the LSB half must match. The same pass widens
+  the strap over the bit 9 units until their fringe to top per unit equals that of bits 8 to 5, at 0.285 fF for
+  each µm of strap on one unit. Both widths are drawn on the nearest 0.01 µm step, and the loop stops when a pass
+  moves neither by more than one step (at most eight passes, keeping the pass with the smallest residual). The
+  last pass is printed beside the bridge in cells/cdac.spice.
 
 Top-plate parasitic
   cp_topl (`signoff run signoff/cdac.toml`, extracted) drives topl with top, bot4 to bot0 and term following it,
@@ -793,8 +798,22 @@ Bridge passes
   `make bridge` on the second drawing: pass 1 drew 3.77 µm and wanted 3.80 µm, pass 2 drew 3.80 µm and wanted
   3.80 µm. On the third drawing with the present top_switch, pass 1 drew 3.80 µm and wanted 3.81 µm, one step, so
   the loop stopped (cu_msb 23.04 fF, cu_lsb 23.13 fF, cp_l 5.79 fF, c(top, topl) 0.59 fF, bridge MIM 23.37 fF).
+  With the MSB straps begun in the southern gap and the bit 9 trim, pass 1 drew 3.80 µm with a 0.34 µm strap
+  and wanted 3.80 µm and 0.36 µm, and pass 2 wanted both as drawn (cu_msb 23.08 fF, cu_lsb 23.13 fF, cp_l
+  5.79 fF, c(top, topl) 0.59 fF, d 0.08 fF, bridge MIM 23.32 fF, fringe to top 0.631 fF a unit of bit 9 and
+  0.632 fF of bits 8 to 5).
+
+MSB weights
+  Before mismatch, code 511 is 1.020 LSB wide at tt, 1.006 LSB at ss_cold and ss_hot and 1.039 LSB at ff_hot
+  (model weights of `signoff sim signoff/sar_adc.toml linearity --corner C --samples 0`, extracted array),
+  against 0.28 LSB at tt and 0.17 LSB at ff_hot with the straps that began on the southern units. In units of
+  bit 5 at tt, bits 6 to 9 weigh 64.09, 128.27, 256.57 and 512.98. Bit 8 stays 0.57 heavy because two of its
+  units sit beside the bridge's met3 plate and under the top bar, which leaves code 255 1.18 LSB wide. The dnl
+  row is at most 0.471 LSB over its 40 runs (Design failures, Attempts at missed limits).
 
 lsb_weight on the extracted array
   `signoff sim signoff/sar_adc.toml cdac_weight --corner C`, extracted array, worst of the outer wire estimates at
   0.8, 1.0 and 1.2 times, third drawing, from the whole run of DR7: 0.024 LSB at tt, 0.030 LSB at ss_cold,
-  0.029 LSB at ss_hot and 0.013 LSB at ff_hot.
+  0.029 LSB at ss_hot and 0.013 LSB at ff_hot. With the MSB straps begun in the southern gap and the bit 9
+  trim, `signoff sim signoff/sar_adc.toml cdac_weight --corner tt,ss_cold,ss_hot,ff_hot -j 1` gives 0.031 LSB at
+  tt, 0.036 LSB at ss_cold, 0.035 LSB at ss_hot and 0.021 LSB at ff_hot.

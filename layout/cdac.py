@@ -107,7 +107,7 @@ def unit(cell, x, y):
     return x + PLATE / 2, y + PLATE / 2
 
 
-def draw(bridge_width, bridge_length):
+def draw(bridge_width, bridge_length, trim_width):
     cell = gdstk.Cell("cdac")
     slots = placement()
     lines = {}
@@ -121,6 +121,12 @@ def draw(bridge_width, bridge_length):
         centre = unit(cell, x, y)
         via(cell, VIA3, *centre)
         straps[column].append(centre[1])
+
+        # the strap widens over the plate of each bit 9 unit by the trim that layout/bridge.py sizes, so
+        # that bit 9 gets as much fringe to top per unit as bits 8 to 5
+        if net == "bot9" and trim_width > STRAP:
+            rect(cell, MET4, centre[0] - trim_width / 2, y, centre[0] + trim_width / 2, y + PLATE)
+
         order = lines.setdefault(column, [])
         if net not in order:
             order.append(net)
@@ -207,14 +213,20 @@ def draw(bridge_width, bridge_length):
     north_gap = plate_origin(0, 8)[1] + PLATE + ROW_GAP / 2
     north_row = plate_origin(0, 8)[1] + PLATE / 2
     north_edge = plate_origin(0, 9)[1] + PLATE + 1.0
+    south_gap = plate_origin(0, 1)[1] - ROW_GAP / 2
+
+    # an msb strap that began on its southern unit left that unit 0.33 fF of fringe to top against
+    # about 0.58 fF on the others, so every msb strap starts in the middle of the southern row gap, as
+    # it ends in the middle of the northern one
     for column, ys in straps.items():
         xs = plate_origin(column, 0)[0] + PLATE / 2
+        y_start = south_gap if column <= 4 else min(ys) - STRAP / 2
         y_end = north_gap if column <= 4 else north_row
         if column == bridge_column:
-            rect(cell, MET4, xs - STRAP / 2, min(ys) - STRAP / 2, xs + STRAP / 2, bridge_south + 0.165)
+            rect(cell, MET4, xs - STRAP / 2, y_start, xs + STRAP / 2, bridge_south + 0.165)
             rect(cell, MET4, xs - STRAP / 2, bridge_north - 0.165, xs + STRAP / 2, y_end + STRAP / 2)
         else:
-            rect(cell, MET4, xs - STRAP / 2, min(ys) - STRAP / 2, xs + STRAP / 2, y_end + STRAP / 2)
+            rect(cell, MET4, xs - STRAP / 2, y_start, xs + STRAP / 2, y_end + STRAP / 2)
 
     # both pins on the northern edge, top through the channel west of the msb boundary column and
     # topl through the boundary channel, with the dummy above the boundary column between them
@@ -278,9 +290,10 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/layout/cdac.gds")
     parser.add_argument("--bridge-width", type=float, default=schematic.BRIDGE_W)
+    parser.add_argument("--trim-width", type=float, default=schematic.TRIM_W)
     args = parser.parse_args()
     library = gdstk.Library("coolsar", unit=1e-6, precision=1e-9)
-    library.add(draw(args.bridge_width, schematic.BRIDGE_L))
+    library.add(draw(args.bridge_width, schematic.BRIDGE_L, args.trim_width))
     out = pathlib.Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(out))

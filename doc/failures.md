@@ -128,7 +128,8 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 ### MSB half heavier than 31 units of bit 5
 - Symptom: msb_half_lsb_wire_nom = 992.62 against 992 at tt, and convert at ff_hot reads 512 for 511 and 513 for 512 (`signoff run signoff/sar_adc.toml`, extracted array).
 - Cause: Magic extracts 0.58 fF to 0.63 fF a unit between top and the bottom plates depending on the bit (bit 7 0.633 fF, bit 9 0.580 fF, bit 5 0.584 fF), from where each column's strap starts and ends over the units' met3 margins.
-- Tried: running every strap across the gaps beyond its end units (scratch change of layout/cdac.py). It moved the MSB half to 993.92 and Cp_L to 7.56 fF, so it was not kept. The weights stay as drawn for now.
+- Tried: running every strap across the gaps beyond its end units (scratch change of layout/cdac.py). It moved the MSB half to 993.92 and Cp_L to 7.56 fF, so it was not kept.
+- Fix: the MSB straps alone start in the middle of the southern row gap, and the strap is 0.36 µm wide over every bit 9 unit (DNL at code 511 under Attempts at missed limits). The MSB half is heavier still (994.03 at tt), but bit 9 now carries the same fringe per unit as bits 8 to 5, and the LSB half follows the MSB unit through the bridge. convert at ff_hot then reads every input right at 12 MHz and 24 MHz (max_error_lsb = 0, `signoff sim signoff/sar_adc.toml convert --corner ff_hot`, extracted array).
 
 ### bit 4 plate beside the bridge
 - Symptom: lsb_half_error_lsb of 0.24 LSB to 0.31 LSB, over the 0.25 LSB of lsb_weight at tt and ff_hot, on a first version of the third drawing (`signoff sim signoff/sar_adc.toml cdac_weight --corner C`, extracted array).
@@ -162,6 +163,21 @@ The falling edge of dac_settle leaves top 0.36 V below vcm, so xinp carries the 
 Attempt 1 keeps the gain above 4 and the tail margin at 65.4 mV at ss_cold, and meets the recovery row at ss_cold by 0.4 ns (`signoff sim signoff/sar_adc.toml preamp_ac --corner tt,ss_cold,ss_hot,ff_hot`, schematic, cells/preamp.spice changed). It was dropped because the doubled pair and tail made the settling of top worse at every corner (`signoff sim signoff/sar_adc.toml dac_settle --corner tt,ss_cold` and `--corner ss_hot,ff_hot`, extracted array). At 24 MHz the tail of that settling would reach the next decision. It also doubles the preamplifier's power.
 
 Attempt 2 lightens the tail's gate node, and the settling improved at every corner in the same runs. It was dropped because neither row is met, and the short mirror moves the tail current from 42.8 µA at ss_cold to 79.8 µA at ff_hot, so the gain fell to 3.69 at ss_cold, under the 4 of the plan. Diodes of 1.1/1.5 bring the gain back to 4.17 at ss_cold but the recovery there to 23.3 ns (scratch copy of preamp_ac). Neither attempt reached the convert, noise, offset or power benches, and no bench was changed. cells/preamp.spice is as before both attempts.
+
+### DNL at code 511 (sar_adc:spec:dnl, 0.9 LSB)
+Each attempt is a drawing of layout/cdac.py, with the bridge and the trim from `make bridge`. The width of code 511 before mismatch is w9 − (w8 + … + w0) over the mean code width, from the model weights in parameters.txt of `signoff sim signoff/sar_adc.toml linearity --corner C --samples 0` (model, extracted array). The row is `signoff sim signoff/sar_adc.toml linearity --corner tt,ss_cold,ss_hot,ff_hot -j 1`, seeds 1 to 10 at each corner, with the ramp at 17 conversions a code (Model, Ramp a hit or two short of 16 a code).
+
+| Attempt | What was drawn | top to bot9 and bot8, fF a unit | Code 511 before mismatch | dnl_lsb over 40 runs | Kept |
+|---|---|---|---|---|---|
+| drawing 3 | MSB straps begin on the southern unit of each column | 0.580, 0.606 | 0.28 LSB at tt, 0.17 at ff_hot | 0.94 to 1.0 in 9 runs | |
+| 1 | every MSB strap begins in the middle of the southern row gap, as it ends in the northern one; bridge formula with the LSB lines' coupling to top | 0.626, 0.638 | 0.90 LSB at tt | 0.235 to 0.412 | no |
+| 2 | as 1, and the strap 0.36 µm wide over every bit 9 unit, sized by `make bridge` | 0.631, 0.639 | 1.020 at tt, 1.006 at ss_cold and ss_hot, 1.039 at ff_hot | 0.177 to 0.471 | yes |
+
+Magic gave the southern unit of each MSB column about 0.33 fF to top against about 0.58 fF for the units above it, because the strap began at its centre. Bit 9 holds three of the four southern units, so it had the least fringe per unit (a scratch extraction that swapped each MSB slot in turn with the bit 5 slot). Once the straps begin in the southern gap, the northern row under the top bar and the two units beside the bridge's met3 plate, (3, 2) of bit 7 and (3, 4) of bit 8, remain about 0.1 fF to 0.2 fF above the rest.
+
+Attempt 1 also showed that layout/bridge.py had ignored the coupling from bot1 to bot3 straight onto top (0.08 fF), which counts about 32 times its share on topl. The corrected formula puts the bridge at 3.80 µm, where the formula of drawing 3 wanted 3.82 µm and would have left the LSB half 0.12 LSB heavy against the mean MSB unit. Code 511 was 0.90 LSB wide at tt before mismatch (the model's equations on `signoff extract signoff/cdac.toml cdac` with the tt loads of top and topl). The row was met at every corner, with dnl_lsb at most 0.412, inl_lsb at most 0.374 and sndr_db at least 57.85, each worst at ff_hot. It was dropped for attempt 2, which centres the code.
+
+Attempt 2 sizes the strap over the bit 9 units in the same passes as the bridge, until bit 9's fringe to top per unit equals that of bits 8 to 5 (0.631 fF against 0.632 fF at the last pass). Each 0.01 µm of strap adds about 0.046 fF to bit 9, 0.06 LSB of code 511. The trim is metal, as is the error, so the code stays within 0.04 LSB of 1 LSB at every corner. The row gives dnl_lsb 0.235 to 0.412 at tt, 0.177 to 0.412 at ss_cold and ss_hot and 0.236 to 0.471 at ff_hot, inl_lsb at most 0.321 and sndr_db at least 58.02. Over the 40 runs code 511 is 0.71 LSB to 1.47 LSB wide, which is the unit mismatch of bit 9 against the rest. Code 255 is 1.18 LSB wide at tt before mismatch, because bit 8 keeps the unit beside the bridge and one under the top bar. lsb_weight is 0.031 LSB at tt, 0.036 at ss_cold, 0.035 at ss_hot and 0.021 at ff_hot (`signoff sim signoff/sar_adc.toml cdac_weight --corner tt,ss_cold,ss_hot,ff_hot -j 1`, extracted array), and Cp_L is unchanged at 28.2 % of a unit at ff_hot (`signoff run signoff/cdac.toml`).
 
 ## Model
 
@@ -203,4 +219,9 @@ Attempt 2 lightens the tail's gate node, and the settling improved at every corn
 ### Code 511 nearly missing
 - Symptom: dnl_lsb reached 0.94 to 1.0 LSB at code 511 in 9 of the 40 runs of the dnl row (tt samples 3, 6 and 10, ss_cold 10, ss_hot 6, ff_hot 3, 6, 7 and 10), against 0.9 (`signoff sim signoff/sar_adc.toml linearity --corner tt,ss_cold,ss_hot,ff_hot -j 1`, model, extracted array). Every other code stays within 0.6 LSB.
 - Cause: on the extracted array without mismatch, bit 9 is only 0.28 LSB (tt) and 0.17 LSB (ff_hot) wider than bits 8 to 0 together, so code 511 is already 0.72 LSB and 0.83 LSB narrow before any mismatch (model weights of the agreement runs at tt and ff_hot). In units of bit 5, bits 6, 7 and 8 weigh 64.08, 128.27 and 256.25 at tt against 511.90 for bit 9, which is the per-bit fringe between top and the bottom plates of the MSB half note above (0.633 fF a unit for bit 7 against 0.580 fF for bit 9). The unit mismatch between bit 9 and the rest, about 0.25 LSB sigma, then closes the code in about a quarter of the samples. The transistors show the same narrow code at ff_hot, where convert reads 512 for an input at the centre of 511.
-- Fix: none yet. The bridge trims only the LSB half, so the MSB bits must get equal fringe per unit in the drawing of cdac. The row dnl is unmet.
+- Fix: the MSB straps start in the middle of the southern row gap, and a wider strap over every bit 9 unit trims bit 9 to the fringe per unit of bits 8 to 5 (DNL at code 511 under Attempts at missed limits). Code 511 is then 1.02 LSB wide at tt and 1.01 LSB to 1.04 LSB at the other corners before mismatch, and the dnl row is at most 0.471 LSB over its 40 runs.
+
+### Ramp a hit or two short of 16 a code
+- Symptom: every sample of the linearity bench stopped with "16.0 hits per inner code, at least 16 are needed", also at tt without mismatch on the array as drawn before the code 511 repair (`signoff sim signoff/sar_adc.toml linearity --corner tt --samples 0`, model, extracted array).
+- Cause: the ramp moved by exactly 1/16 of the ideal LSB a conversion, and coolsar.measure needs a mean of 16 hits on the 1022 inner codes. The end codes take the overrange, so a converter whose LSB is slightly wider than the ramp's leaves the inner codes a hit or two short. Both the drawing before the repair and attempt 1 left them 16350 hits, 2 short of 16352, and the check passed or failed with the sign of the small gain error of each sample.
+- Fix: the ramp makes 17 conversions a code (17952 conversions), which leaves a margin of one hit a code. The check in coolsar.measure is unchanged.

@@ -146,17 +146,17 @@ rows' ten samples (seeds 1 to 10) at each locked corner, and agreement from
 the extracted array and the schematics of the other blocks; the transistor codes of agreement come from the
 whole converter with the extracted array.
 
-| Corner | dnl_lsb (worst, runs over 0.9) | inl_lsb (worst) | sndr_db (least to most) | max_diff_lsb |
+| Corner | dnl_lsb (least to worst) | inl_lsb (worst) | sndr_db (least to most) | max_diff_lsb |
 |---|---|---|---|---|
-| tt | 1.000, 3 of 10 | 0.559 | 57.61 to 58.83 | 0 |
-| ss_cold | 0.938, 1 of 10 | 0.500 | 58.16 to 59.75 | not run |
-| ss_hot | 0.938, 1 of 10 | 0.500 | 57.88 to 58.70 | not run |
-| ff_hot | 1.000, 4 of 10 | 0.647 | 57.18 to 57.99 | 0 |
+| tt | 0.235 to 0.412 | 0.290 | 58.65 to 59.26 | 0 |
+| ss_cold | 0.177 to 0.412 | 0.285 | 58.82 to 59.62 | not run |
+| ss_hot | 0.177 to 0.412 | 0.289 | 58.02 to 58.70 | not run |
+| ff_hot | 0.236 to 0.471 | 0.321 | 58.03 to 58.67 | not run |
 
-The DNL row is unmet. Every run over 0.9 LSB is at code 511, which the extracted array already leaves 0.72 LSB
-(tt) to 0.83 LSB (ff_hot) narrow before mismatch (Design failures, section Model). INL and SNDR meet their
-limits at every corner and sample. At ff_hot the transistors read 512 and 513 for the centres of 511 and 512,
-and so does the model.
+DNL, INL and SNDR meet their limits at every corner and sample. Code 511, which the array drawn before the bit 9
+trim left 0.72 LSB (tt) to 0.83 LSB (ff_hot) narrow, is 1.02 LSB wide at tt and 1.04 LSB at ff_hot before
+mismatch (Design failures, section Model). The transistors and the model read every input of agreement at tt
+alike, and convert at ff_hot reads the centres of 511 and 512 right.
 
 A linearity sample takes about 20 CPU-s and 16 s to 22 s of wall time on two cores (the sampling deck beside
 the others), so the 40 runs of the rows took 12.2 min on one job. An agreement run takes 3.4 min to 3.8 min,
@@ -165,10 +165,8 @@ nearly all of it the convert deck. The benches' `minutes` are 5 and 30.
 ## Planted fault
 
 tests/faults/bridge_without_coupling.patch sizes the bridge in layout/bridge.py from Cp_L without taking
-off C(top, topl), and carries the width that such a pass writes into cells/cdac.py (3.91 µm in place of
-3.80 µm). The drawn bridge is about 0.6 fF too large, and the LSB half weighs 0.86 LSB to 0.88 LSB too much
-at tt, which leaves a missing code (dnl_lsb = 1.0) in both samples of
-`signoff sim signoff/sar_adc.toml linearity --corner tt --samples 2` on a patched copy (model, extracted
-array). At ss_cold it closes codes 255, 511 and 767 in sample 1 and 511 in sample 2. The [[fault]] entry
-bridge_without_coupling expects spec:dnl to fail. While the row fails without the fault at code 511, the
-faults check cannot show the catch, so the entry is effective only once the drawing of cdac closes that code.
+off C(top, topl), and carries the width that such a pass writes into cells/cdac.py (3.90 µm in place of
+3.80 µm). The drawn bridge is about 0.6 fF too large and the LSB half too heavy, so dnl_lsb reaches 1.0 in
+2 of the 10 samples of `signoff sim signoff/sar_adc.toml linearity --corner tt` on a patched copy and exceeds
+0.9 in 4 (model, extracted array, the drawing with the bit 9 trim). The [[fault]] entry
+bridge_without_coupling expects spec:dnl to fail.
