@@ -88,7 +88,7 @@ agreement: views
 
 # the code records come from a linearity run of the model, which this target does not start:
 # make plot LINEARITY_RUN=folder, or RAMP=file SINE=file
-LINEARITY_RUN ?= $(RESULTS)/linearity/spec/linearity/tt
+LINEARITY_RUN ?= $(RESULTS)/model/spec/linearity/tt_sample_9
 RAMP ?= $(LINEARITY_RUN)/ramp_codes.txt
 SINE ?= $(LINEARITY_RUN)/sine_codes.txt
 

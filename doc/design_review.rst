@@ -72,7 +72,8 @@ schematic of the first cut (`signoff sim signoff/sar_adc.toml BENCH --corner C`)
      - The untrimmed comparator offset shifts the range, so a full-scale sine clips.
      - serious
      - The SNDR sine is −0.5 dBFS. The comparator offset sigma is 1.85 mV to 1.88 mV over 30 samples at the four locked corners (offset).
-     - comparator_offset; sndr once the model exists
+     - comparator_offset, and sndr with each sample's comparator offset in the model: 58.65 dB to 59.26 dB at tt
+       and at least 58.02 dB at the other corners over the ten seeds (Model and logic, below)
    * - DR10
      - The boosted gate overstressed the gate pull-down at 1.89 V, and more so at inputs up to vdd.
      - serious
@@ -84,7 +85,8 @@ schematic of the first cut (`signoff sim signoff/sar_adc.toml BENCH --corner C`)
      - minor
      - Unit 3.2 µm (sigma 0.14 %) and a bridge design target of 0.1 LSB (0.023 LSB to 0.072 LSB over the corners
        in cdac_weight).
-     - dnl and inl once the model exists
+     - dnl and inl over ten seeds at every locked corner (rows dnl, inl and the own rows dnl_other_corners,
+       inl_other_corners): DNL at most 0.471 LSB, INL at most 0.321 LSB
    * - DR12
      - The noise bench's terms were ill-defined.
      - minor
@@ -95,12 +97,13 @@ schematic of the first cut (`signoff sim signoff/sar_adc.toml BENCH --corner C`)
      - SNDR had no budget line.
      - minor
      - A line tied to the noise budget in the plan.
-     - sndr once the model exists
+     - sndr and sndr_other_corners: at least 58.02 dB against 54 dB, with the model's noise at 0.19 LSB to 0.26 LSB
    * - DR14
      - The power bench checked no code, and its gate-level logic had no clock tree or wire load.
      - minor
      - power runs from a supply ramp and reset, prints the codes and the eoc count, and leaves total_uw out
-       when a code is wrong. The routed netlist replaces the Yosys netlist once the flow exists.
+       when a code is wrong. It runs the routed netlist of the stock flow with each net's wire capacitance
+       (126.3 µW at tt, against 110.7 µW for the Yosys netlist without clock tree or wires).
      - power
    * - R1
      - The lsb_weight corners move the MIM capacitance but not the wire capacitance, which can move the other
@@ -115,14 +118,17 @@ schematic of the first cut (`signoff sim signoff/sar_adc.toml BENCH --corner C`)
      - serious
      - The flow must constrain cmp with an input delay of one clock period less 1 ns, referred to the clock pin
        of sar_logic, at both timing corners.
-     - logic_setup_slack once the flow exists (listed in signoff/pending)
+     - logic_setup_slack: 0.126 ns at the slow corner on the path from cmp to code[1], with cmp constrained at
+       one period less 1 ns in flow/sar_logic.sdc
    * - R3
      - start and the release of rst_n were sampled on clkb, whose edge the user cannot see, and could reach
        trk and the sequencer in different cycles.
      - serious
      - sar_logic takes start and the release of reset on the falling edge of clkb, half a cycle from the edge
        that uses them. The datasheet gives their timing against clk.
-     - convert releases rst_n and raises start together; logic_bench once it exists
+     - convert releases rst_n and raises start together. logic_bench (0 failures) drops and raises start and asserts
+       rst_n in mid-conversion. The flow times start and rst_n against the falling edge, and no path of the
+       routed logic has less than 0.126 ns of setup slack or 0.303 ns of hold slack (logic_flow)
 
 Repairs to the first cut
 ------------------------
@@ -226,15 +232,45 @@ DR1: 24 MHz at ss_cold
   eight exactly at both clocks (`signoff sim signoff/sar_adc.toml convert --corner ff_hot`).
 
 DR7: wall time of a whole sign-off run
-  With the third drawing of the array, the repairs and the own rows, `signoff run signoff/sar_adc.toml` took
-  10 min 24 s alone on 8 cores (49 CPU-min, SIGNOFF OPEN, the planted fault included). Its longest runs were
-  power at tt (547 s against 45 minutes), convert (194 s to 246 s a run against 30 minutes), bootstrap_stress
-  (111 s against 15 minutes), tracking (57 s to 70 s against 10 minutes) and dac_settle (39 s to 53 s against
-  10 minutes), each from its deck's start to its log's end. `signoff run signoff/cdac.toml` takes 6 s. On the
-  first cut, SIGNOFF OPEN both times: 1074 s on 8 cores and 2274 s with
-  `taskset -c 0,1 signoff run signoff/sar_adc.toml -j 2`. The gate-level power bench is the longest single run
-  (about 17 min on one core), so it sets the wall time on 8 cores. The model, the linearity and agreement benches,
-  the logic's benches and flow, the drawn array and the faults are not in these runs yet.
+  With the model, the logic's benches and flow, the routed power netlist and four planted faults,
+  `signoff run signoff/sar_adc.toml` took 18 min 43 s alone on 8 cores (81 CPU-min, SIGNOFF OPEN). That run
+  came just before the own rows dnl_other_corners, inl_other_corners and sndr_other_corners were added, which run
+  30 more samples of the linearity bench (17 s to 22 s each). With them, the run inside .ci/run on a fresh clone
+  took 21 min 4 s for its spec check and 94 s for its faults on 6 cores (`taskset -c 2-7`), while the 2-core run
+  below held the other two. TWO_CORE_RESULT
+  The longest single runs are power at tt (9 min to 13 min), agreement (3.4 min to 3.8 min a corner, nearly
+  all of it the converter on transistors), convert (3 min to 4 min a run) and the logic's flow (2 min to 2.5 min).
+  `signoff run signoff/cdac.toml` takes a few seconds. On the first cut, SIGNOFF OPEN both times: 1074 s on
+  8 cores and 2274 s on 2.
+
+Model and logic
+  The rows DR9, DR11 and DR13 are judged by the real-number model (doc/model.md), whose parameters come from block
+  runs of the transistors and the extracted array at the corner and mismatch sample of each run, and R2 and R3 by
+  the logic's own benches and flow. The figures are those of the whole run timed under DR7, with the ten seeds at
+  each corner (rows dnl, inl and sndr at tt, and the own rows dnl_other_corners, inl_other_corners and
+  sndr_other_corners at the other three). The worst seed is given in parentheses.
+
+  =========  ================  ================  ================  ================  =========
+  figure     tt                ss_cold           ss_hot            ff_hot            limit
+  =========  ================  ================  ================  ================  =========
+  dnl_lsb    0.412 (seed 9)    0.412 (seed 9)    0.412 (seed 9)    0.471 (seed 9)    0.9 max
+  inl_lsb    0.290 (seed 1)    0.285 (seed 6)    0.289 (seed 10)   0.321 (seed 8)    2 max
+  sndr_db    58.65 (seed 2)    58.82 (seed 8)    58.02 (seed 2)    58.03 (seed 6)    54 min
+  agreement  0                 0                 0                 0                 1 max
+  =========  ================  ================  ================  ================  =========
+
+  DR9: the SNDR sine is −0.5 dBFS, and each sample's comparator offset (sigma 1.85 mV over 30 seeds of the offset
+  bench) shifts it inside the 22 mV of headroom, so no seed clips. DR11: the largest DNL is at code 511, where bit 9
+  meets bits 8 to 0. It was 0.94 LSB to 1.0 LSB in 9 of 40 runs until the MSB straps of the array were drawn alike
+  and the bit 9 strap widened (Design failures, Attempts at missed limits). DR13: SNDR stays 4 dB above its limit with
+  the model's noise at 0.19 LSB to 0.26 LSB rms and the tracking distortion of the unbootstrapped input legs (0.11 LSB
+  to 0.16 LSB rms) included.
+
+  R2: logic_flow constrains cmp at one period less 1 ns against the clock pin of sar_logic at 24 MHz, and the worst
+  setup slack at the slow corner with the 5 % derate is 0.126 ns, on the path from cmp to code[1]. R3: logic_bench
+  converts 82 inputs around the ideal model at 12 MHz and 24 MHz, drops and raises start in mid-conversion and
+  asserts rst_n in mid-conversion and on the cycle of eoc, with 0 failures. The planted fault that raises eoc one
+  cycle early gives 880 failures. logic_reset counts 0 unknown outputs with start low and high at the release of reset.
 
 Crossings of supply, temperature and passives
   Each locked corner ties the transistor corner to one supply, one temperature and one passive corner. The

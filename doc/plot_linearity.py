@@ -83,9 +83,9 @@ def main():
     try:
         ramp = read_record(args.ramp)
         sine = read_record(args.sine, count=SINE_POINTS)
-        plot_linearity(ramp, f"Histogram DNL and INL, slow ramp ({args.source}, run {run_name(args.ramp)})",
+        plot_linearity(ramp, f"Histogram DNL and INL, slow ramp ({args.source})\nrun {run_name(args.ramp)}",
                        args.out / "linearity.png")
-        plot_spectrum(sine, f"Output spectrum, sine near Nyquist ({args.source}, run {run_name(args.sine)})",
+        plot_spectrum(sine, f"Output spectrum, sine near Nyquist ({args.source})\nrun {run_name(args.sine)}",
                       args.out / "spectrum.png")
     except ValueError as error:
         sys.exit(f"plot_linearity: {error}")

@@ -27,35 +27,42 @@ datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/sar_adc.toml` (SIGNOFF OPEN, 10 min 24 s wall alone on
-8 cores, 49 CPU-min) or `signoff run signoff/cdac.toml` (6 s), unless the row names another run. In every converter bench
-the MIM array is Magic's extraction of the drawn cdac, and the other blocks are schematics with estimated wires
-(cells/array_wires.spice). No figure comes from a model.
+Every figure below comes from one whole `signoff run signoff/sar_adc.toml` (SIGNOFF OPEN) or `signoff run
+signoff/cdac.toml`, unless the row names another run. In every transistor bench the MIM array is Magic's extraction
+of the drawn cdac, and the other blocks are schematics with estimated wires (cells/array_wires.spice). The model rows
+come from the real-number model with parameters from block runs of the same transistors and extracted array. The
+datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at each corner.
 
 | Row | Limit | Result | Bench, corner and source |
 |---|---|---|---|
-| Eight DC inputs at typical (function_typical) | 1.5 LSB | 0 LSB | convert, tt, extracted array |
-| Eight DC inputs at every corner (dc_accuracy) | 1.5 LSB | 1 LSB (0 at tt, ss_cold and ss_hot) | convert, ff_hot reads 512 for 511 and 513 for 512, extracted array |
-| Eight DC inputs at 2 MS/s, stretch | 1.5 LSB | 1 LSB | convert at 24 MHz, tt (768 for 767), extracted array |
-| Eight DC inputs at 2 MS/s at ss_cold, own stretch row | 1.5 LSB | 1 LSB | convert at 24 MHz, ss_cold (768 for 767), extracted array |
-| LSB-half weight error (lsb_weight) | 0.25 LSB | 0.030 LSB | cdac_weight, ss_cold, worst of outer wires at 0.8, 1.0 and 1.2 times, extracted array |
-| Tracking error through 1 kOhm (tracking) | 0.25 LSB | 0.0086 LSB | tracking, tt, extracted array |
-| Input-referred noise (noise) | 0.5 LSB rms | 0.281 LSB rms | noise, ff_hot, extracted array |
-| Noise, stretch | 0.3 LSB rms | 0.281 LSB rms | noise, ff_hot |
-| Power at 1 MS/s (power) | 260 µW | 110.7 µW | power, tt, logic as kit cells from the Yosys netlist, extracted array |
+| Eight DC inputs at typical (function_typical) | 1.5 LSB | 0 LSB | convert, tt, transistors |
+| Eight DC inputs at every corner (dc_accuracy) | 1.5 LSB | 0 LSB | convert, every corner, transistors |
+| Eight DC inputs at 2 MS/s, stretch | 1.5 LSB | 0 LSB | convert at 24 MHz, tt, transistors |
+| Eight DC inputs at 2 MS/s at ss_cold, own stretch row | 1.5 LSB | 0 LSB | convert at 24 MHz, ss_cold, transistors |
+| Full-scale steps down and up at 2 MS/s, own stretch row | 1.5 LSB | 0 LSB | full_steps, ss_cold, transistors |
+| LSB-half weight error (lsb_weight) | 0.25 LSB | 0.036 LSB | cdac_weight, ss_cold, worst of outer wires at 0.8, 1.0 and 1.2 times |
+| Tracking error through 1 kOhm (tracking) | 0.25 LSB | 0.018 LSB | tracking, tt, transistors |
+| Input-referred noise (noise), estimate from .noise plus kT/C | 0.5 LSB rms | 0.257 LSB rms | noise, ff_hot |
+| Noise, stretch | 0.3 LSB rms | 0.257 LSB rms | noise, ff_hot |
+| DNL (dnl, and the own row dnl_other_corners) | 0.9 LSB | 0.47 LSB | linearity, ff_hot seed 9 of ten at each corner, model |
+| INL (inl, inl_other_corners) | 2 LSB | 0.32 LSB | linearity, ff_hot seed 8, model |
+| SNDR at −0.5 dBFS near Nyquist (sndr, sndr_other_corners) | 54 dB | 58.0 dB | linearity, ss_hot seed 2, model with noise on |
+| Model against transistors, noise off (agreement) | 1 LSB | 0 LSB | agreement, every corner |
+| Power at 1 MS/s (power) | 260 µW | 126.3 µW | power, tt, transistors with the routed logic in kit cells |
+| Logic bench, reset test, route violations | 0 | 0, 0, 0 | logic_bench, logic_reset, logic_flow |
+| Setup and hold slack at 24 MHz, slow and fast, 5 % derate | 0 ns | 0.126 ns, 0.303 ns | logic_flow, routed logic |
 | Top-plate parasitic Cp_L, own row of cdac.toml | 5 % of a unit | 24.0 % at tt, 28.2 % at ff_hot, unmet | cp_topl, extracted array with top_switch's topl leg |
 | Unit matching sigma, own row | 0.17 % | 0.142 % | unit_match, tt, 30 samples of the kit's MIM mismatch |
-| Preamplifier tail margin over Vdsat, own row | 50 mV | 65.6 mV | preamp_ac, ss_cold, schematic |
-| Bootstrap largest terminal voltage at 1.89 V, own row | 1.95 V | 1.932 V | bootstrap_stress, ff_hot, schematic |
-| clkb delay at ff, 1.89 V, 0 °C, own row | 4 ns min | 4.13 ns | clockgen_timing, schematic |
-| Preamplifier recovery, own row | 20 ns | 35.6 ns, unmet | preamp_ac, ss_cold, schematic |
-| Array settling with the comparator as load, own row | 8 ns | 28.5 ns, unmet (15.4 ns to 28.5 ns) | dac_settle, tt, extracted array |
-| DNL, INL, SNDR, model agreement | 0.9 LSB, 2 LSB, 54 dB, 1 LSB | not measured | the model is not built yet |
-| Logic bench, reset test, slack and routing | 0 | not measured | the logic's benches and flow are not built yet |
+| Preamplifier tail margin over Vdsat, own row | 50 mV | 65.6 mV | preamp_ac, ss_cold |
+| Bootstrap largest terminal voltage at 1.89 V, own row | 1.95 V | 1.932 V | bootstrap_stress, ff_hot |
+| clkb delay at ff, 1.89 V, 0 °C, own row | 4 ns min | 4.13 ns | clockgen_timing |
+| Preamplifier recovery, own row | 20 ns | 35.6 ns, unmet | preamp_ac, ss_cold |
+| Array settling with the comparator as load, own row | 8 ns | 28.5 ns, unmet (15.5 ns to 28.5 ns) | dac_settle, tt |
 
 The comparator offset is reported without a limit. Over 30 mismatch samples (seeds 1 to 30) of the offset bench on
 the schematic (`signoff sim signoff/sar_adc.toml offset --corner C --samples 30`), seed 18 is the worst at every
-corner.
+corner. The offset bench drives inp from a stiff source. In the converter top floats, and the latch's kick back
+through the preamplifier moves the trip point by about 0.1 mV, which the model's own comparator run includes.
 
 | Corner | Sigma | Worst seed |
 |---|---|---|
@@ -63,11 +70,6 @@ corner.
 | ss_cold | 1.854 mV | −5.383 mV (seed 18) |
 | ss_hot | 1.857 mV | −5.384 mV (seed 18) |
 | ff_hot | 1.878 mV | −5.387 mV (seed 18) |
-
-The extracted MSB half weighs 992.62 LSB against 31 times 32 LSB of the bit 5 unit at tt (cdac_weight,
-msb_half_lsb_wire_nom), because the fringe between strap and plate that Magic extracts is 0.58 fF to 0.63 fF a
-unit depending on the bit. It is the likely cause of the two codes one high at midscale at ff_hot, where the MIM is smallest, and it will
-enter the DNL once the model is built.
 
 ## Ports
 
@@ -105,13 +107,16 @@ make test     # the test command: views, unit tests, signoff run of cdac.toml an
 ```
 
 `make` builds the gm/ID and delay tables (characterization/), the Verilator library for d_cosim (build/rtl/), the
-Yosys netlist of the logic in kit cells (build/logic/) and the array's GDS (build/layout/cdac.gds), then runs
-tracking, noise, cdac_weight and convert at tt one after another, echoing each command and printing its figures as
-it ends (4.8 min with the views built, on an idle machine, and about 1.5 min more for the views on a fresh clone).
+logic placed and routed by the stock OpenROAD flow and typed out with its wire capacitance (build/flow,
+build/logic/) and the array's GDS (build/layout/cdac.gds), then runs tracking, noise, cdac_weight and convert at tt
+one after another, echoing each command and printing its figures as it ends (4.8 min with the views built, on an idle
+machine, and about 2 min more for the views on a fresh clone, the flow included).
 Longer sets are targets of their own: `make power` (gate-level power at tt, 9 min alone to 15 min on a busy machine), `make
-offset` (30 mismatch samples), `make corners` (the converter benches at ss_cold, ss_hot and ff_hot) and `make long`
+offset` (30 mismatch samples), `make model` (the linearity bench of the model over the ten seeds at tt, about 4 min),
+`make agreement` (model against transistors at tt, about 4 min), `make flow` (the logic's flow alone, 2 min), `make corners` (the converter benches at ss_cold, ss_hot and ff_hot) and `make long`
 (all three). `make bridge` resizes the bridge from the extracted array and rewrites cells/cdac.py and
-cells/cdac.spice. `make plot` redraws doc/conversion.png and doc/cdac_layout.png.
+cells/cdac.spice. `make plot` redraws the plots of the datasheet, taking the DNL and spectrum records from a
+linearity run (LINEARITY_RUN, by default seed 9 of `make model`).
 
 The project needs ngspice 45 with XSPICE, Verilator, Yosys, Magic, netgen, KLayout, Python 3 with NumPy and gdstk
 (and matplotlib for the plots), the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command of this
@@ -138,7 +143,7 @@ listed in signoff/pending.
 ![one conversion at tt](doc/conversion.png)
 
 The plot is the second conversion of the convert bench at tt, with the blocks as schematics and the array as extracted
-(`make` run, build/signoff/typical-convert), drawn by doc/plot_conversion.py.
+(the convert run at tt of the whole sign-off run), drawn by doc/plot_conversion.py.
 
 ![cdac as drawn](doc/cdac_layout.png)
 

@@ -1,0 +1,187 @@
+# coolsar datasheet
+
+coolsar is a 10-bit charge-redistribution SAR ADC for the column readout of an X-ray imager, in SKY130. It converts a
+single-ended input of 0.1 V to 0.9 V (one LSB is 781.25 µV) at 1 MS/s from a 12 MHz clock, from one 1.71 V to 1.89 V
+rail over 0 °C to 85 °C. Its leading figure is input-referred noise, at most 0.5 LSB rms at every corner, which keeps
+the converter below the pixel's own noise in the small-signal region.
+
+The input is sampled by a bootstrapped NMOS switch on the bottom plates of a split MIM array (cap_mim_m3_1). The bridge
+between the two 5-bit halves is sized from the extracted top-plate parasitic and the coupling between the two top
+plates, and no wire runs under the array. A PMOS-input preamplifier with diode loads and explicit load capacitors sets
+the noise, a StrongARM latch with an SR output latch makes each decision, and synthesised SystemVerilog runs the
+successive approximation. References, the top-plate common mode, a bias current and the clock come from outside.
+
+## Block diagram
+
+```
+ vin --1k-- bootstrap --bus--> dac_switch x11 --bot9..bot0, term--> cdac --top--> preamp --> latch --cmp--> sar_logic --> data[9:0], eoc
+               ^ trkl              ^ trkl  ^ vrefp, vrefn            | topl        ^ vcm      ^ clkl       |  |
+               |                   |       |                         v             |          |            |  | code[9:0], trk
+ clk --> clockgen (clkb = clk + 4..8 ns, clkl, trke, trkl) ----------- top_switch <- vcm, vrefp, trke ------+  |
+               ^                                                                                              |
+               +------------------------------------------- trk <-----------------------------------------------+
+```
+
+| Block | Content |
+|---|---|
+| bootstrap | bootstrapped NMOS input switch with its boost capacitor and a cascoded gate pull-down |
+| dac_switch | one bottom-plate group (input leg, vrefp and vrefn legs, break-before-make), eleven instances scaled 16 to 1 |
+| cdac | split array of 3.2 µm MIM units, 31 in each half plus one termination unit, the bridge and a ring of 36 dummies |
+| top_switch | top to vcm through a compensated NMOS, topl to vrefp through a transmission gate |
+| preamp | PMOS-input pair with NMOS diode loads and a 151 fF load on each output |
+| latch | StrongARM latch on clkl with an SR output latch |
+| clockgen | clkb (clk delayed 4 ns to 8 ns), clkl, and the early and late track phases trke and trkl |
+| sar_logic | hold state, sequencer, successive-approximation register and output register (sky130_fd_sc_hd) |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.71 V to 1.89 V, one rail for the analog blocks and the logic |
+| vin | analog in | 0.1 V to 0.9 V from a source of up to 1 kOhm; absolute maximum 0 V to 1.2 V, which clips to code 0 or 1023 |
+| vrefp, vrefn | analog in | 0.9 V and 0.1 V, each through 100 Ohm |
+| vcm | analog in | top-plate common mode and preamplifier reference, 0.55 V through 100 Ohm |
+| ibias | analog in | 5 µA drawn out of the pin, which is a PMOS diode to vdd |
+| clk | digital in | 12 MHz for 1 MS/s (24 MHz for 2 MS/s), 50 % duty |
+| rst_n | digital in | active-low reset into the hold state, asserted asynchronously |
+| start | digital in | conversion request |
+| data[9:0] | digital out | result of the last conversion, straight binary, code 0 at vrefn |
+| eoc | digital out | high for one clock cycle when data[9:0] is new |
+
+## Operation
+
+The logic runs on clkb, a copy of clk delayed by 4 ns to 8 ns in clockgen. The latch fires on the rising edge of
+clk and holds its decision, and the logic reads it at the next rising edge of clkb, so the array and the
+preamplifier settle for almost a whole clock period before each decision.
+
+After reset, and whenever start is low at the end of a conversion, the converter waits in hold. trk is low, every
+bottom plate sits on vrefn and the boost capacitor of the bootstrap is charging. A conversion begins at a rising edge
+of clkb at which start is high. For two cycles every bottom plate tracks the input while top and topl are held at vcm
+and vrefp. At the end of tracking the top-plate switches open first (trke) and the input switches at least 1 ns later
+(trkl), so the sample is set by the top plate and the charge injection of the input switches does not depend on the
+signal. Ten cycles then decide one bit each, MSB first. At the tenth, data[9:0] is loaded and eoc rises for one cycle,
+and either the next conversion starts tracking (start high) or the converter returns to hold. With start held high
+it converts exactly once every twelve clock cycles.
+
+A reset in mid-conversion returns the converter to hold at once. data[9:0] is cleared by reset and holds its value
+otherwise until the next conversion ends.
+
+## Timing
+
+Every time below is referred to the pins of the IP. clkb is not a pin, so the logic's own edges are given
+through the delay of clockgen, which is 4.13 ns at fast, cold and 1.89 V and at most 7.24 ns at ss_hot
+(clockgen_timing).
+
+| Parameter | Min | Max | Unit | Note |
+|---|---|---|---|---|
+| clk frequency | | 12 | MHz | 1 MS/s; 24 MHz (2 MS/s) is a stretch figure at typical |
+| clk duty cycle | 45 | 55 | % | 0.5 ns edges in every bench |
+| start and rst_n release, stable from | 0 | | ns | before the falling edge of clk |
+| start and rst_n release, stable until | 10 | | ns | after the falling edge of clk |
+| data[9:0] and eoc change after the rising edge of clk | 4 | 10 | ns | clkb delay and the logic's own 2 ns |
+| eoc high | 1 | 1 | clock cycle | |
+| conversion period with start held high | 12 | 12 | clock cycles | |
+| start taken to eoc rising | 12.5 | 12.5 | clock cycles | start is taken on the falling edge of clkb, and tracking starts at the next rising edge |
+
+A user's register clocked on the rising edge of clk meets the start window with almost half a period to spare.
+data[9:0] holds from the edge that raises eoc until the next such edge, so it can be read on any rising edge of
+clk after eoc has risen. rst_n is asserted asynchronously and clears data[9:0].
+
+## Electrical characteristics
+
+Every figure comes from the whole sign-off run of the converter that .ci/run makes on a fresh clone,
+`signoff run signoff/sar_adc.toml` (SIGNOFF OPEN, build/signoff/sar_adc), and Cp_L from `signoff run
+signoff/cdac.toml` in the same job. Two more whole runs, timed on 8 and on 2 cores, gave the same figures. The Source column says what each figure was simulated on. In every
+transistor bench the array is Magic's extraction of the drawn cdac, and the other blocks are schematics with
+estimated wire loads (cells/array_wires.spice). The model takes every parameter from block runs of the same
+transistors and extracted array at the corner and mismatch sample of the run. Corners are tt (1.8 V, 27 °C), ss_cold
+(1.71 V, 0 °C, passives high), ss_hot (1.71 V, 85 °C, passives high) and ff_hot (1.89 V, 85 °C, passives low).
+Mismatch rows give the worst of ten fixed seeds at each corner.
+
+| Parameter | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| Resolution | | 10 bits | | | | | |
+| Input range | | 0.1 V to 0.9 V | | | | | |
+| DC error, eight inputs across the range | 1.5 LSB max | 0 | 0 | 0 | 0 | transistors | convert |
+| DC error at 2 MS/s (24 MHz), stretch | 1.5 LSB max | 0 | 0 | | | transistors | convert at 24 MHz |
+| Full-scale steps down and up at 2 MS/s, stretch | 1.5 LSB max | | 0 | | | transistors | full_steps |
+| LSB-half weight error | 0.25 LSB max | 0.031 | 0.036 | 0.035 | 0.021 | extracted array with top_switch | cdac_weight |
+| Tracking error, full-scale step through 1 kOhm | 0.25 LSB max | 0.018 | 0.001 | 0.003 | 0.006 | transistors | tracking |
+| Input-referred noise (estimate from .noise plus kT/C) | 0.5 LSB rms max (stretch 0.3) | 0.215 | 0.191 | 0.218 | 0.257 | transistors | noise |
+| DNL, worst of ten seeds | 0.9 LSB max | 0.41 | 0.41 | 0.41 | 0.47 | model | linearity |
+| INL, worst of ten seeds | 2 LSB max | 0.29 | 0.28 | 0.29 | 0.32 | model | linearity |
+| SNDR, −0.5 dBFS sine at 499 kHz, worst of ten seeds | 54 dB min | 58.6 | 58.8 | 58.0 | 58.0 | model | linearity |
+| Model against transistor codes, noise off | 1 LSB max | 0 | 0 | 0 | 0 | model and transistors | agreement |
+| Power at 1 MS/s, reference charge and logic included | 260 µW max | 126.3 µW | | | | transistors, routed logic | power |
+| Comparator offset sigma, 30 seeds, before trim | reported | 1.85 mV | | | | transistors | offset |
+| Unit capacitor mismatch sigma, 30 seeds | 0.17 % max | 0.142 % | | | | kit statistics | unit_match |
+| Top-plate parasitic Cp_L, against one unit | 5 % max | 24.0 % | | | 28.2 % | extracted array | cp_topl, unmet |
+| Preamplifier recovery from a full-scale residue | 20 ns max | | 35.6 ns | | | transistors | preamp_ac, unmet |
+| Settling of top after an MSB step, comparator as load | 8 ns max | 28.5 ns | 15.5 ns | 27.2 ns | 22.1 ns | transistors | dac_settle, unmet |
+| Preamplifier tail margin over Vdsat | 50 mV min | 207 mV | 65.6 mV | 200 mV | 402 mV | transistors | preamp_ac |
+| Largest bootstrap terminal voltage at 1.89 V | 1.95 V max | | 1.931 V | | 1.932 V | transistors | bootstrap_stress |
+| clkb delay at ff, 1.89 V, 0 °C | 4 ns min | | | | 4.13 ns | transistors | clockgen_timing |
+
+Every row of the specification is met. Cp_L, the preamplifier's recovery and the settling of top are the project's
+own rows, taken from the parasitic and bit-cycle budgets of the plan, and they are unmet. Cp_L misses its 5 % after three recorded drawings of
+the array, because Magic gives the met4 straps of the LSB half about 4 fF of fringe to the substrate. The bridge is
+sized with Cp_L included, so the LSB-half weight holds. The preamplifier's recovery and the settling of top that it
+holds up miss the plan's budgets, and the converter still decides every bit right at 12 MHz and 24 MHz because the
+rest of the clock period is left for them. signoff/pending lists the three.
+
+The two codes at midscale that read one high at ff_hot in earlier drawings came from the MSB half, whose bit 9 was
+0.7 LSB light against bits 8 to 0 because of the strap fringe. The straps of the MSB half are now drawn alike and
+the bit 9 strap is widened to match, which the bridge loop sizes from the extraction.
+
+### Logic
+
+| Parameter | Limit | Result | Source | Bench |
+|---|---|---|---|---|
+| Failed checks of the self-checking bench, 82 conversions at 12 MHz and 24 MHz | 0 | 0 | RTL around the ideal model | logic_bench |
+| Outputs unknown after reset, start low and high | 0 | 0 | RTL in Icarus | logic_reset |
+| Setup slack at 24 MHz, slow and fast corners, 5 % derate | 0 ns min | 0.126 ns (slow, cmp to code[1]) | routed logic | logic_flow |
+| Hold slack at 24 MHz, slow and fast corners, 5 % derate | 0 ns min | 0.303 ns (fast) | routed logic | logic_flow |
+| Detailed-route violations | 0 | 0 | routed logic | logic_flow |
+
+The routed logic holds 186 cells and 48 taps on 4086 µm² of sky130_fd_sc_hd (doc/logic.md).
+
+## Typical performance
+
+![DNL and INL](linearity.png)
+
+DNL and INL of the worst seed of the DNL rows (ff_hot, seed 9) from the model's ramp of 17 conversions a code,
+drawn by doc/plot_linearity.py from the records of that run.
+
+![Output spectrum](spectrum.png)
+
+Spectrum of the 1024-point −0.5 dBFS sine of 511 cycles in the same sample, with the model's noise on
+(SNDR 58.42 dB).
+
+![Noise budget](noise.png)
+
+Input-referred noise by term at ff_hot, the worst corner, from the noise bench of the same run, drawn by
+doc/plot_noise.py.
+
+![One conversion](conversion.png)
+
+The second conversion of the convert bench at tt: top against vcm, cmp, trk and the trial code, transistors with
+the extracted array. doc/plot_conversion.py reruns the deck of the convert run at tt of the 8-core whole run with
+these nodes saved.
+
+## Layout
+
+![cdac as drawn](cdac_layout.png)
+
+The split array as drawn by layout/cdac.py, 3.2 µm MIM units on a grid with a ring of 36 vss dummies. The MSB half
+is common-centroid on the west, the LSB half and the termination unit on the east, and the bridge is the wider unit
+in the MSB boundary column. The bit lines leave on met3 to the south, and top and topl on met4 to the north, with a
+vss wire between them. No wire runs under a MIM plate. The array alone is DRC clean in KLayout and Magic and matches
+its schematic in netgen (`signoff run signoff/cdac.toml`). The other blocks are not drawn.
+
+## Verification
+
+The specification's rows are judged by `signoff run signoff/sar_adc.toml` at the four locked corners, with fixed
+mismatch seeds where matching matters. Four planted faults are caught by it: the termination unit left out (fails
+lsb_weight), the bridge sized without C(top, topl) (fails dnl), eoc raised one cycle early (fails logic_bench), and
+one MSB unit on the wrong bit line (fails LVS of the array). The model, its parameters and its benches are described
+in doc/model.md, the logic and its flow in doc/logic.md, and every design fault met on the way in doc/failures.md.
