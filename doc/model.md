@@ -149,14 +149,14 @@ whole converter with the extracted array.
 | Corner | dnl_lsb (least to worst) | inl_lsb (worst) | sndr_db (least to most) | max_diff_lsb |
 |---|---|---|---|---|
 | tt | 0.235 to 0.412 | 0.290 | 58.65 to 59.26 | 0 |
-| ss_cold | 0.177 to 0.412 | 0.285 | 58.82 to 59.62 | not run |
-| ss_hot | 0.177 to 0.412 | 0.289 | 58.02 to 58.70 | not run |
-| ff_hot | 0.236 to 0.471 | 0.321 | 58.03 to 58.67 | not run |
+| ss_cold | 0.177 to 0.412 | 0.285 | 58.82 to 59.62 | 0 |
+| ss_hot | 0.177 to 0.412 | 0.289 | 58.02 to 58.70 | 0 |
+| ff_hot | 0.236 to 0.471 | 0.321 | 58.03 to 58.67 | 0 |
 
 DNL, INL and SNDR meet their limits at every corner and sample. Code 511, which the array drawn before the bit 9
 trim left 0.72 LSB (tt) to 0.83 LSB (ff_hot) narrow, is 1.02 LSB wide at tt and 1.04 LSB at ff_hot before
-mismatch (Design failures, section Model). The transistors and the model read every input of agreement at tt
-alike, and convert at ff_hot reads the centres of 511 and 512 right.
+mismatch (Design failures, section Model). The transistors and the model read every input of agreement alike at
+every corner (the whole sign-off run of .ci/run), and convert at ff_hot reads the centres of 511 and 512 right.
 
 A linearity sample takes about 20 CPU-s and 16 s to 22 s of wall time on two cores (the sampling deck beside
 the others), so the 40 runs of the rows took 12.2 min on one job. An agreement run takes 3.4 min to 3.8 min,
