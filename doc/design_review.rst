@@ -237,7 +237,9 @@ DR7: wall time of a whole sign-off run
   came just before the own rows dnl_other_corners, inl_other_corners and sndr_other_corners were added, which run
   30 more samples of the linearity bench (17 s to 22 s each). With them, the run inside .ci/run on a fresh clone
   took 21 min 4 s for its spec check and 94 s for its faults on 6 cores (`taskset -c 2-7`), while the 2-core run
-  below held the other two. TWO_CORE_RESULT
+  below held the other two. The final configuration took 46 min 58 s with
+  `taskset -c 0,1 signoff run signoff/sar_adc.toml -j 2` (spec 2644 s, faults 174 s), against 100 minutes, and all
+  three runs gave the same figures.
   The longest single runs are power at tt (9 min to 13 min), agreement (3.4 min to 3.8 min a corner, nearly
   all of it the converter on transistors), convert (3 min to 4 min a run) and the logic's flow (2 min to 2.5 min).
   `signoff run signoff/cdac.toml` takes a few seconds. On the first cut, SIGNOFF OPEN both times: 1074 s on
