@@ -242,6 +242,10 @@ DR7: wall time of a whole sign-off run
   three runs gave the same figures.
   The longest single runs are power at tt (9 min to 13 min), agreement (3.4 min to 3.8 min a corner, nearly
   all of it the converter on transistors), convert (3 min to 4 min a run) and the logic's flow (2 min to 2.5 min).
+  In the .ci/run on 6 cores beside the 2-core run, full_steps took 208 s against its former 10 minutes and power
+  1013 s against 45, both past a third of their time-out, so their minutes are now 15 and 60. Every other bench
+  stayed within a third (convert 321 s of 30 min, agreement 274 s of 30, logic_flow 183 s of 20, bootstrap_stress
+  129 s of 15, tracking 87 s of 10, dac_settle 70 s of 10, linearity 41 s of 5).
   `signoff run signoff/cdac.toml` takes a few seconds. On the first cut, SIGNOFF OPEN both times: 1074 s on
   8 cores and 2274 s on 2.
 
