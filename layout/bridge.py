@@ -8,6 +8,7 @@ types out cells/cdac.spice. Capacitances are typical (tt, the kit's 2 fF/um^2 on
 """
 
 import collections
+import importlib.util
 import pathlib
 import re
 import subprocess
@@ -17,13 +18,17 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "cells"))
 import cdac as schematic  # noqa: E402
 
+# the drawing script shares its module name with the schematic's, so it is loaded by path
+spec = importlib.util.spec_from_file_location("drawing", ROOT / "layout" / "cdac.py")
+drawing = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(drawing)
+
 AREA_CAP = 2.0e-15
 STEP = 0.01
 PASSES = 8
 
 # fringe from top to bot9 that one unit gains for each um of strap width over it, extracted
 TRIM_SLOPE = 0.285e-15
-STRAP = 0.34
 
 # top_switch's topl leg, topl_leg_ff of cp_topl at tt (`signoff run signoff/cdac.toml`)
 TOPL_LEG = 0.832e-15
@@ -72,7 +77,7 @@ def size(pairs, trim):
     # bit 9 trimmed to the fringe per unit of bits 8 to 5
     fringe_9 = to_top.get("bot9", 0.0) / 16
     fringe_rest = sum(to_top.get(net, 0.0) for net in MSB_NETS - {"bot9"}) / 15
-    trim = max(STRAP, round(trim + (fringe_rest - fringe_9) / TRIM_SLOPE, 2))
+    trim = max(drawing.STRAP, round(trim + (fringe_rest - fringe_9) / TRIM_SLOPE, 2))
     numbers = {"cu_msb": cu_msb, "cu_lsb": cu_lsb, "cp_l": cp_l, "c(top, topl)": coupling, "c(top, lsb)": direct, "cb": bridge}
     numbers = {key: f"{value * 1e15:.2f} fF" for key, value in numbers.items()}
     numbers.update({"fringe bit 9": f"{fringe_9 * 1e15:.3f} fF", "fringe bits 8 to 5": f"{fringe_rest * 1e15:.3f} fF"})
