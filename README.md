@@ -138,7 +138,7 @@ listed in signoff/pending.
 | flow/ | the stock OpenROAD flow of sar_logic: configuration, constraints, run and timing scripts |
 | signoff/ | the configurations of the converter and of the array alone, the copied limits file and the pending list |
 | tests/ | unit tests with their inputs (tests/cases/), and the planted faults (tests/faults/) that signoff applies to a copy |
-| doc/ | datasheet, design review, failure notes, notes on the model and the logic, plots and their scripts |
+| doc/ | datasheet, design review, failure notes, records of the attempts at an unmet row (doc/attempts/), notes on the model and the logic, plots and their scripts |
 
 ![one conversion at tt](doc/conversion.png)
 

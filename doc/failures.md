@@ -154,6 +154,8 @@ Each attempt is a drawing of layout/cdac.py extracted by `signoff run signoff/cd
 
 Repair C2 later made top_switch's topl leg a transmission gate (0.832 fF in place of 0.565 fF), which puts the third drawing at 5.39 fF, 24.0 % at tt and 28.2 % at ff_hot. Shielding pieces tied to bot4 under the strap crossings were tried on a two-unit extraction (0.361 fF to 0.351 fF from strap to substrate) and not drawn. Extractions of a 4 by 8 block bound what packing can give at about 14 % of a unit at tt.
 
+Each drawing has its record in doc/attempts/ (top_plate_parasitic_1.md to top_plate_parasitic_3.md, the third with the block extractions), and the row's out_of_reach in signoff/cdac.toml names the three. `signoff run signoff/cdac.toml` then reports the row as unmet and out of reach (24.0 % at tt, 28.2 % at ff_hot) and ends SIGNOFF OPEN, with the row still in signoff/pending.
+
 ### Preamplifier recovery and array settling (sar_adc:spec:preamp_recovery, 20 ns at ss_cold; sar_adc:spec:array_settling, 8 ns)
 Both rows are set by the preamplifier. The figures of the present design come from `signoff sim signoff/sar_adc.toml preamp_ac --corner tt,ss_cold,ss_hot,ff_hot` (schematic) and `signoff sim signoff/sar_adc.toml dac_settle --corner C` at the same four corners (extracted array, the other cells from their schematics). The wider tail of repair C5 had moved the recovery at ss_cold from 34.7 ns to 35.6 ns.
 
