@@ -1,6 +1,7 @@
 cdac_weight: bottom-plate steps on the array in the conversion state
 .include $ROOT/cells/array_wires.spice
 .option reltol=1e-5 vntol=1e-8
+.param wire_scale=1
 
 * supply and references
 vsupply vdd 0 {vdd}
@@ -28,53 +29,21 @@ vbot2_source bot2_in 0 pwl(0 0.1 320n 0.1 320.5n 0.9 340n 0.9 340.5n 0.1)
 vbot1_source bot1_in 0 pwl(0 0.1 360n 0.1 360.5n 0.9 380n 0.9 380.5n 0.1)
 vbot0_source bot0_in 0 pwl(0 0.1 400n 0.1 400.5n 0.9 420n 0.9 420.5n 0.1)
 
-* array with wiring at 0.8 of the estimate
-rbot9_low bot9_in bot9_low 100
-rbot8_low bot8_in bot8_low 100
-rbot7_low bot7_in bot7_low 100
-rbot6_low bot6_in bot6_low 100
-rbot5_low bot5_in bot5_low 100
-rbot4_low bot4_in bot4_low 100
-rbot3_low bot3_in bot3_low 100
-rbot2_low bot2_in bot2_low 100
-rbot1_low bot1_in bot1_low 100
-rbot0_low bot0_in bot0_low 100
-rterm_low term_in term_low 100
-xarray_low top_low topl_low bot9_low bot8_low bot7_low bot6_low bot5_low bot4_low bot3_low bot2_low bot1_low bot0_low term_low 0 cdac
-xswitch_low vdd 0 top_low topl_low vcm vrefp trke trken top_switch
-xwires_low top_low topl_low 0 0 array_wires wire=0.8
-
-* array with wiring at 1.0 of the estimate
-rbot9_nom bot9_in bot9_nom 100
-rbot8_nom bot8_in bot8_nom 100
-rbot7_nom bot7_in bot7_nom 100
-rbot6_nom bot6_in bot6_nom 100
-rbot5_nom bot5_in bot5_nom 100
-rbot4_nom bot4_in bot4_nom 100
-rbot3_nom bot3_in bot3_nom 100
-rbot2_nom bot2_in bot2_nom 100
-rbot1_nom bot1_in bot1_nom 100
-rbot0_nom bot0_in bot0_nom 100
-rterm_nom term_in term_nom 100
-xarray_nom top_nom topl_nom bot9_nom bot8_nom bot7_nom bot6_nom bot5_nom bot4_nom bot3_nom bot2_nom bot1_nom bot0_nom term_nom 0 cdac
-xswitch_nom vdd 0 top_nom topl_nom vcm vrefp trke trken top_switch
-xwires_nom top_nom topl_nom 0 0 array_wires wire=1.0
-
-* array with wiring at 1.2 of the estimate
-rbot9_high bot9_in bot9_high 100
-rbot8_high bot8_in bot8_high 100
-rbot7_high bot7_in bot7_high 100
-rbot6_high bot6_in bot6_high 100
-rbot5_high bot5_in bot5_high 100
-rbot4_high bot4_in bot4_high 100
-rbot3_high bot3_in bot3_high 100
-rbot2_high bot2_in bot2_high 100
-rbot1_high bot1_in bot1_high 100
-rbot0_high bot0_in bot0_high 100
-rterm_high term_in term_high 100
-xarray_high top_high topl_high bot9_high bot8_high bot7_high bot6_high bot5_high bot4_high bot3_high bot2_high bot1_high bot0_high term_high 0 cdac
-xswitch_high vdd 0 top_high topl_high vcm vrefp trke trken top_switch
-xwires_high top_high topl_high 0 0 array_wires wire=1.2
+* array and its outer wires
+rbot9 bot9_in bot9 100
+rbot8 bot8_in bot8 100
+rbot7 bot7_in bot7 100
+rbot6 bot6_in bot6 100
+rbot5 bot5_in bot5 100
+rbot4 bot4_in bot4 100
+rbot3 bot3_in bot3 100
+rbot2 bot2_in bot2 100
+rbot1 bot1_in bot1 100
+rbot0 bot0_in bot0 100
+rterm term_in term 100
+xarray top topl bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 term 0 cdac
+xswitch vdd 0 top topl vcm vrefp trke trken top_switch
+xwires top topl 0 0 array_wires wire={wire_scale}
 
 * parasitic probe: switch and wiring without the array, switch open
 vprobe_top probe_top 0 dc 0.55 ac 0
@@ -84,16 +53,28 @@ vprobe_trken probe_trken 0 {vdd}
 xswitch_probe vdd 0 probe_top probe_topl vcm vrefp probe_trke probe_trken top_switch
 xwires_probe probe_top probe_topl 0 0 array_wires wire=1
 
-
-.save v(top_low) v(top_nom) v(top_high) i(vprobe_top) i(vprobe_topl) i(vprobe_unit)
+.save v(top) i(vprobe_top) i(vprobe_topl)
 .tran 50p 440n
 
 .control
-run
-
-* step of each bit, up and down averaged so that a slow drift cancels
+* outer wires at 0.8, 1.0 and 1.2 of the estimate on the same array. reset keeps the mismatch
+* sample, so the three runs differ only by the wires.
+set scales = ( 0.8 1.0 1.2 )
 let worst = 0
+let index = 0
 foreach tag low nom high
+  let index = index + 1
+  alterparam wire_scale = $scales[$&index]
+  reset
+  run
+
+  * without the reset the circuit keeps its old wires and nothing else complains
+  let applied = @c.xwires.ctopl[capacitance] / @c.xwires_probe.ctopl[capacitance]
+  if abs(applied - $scales[$&index]) > 1e-6
+    echo "Error: outer wires at $&applied of the estimate, not $scales[$&index]"
+  end
+
+  * step of each bit, up and down averaged so that a slow drift cancels
   let steps = vector(10)
   foreach bit 9 8 7 6 5 4 3 2 1 0
     let rise = 40e-9 + 40e-9 * (9 - $bit)
@@ -102,9 +83,9 @@ foreach tag low nom high
     let fall = rise + 20e-9
     let after = rise + 35e-9
     let back = rise + 40e-9
-    meas tran level_before avg v(top_$tag) from=$&before to=$&rise
-    meas tran level_up avg v(top_$tag) from=$&settled to=$&fall
-    meas tran level_after avg v(top_$tag) from=$&after to=$&back
+    meas tran level_before avg v(top) from=$&before to=$&rise
+    meas tran level_up avg v(top) from=$&settled to=$&fall
+    meas tran level_after avg v(top) from=$&after to=$&back
     let steps[$bit] = level_up - (level_before + level_after) / 2
   end
 

@@ -109,7 +109,7 @@ schematic of the first cut (`signoff sim signoff/sar_adc.toml BENCH --corner C`)
      - The lsb_weight corners move the MIM capacitance but not the wire capacitance, which can move the other
        way by 20 %.
      - serious
-     - cdac_weight holds three copies of the array with the wire estimates at 0.8, 1.0 and 1.2 times and reports
+     - cdac_weight runs one array three times with the wire estimates at 0.8, 1.0 and 1.2 times and reports
        the worst. The top-plate parasitic is 8 % to 11 % of a unit in the schematic estimate, more than the few
        percent asked; the drawn array must bring it down.
      - lsb_weight; the parasitic is listed in signoff/pending
@@ -535,27 +535,30 @@ Unit capacitor matching
   prints 0 for both, so a sigma of zero would mean that the mismatch was not applied.
 
 LSB-half weight under mismatch
-  `signoff sim characterization/crossings.toml cdac_weight --corner tt --samples 10`, schematic. The
-  configuration adds the printed row lsb_weight_mismatch, so that the bench runs under capacitor mismatch. Each
-  of the three wire-load copies of the array in cdac_weight draws its own mismatch, so the worst of the three
-  in a sample is taken over three different arrays. The nominal run gives 0.041 LSB.
+  `signoff sim characterization/crossings.toml cdac_weight --corner tt --samples 10`, extracted array. The
+  configuration adds the printed row lsb_weight_mismatch, so that the bench runs under capacitor mismatch.
+  cdac_weight holds one array and reruns it with alterparam and reset for each outer wire estimate. A run keeps
+  its mismatch sample across the reset, so the three figures of a seed differ only by the wires, by 0.0014 LSB
+  to 0.0022 LSB a step against 0.0016 LSB to 0.0019 LSB in the nominal run, which gives 0.030 LSB.
 
   ====  ===================  ==================  ===================  ====================
   seed  wire 0.8 (LSB)       wire 1.0 (LSB)      wire 1.2 (LSB)       lsb_half_error_lsb
   ====  ===================  ==================  ===================  ====================
-  1     −0.039               −0.023              0.000                0.039
-  2     −0.105               −0.146              0.087                0.146
-  3     −0.034               0.041               −0.022               0.041
-  4     −0.092               0.007               −0.013               0.092
-  5     −0.003               −0.005              −0.083               0.083
-  6     −0.033               −0.066              0.037                0.066
-  7     −0.166               −0.038              0.078                0.166
-  8     −0.085               0.070               0.027                0.085
-  9     −0.082               −0.104              0.044                0.104
-  10    −0.135               −0.004              0.076                0.135
+  1     0.052                0.054               0.056                0.056
+  2     0.071                0.072               0.074                0.074
+  3     0.075                0.076               0.078                0.078
+  4     0.083                0.085               0.087                0.087
+  5     0.024                0.026               0.028                0.028
+  6     0.173                0.175               0.177                0.177
+  7     0.080                0.082               0.084                0.084
+  8     −0.020               −0.018              −0.016               0.020
+  9     −0.010               −0.008              −0.006               0.010
+  10    0.048                0.050               0.052                0.052
   ====  ===================  ==================  ===================  ====================
 
-  Every seed is inside the 0.25 LSB of lsb_weight. The largest is 0.166 LSB (seed 7).
+  Every seed is inside the 0.25 LSB of lsb_weight. The largest is 0.177 LSB (seed 6). An earlier bench held
+  three copies of the array, each with its own mismatch draw, and on the schematic array its worst of the three
+  reached 0.166 LSB (seed 7) from three different arrays.
 
 C4: run time of convert and power
   CPU time of one ngspice process at tt on the schematic, measured with `/usr/bin/time` while other runs kept
@@ -858,4 +861,9 @@ lsb_weight on the extracted array
   0.8, 1.0 and 1.2 times, third drawing, from the whole run of DR7: 0.024 LSB at tt, 0.030 LSB at ss_cold,
   0.029 LSB at ss_hot and 0.013 LSB at ff_hot. With the MSB straps begun in the southern gap and the bit 9
   trim, `signoff sim signoff/sar_adc.toml cdac_weight --corner tt,ss_cold,ss_hot,ff_hot -j 1` gives 0.031 LSB at
-  tt, 0.036 LSB at ss_cold, 0.035 LSB at ss_hot and 0.021 LSB at ff_hot.
+  tt, 0.036 LSB at ss_cold, 0.035 LSB at ss_hot and 0.021 LSB at ff_hot. With one array run at the three wire
+  estimates in place of three copies, `signoff sim signoff/sar_adc.toml cdac_weight --corner
+  tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2` gives 0.030 LSB, 0.036 LSB, 0.035 LSB and 0.021 LSB. Every printed
+  figure moves by at most 0.0003 LSB. A scratch copy of the former deck with its nominal copy alone gives the new
+  figures at tt and ff_hot to the printed digit, so the difference came from the three copies sharing one
+  circuit, with one drive of trke and vcm and one time step.

@@ -66,6 +66,12 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Cause: the falling edge leaves top 0.36 V below vcm, so the input pair is fully steered. While the preamplifier outputs recover (25 ns to 39 ns in preamp_ac) and its common-source node returns, they pull top through the capacitances of the 50 µm input device, and 0.1 LSB on top is only 71 µV. In a scratch copy of the tt run with both preamplifier outputs held by sources, the fall settled in 15.3 ns with the 288 µm tail and in 6.5 ns with the former 96 µm tail, whose common-source node is lighter. With the outputs free, the former tail gave 35.3 ns and the present one 28.8 ns.
 - Fix: none in dac_switch. The slow tail belongs to the preamplifier's recovery and ends before the next decision at 12 MHz.
 
+### Wire estimates of cdac_weight compared across different arrays
+- Symptom: under mismatch the three wire figures of one sample differed by up to 0.09 LSB (seed 1: 0.053, 0.045 and −0.037 LSB at 0.8, 1.0 and 1.2 times the outer wires), where the wires alone move the error by 0.002 LSB a step (`signoff sim signoff/sar_adc.toml cdac_weight --corner tt --samples 3 -j 2`, extracted array).
+- Cause: the bench held three copies of the array, one for each wire estimate, and each copy drew its own capacitor mismatch, so lsb_half_error_lsb was the worst of three different arrays.
+- Fix: one array whose outer wires are set by alterparam and reset before each of three transient runs. A run keeps its mismatch sample across the reset, and seed 1 now gives 0.052, 0.054 and 0.056 LSB (same command). Without mismatch every figure is within 0.0003 LSB of the three-copy deck at the four locked corners (`--samples 0`).
+- Hazard: with the reset left out, alterparam changes nothing, and the three runs gave the nominal 0.0288 LSB three times with no error (scratch copy of the bench, tt). After each run the deck reads the wire capacitance back against the probe's unscaled copy and prints an ngspice error when the two disagree, so signoff voids the run. A misspelt alterparam and a measure window beyond the run were voided as well (scratch copies, tt).
+
 ## preamp
 
 ### Tail source out of saturation at ss_cold
