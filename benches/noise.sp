@@ -13,8 +13,6 @@ vcm_source cm_in 0 0.55
 rcm cm_in vcm 100
 ibias_alpha ibias_alpha 0 5u
 ibias_total ibias_total 0 5u
-ibias_pre ibias_pre 0 5u
-ibias_rep ibias_rep 0 5u
 btemp kelvin 0 v=temper+273.15
 
 * array in conversion, all bottom plates stepped together: alpha, the coupling onto top over its capacitance
@@ -39,34 +37,11 @@ xwires_total top_total topl_total 0 0 array_wires wire=1
 xpre_total vdd 0 top_total vcm outp_total outn_total ibias_total preamp
 xlat_total vdd 0 outp_total outn_total 0 cmp_total cmpn_total latch
 
-* preamplifier into its own load and the latch input, latch in reset
-vpre_in inp_pre vcm dc 0 ac 1
-xpre vdd 0 inp_pre vcm outp_pre outn_pre ibias_pre preamp
-xlat vdd 0 outp_pre outn_pre 0 cmp_pre cmpn_pre latch
-
-* latch input pair replica at the start of integration
-* gates sit at the preamp output common mode, from a copy whose noise is common mode here.
-* the drains see the 80 fF integration capacitor of the latch and a resistor set after the
-* operating point to 0.45 V / (2 i_pair). the product r c is then half the integration time
-* c * 0.45 V / i_pair, so the white-noise bandwidth equals that of the integration window.
-xpre_bias vdd 0 vcm vcm gate_bias gate_bias_n ibias_rep preamp
-vrep_in gate_p gate_bias dc 0 ac 1
-xrep_tail rep_tail vdd 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
-xrep_p drain_p gate_p rep_tail 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrep_n drain_n gate_bias rep_tail 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrep_cap_p drain_p 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xrep_cap_n drain_n 0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-rint_p vdd drain_p 10k
-rint_n vdd drain_n 10k
+* preamplifier and latch input pair for .noise
+.include $ROOT/benches/comparator_noise.spice
 
 .control
 save v(vdd) v(kelvin) v(drain_p) v(drain_n) i(vhold_alpha) v(bottom) i(vhold_total) v(outp_pre) v(outn_pre)
-op
-let pair_current = (v(vdd) - v(drain_p)) / 10k
-let r_int = 0.45 / (2 * pair_current)
-set r_int = "$&r_int"
-alter rint_p = $r_int
-alter rint_n = $r_int
 op
 let pair_current = (v(vdd) - v(drain_p)) / $r_int
 let latch_pair_ua = pair_current * 1e6
