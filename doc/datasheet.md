@@ -145,6 +145,25 @@ the bit 9 strap is widened to match, which the bridge loop sizes from the extrac
 
 The routed logic holds 186 cells and 48 taps on 4086 µm² of sky130_fd_sc_hd (doc/logic.md).
 
+### Figures of merit
+
+The figures of merit take the worst SNDR of the sndr rows, 58.02 dB (linearity, ss_hot seed 2, model with noise
+on), and the power row, 126.3 µW at tt (power, transistors with the routed logic), both from the whole sign-off run
+above, at 1 MS/s. Power is simulated at tt only, so the SNDR is the worst corner's while the power is typical.
+
+| Figure | Definition | Value |
+|---|---|---|
+| ENOB | (SNDR − 1.76 dB) / 6.02 dB | 9.35 bits |
+| Walden figure of merit | P / (2^ENOB fs) | 194 fJ per conversion step |
+| Schreier figure of merit | SNDR + 10 log10((fs/2) / P) | 154.0 dB |
+
+### Power by block
+
+The power bench gives the total of the converter at tt. No run has split it by block yet, so the table is empty.
+
+| Block | Power at tt | Source | Bench |
+|---|---|---|---|
+
 ## Typical performance
 
 ![DNL and INL](linearity.png)
@@ -176,7 +195,16 @@ The split array as drawn by layout/cdac.py, 3.2 µm MIM units on a grid with a r
 is common-centroid on the west, the LSB half and the termination unit on the east, and the bridge is the wider unit
 in the MSB boundary column. The bit lines leave on met3 to the south, and top and topl on met4 to the north, with a
 vss wire between them. No wire runs under a MIM plate. The array alone is DRC clean in KLayout and Magic and matches
-its schematic in netgen (`signoff run signoff/cdac.toml`). The other blocks are not drawn.
+its schematic in netgen (`signoff run signoff/cdac.toml`).
+
+### Area
+
+| Block | Layout from | Area | Source |
+|---|---|---|---|
+| cdac | layout/cdac.py | 3611 µm² | cdac.area_um2 of `signoff run signoff/cdac.toml` (build/signoff/cdac/report.json) |
+| sar_logic | the kit's stock OpenROAD flow | 4086 µm² die, 2017 µm² of cells | final report of the flow (build/flow/logs/sky130hd/sar_logic/base/6_report.json) |
+
+bootstrap, dac_switch, top_switch, preamp, latch and clockgen are not drawn, so they have no area yet.
 
 ## Verification
 
