@@ -66,6 +66,12 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Cause: the falling edge leaves top 0.36 V below vcm, so the input pair is fully steered. While the preamplifier outputs recover (25 ns to 39 ns in preamp_ac) and its common-source node returns, they pull top through the capacitances of the 50 µm input device, and 0.1 LSB on top is only 71 µV. In a scratch copy of the tt run with both preamplifier outputs held by sources, the fall settled in 15.3 ns with the 288 µm tail and in 6.5 ns with the former 96 µm tail, whose common-source node is lighter. With the outputs free, the former tail gave 35.3 ns and the present one 28.8 ns.
 - Fix: none in dac_switch. The slow tail belongs to the preamplifier's recovery and ends before the next decision at 12 MHz.
 
+### Wire estimates of cdac_weight compared across different arrays
+- Symptom: under mismatch the three wire figures of one sample differed by up to 0.09 LSB (seed 1: 0.053, 0.045 and −0.037 LSB at 0.8, 1.0 and 1.2 times the outer wires), where the wires alone move the error by 0.002 LSB a step (`signoff sim signoff/sar_adc.toml cdac_weight --corner tt --samples 3 -j 2`, extracted array).
+- Cause: the bench held three copies of the array, one for each wire estimate, and each copy drew its own capacitor mismatch, so lsb_half_error_lsb was the worst of three different arrays.
+- Fix: one array whose outer wires are set by alterparam and reset before each of three transient runs. A run keeps its mismatch sample across the reset, and seed 1 now gives 0.052, 0.054 and 0.056 LSB (same command). Without mismatch every figure is within 0.0003 LSB of the three-copy deck at the four locked corners (`--samples 0`).
+- Hazard: with the reset left out, alterparam changes nothing, and the three runs gave the nominal 0.0288 LSB three times with no error (scratch copy of the bench, tt). After each run the deck reads the wire capacitance back against the probe's unscaled copy and prints an ngspice error when the two disagree, so signoff voids the run. A misspelt alterparam and a measure window beyond the run were voided as well (scratch copies, tt).
+
 ## preamp
 
 ### Tail source out of saturation at ss_cold
@@ -153,6 +159,8 @@ Each attempt is a drawing of layout/cdac.py extracted by `signoff run signoff/cd
 | 3 | LSB half packed at the 1.2 µm plate spacing, runs of one bit on one met3 plate, term facing the bridge | 5.12 fF | 22.8 | 26.9 |
 
 Repair C2 later made top_switch's topl leg a transmission gate (0.832 fF in place of 0.565 fF), which puts the third drawing at 5.39 fF, 24.0 % at tt and 28.2 % at ff_hot. Shielding pieces tied to bot4 under the strap crossings were tried on a two-unit extraction (0.361 fF to 0.351 fF from strap to substrate) and not drawn. Extractions of a 4 by 8 block bound what packing can give at about 14 % of a unit at tt.
+
+Each drawing has its record in doc/attempts/ (top_plate_parasitic_1.md to top_plate_parasitic_3.md, the third with the block extractions), and the row's out_of_reach in signoff/cdac.toml names the three. `signoff run signoff/cdac.toml` then reports the row as unmet and out of reach (24.0 % at tt, 28.2 % at ff_hot) and ends SIGNOFF OPEN, with the row still in signoff/pending.
 
 ### Preamplifier recovery and array settling (sar_adc:spec:preamp_recovery, 20 ns at ss_cold; sar_adc:spec:array_settling, 8 ns)
 Both rows are set by the preamplifier. The figures of the present design come from `signoff sim signoff/sar_adc.toml preamp_ac --corner tt,ss_cold,ss_hot,ff_hot` (schematic) and `signoff sim signoff/sar_adc.toml dac_settle --corner C` at the same four corners (extracted array, the other cells from their schematics). The wider tail of repair C5 had moved the recovery at ss_cold from 34.7 ns to 35.6 ns.
