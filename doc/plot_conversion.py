@@ -19,7 +19,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 RUN = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/sar_adc.sim.convert/spec/convert/tt"
 OUT = ROOT / "build/plot"
-SIGNALS = ["v(xadc.top)", "v(vcm)", "v(xadc.cmp)", "v(xadc.trk)", *(f"v(xadc.code{bit})" for bit in range(9, -1, -1))]
+SIGNALS = ["v(xadc.xcore.top)", "v(vcm)", "v(xadc.xcore.cmp)", "v(xadc.xcore.trk)",
+           *(f"v(xadc.xcore.code{bit})" for bit in range(9, -1, -1))]
 
 
 def simulate():

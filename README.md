@@ -111,7 +111,7 @@ logic placed and routed by the stock OpenROAD flow and typed out with its wire c
 build/logic/) and the array's GDS (build/layout/cdac.gds), then runs tracking, noise, cdac_weight and convert at tt
 one after another, echoing each command and printing its figures as it ends (4.8 min with the views built, on an idle
 machine, and about 2 min more for the views on a fresh clone, the flow included).
-Longer sets are targets of their own: `make power` (gate-level power at tt, 9 min alone to 15 min on a busy machine), `make
+Longer sets are targets of their own: `make power` (gate-level power at tt, in all and for each block through its own supply port, 9 min alone to 15 min on a busy machine), `make
 offset` (30 mismatch samples), `make model` (the linearity bench of the model over the ten seeds at tt, about 4 min),
 `make agreement` (model against transistors at tt, about 4 min), `make flow` (the logic's flow alone, 2 min), `make corners` (the converter benches at ss_cold, ss_hot and ff_hot) and `make long`
 (all three). `make bridge` resizes the bridge from the extracted array and rewrites cells/cdac.py and
@@ -128,7 +128,7 @@ listed in signoff/pending.
 
 | Folder | Content |
 |---|---|
-| cells/ | one SPICE subcircuit a file, and the top level sar_adc.spice with its estimated wire loads; cdac.spice is typed out by cdac.py |
+| cells/ | one SPICE subcircuit a file, and the top level sar_adc.spice with its estimated wire loads; cdac.spice is typed out by cdac.py. In sar_adc.spice, sar_adc_core gives each block a supply port of its own, and sar_adc ties them all to vdd |
 | layout/ | the gdstk script that draws cdac, and the bridge sizing loop on its extraction |
 | rtl/ | sar_logic.sv, its cosim wrapper and SPICE view, and the gate-level netlist writer |
 | benches/ | ngspice decks |
