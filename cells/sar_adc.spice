@@ -37,11 +37,12 @@ xtop vdd_top_switch vss top topl vcm vrefp trke trken top_switch
 xwires top topl bus vss array_wires wire=1
 
 * comparator
-xpre vdd_preamp vss top vcm outp outn ibias preamp
+xpre vdd_preamp vss top vcm outp outn ibias prst preamp
 xlatch vdd_latch vss outp outn clkl cmp cmpn latch
 
-* timing and logic
+* timing and logic, the preamp's reset pulse counted with the clocks
 xclock vdd_clockgen vss clk trk clkb clkl trke trken trkl trkln clockgen
+xpulse vdd_clockgen vss clkb trkl prst reset_pulse
 xlogic vdd_logic vss clkb rst_n start cmp trk code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 eoc sar_logic
 
@@ -51,6 +52,7 @@ cwire_outn outn vss 3f
 cwire_cmp cmp vss 5f
 cwire_clkb clkb vss 20f
 cwire_clkl clkl vss 8f
+cwire_prst prst vss 5f
 cwire_trkl trkl vss 30f
 cwire_trkln trkln vss 10f
 cwire_trke trke vss 5f
