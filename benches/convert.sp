@@ -29,10 +29,9 @@ rin in_s vin 1k
 xadc vdd 0 vin vrefp vrefn vcm ibias clk rst_n start
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 eoc sar_adc
 
-* the logic here is a cosim model with no charge nodes, so the default chgtol serves. the 1e-16 of the
-* spice options, set for the gate-level logic of power, doubled the time steps and moved no residue
-* by more than 0.002 lsb. the 2 ns maximum step only covers the settled stretches.
-.option chgtol=1e-14
+* chgtol stays at the 1e-16 of the spice options. the regeneration nodes of the latch carry less than
+* 1e-14 C, and with the looser value one time step spanned the start of regeneration, so residues of
+* 0.5 lsb were decided the wrong way at ff_hot. the 2 ns maximum step only covers the settled stretches.
 .tran 0.5n {trun+8*tc+3*tclk} 0 2n
 
 .control

@@ -48,7 +48,12 @@ xwires top topl bus 0 array_wires wire=1
 
 * comparator as the load on top, latch held in reset
 ibias ibias 0 5u
-xpre vdd 0 top vcm outp outn ibias preamp
+* prst from clkb, which rises 1.7 ns before each set edge. in convert the update moves top about 2 ns
+* after clkb, of which dac_switch takes about 0.3 ns.
+vclkb_source clkb_in 0 pwl(0 0 128.3n 0 128.5n {vdd} 150n {vdd} 150.2n 0 178.3n 0 178.5n {vdd})
+rclkb clkb_in clkb 50
+xpulse vdd 0 clkb 0 prst reset_pulse
+xpre vdd 0 top vcm outp outn ibias prst preamp
 xlatch vdd 0 outp outn clkl cmp cmpn latch
 cwire_outp outp 0 3f
 cwire_outn outn 0 3f

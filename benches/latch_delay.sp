@@ -10,12 +10,13 @@ ibias ibias 0 5u
 vtopsrc topsrc 0 pwl(0 0.55007 61.67n 0.55007 62.17n 0.54993 145n 0.54993 145.5n 0.55007 228.3n 0.55007 228.8n 0.54993)
 rtop topsrc inp 100
 
-* 12 MHz clock, clkl from clockgen
+* 12 MHz clock, clkl, clkb and prst from clockgen
 vclk clksrc 0 pulse(0 {vdd} 20n 0.5n 0.5n 41.17n 83.33n)
 rclk clksrc clk 50
 xclock vdd 0 clk 0 clkb clkl trke trken trkl trkln clockgen
 
-xpre vdd 0 inp inn outp outn ibias preamp
+xpulse vdd 0 clkb trkl prst reset_pulse
+xpre vdd 0 inp inn outp outn ibias prst preamp
 xlat vddl 0 outp outn clkl cmp cmpn latch
 
 * one logic input on each output
@@ -25,7 +26,7 @@ xldnn cmpnl cmpn 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.
 xldnp cmpnl cmpn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
-save v(vdd) v(clk) v(cmp) i(vsense)
+save v(vdd) v(clk) v(clkb) v(cmp) i(vsense)
 tran 0.01n 270n
 let supply = v(vdd)[0]
 let half = supply / 2
@@ -45,5 +46,20 @@ echo "delay_fall_ns = $&delay_fall"
 echo "delay_rise_ns = $&delay_rise"
 echo "clk_to_cmp_ns = $&clk_to_cmp_ns"
 echo "latch_uw = $&latch_uw"
+
+* margin: clkb rises at the logic's flops, less cmp settled to 10 % or 90 % of the supply
+meas tran clkb_first when v(clkb)=half rise=2
+meas tran clkb_second when v(clkb)=half rise=3
+let low = supply * 0.1
+let high = supply * 0.9
+meas tran cmp_low when v(cmp)=low fall=1 from=100n
+meas tran cmp_high when v(cmp)=high rise=1 from=180n
+let margin_fall = (clkb_first - cmp_low) * 1e9
+let margin_rise = (clkb_second - cmp_high) * 1e9
+let latch_margin_ns = margin_fall
+if margin_rise < margin_fall
+  let latch_margin_ns = margin_rise
+end
+echo "latch_margin_ns = $&latch_margin_ns"
 .endc
 .end

@@ -20,7 +20,7 @@ vbottom bottom 0 0.5 ac 1
 xarray_alpha top_alpha topl_alpha bottom bottom bottom bottom bottom bottom bottom bottom bottom bottom bottom 0 cdac
 xtop_alpha vdd 0 top_alpha topl_alpha vcm vrefp 0 vdd top_switch
 xwires_alpha top_alpha topl_alpha 0 0 array_wires wire=1
-xpre_alpha vdd 0 top_alpha vcm outp_alpha outn_alpha ibias_alpha preamp
+xpre_alpha vdd 0 top_alpha vcm outp_alpha outn_alpha ibias_alpha 0 preamp
 xlat_alpha vdd 0 outp_alpha outn_alpha 0 cmp_alpha cmpn_alpha latch
 
 * top is held at vcm by a source whose current gives the coupling of the plates onto top. left
@@ -34,7 +34,7 @@ xarray_total top_total topl_total bottom_ground bottom_ground bottom_ground bott
 + bottom_ground bottom_ground bottom_ground bottom_ground bottom_ground 0 cdac
 xtop_total vdd 0 top_total topl_total vcm vrefp 0 vdd top_switch
 xwires_total top_total topl_total 0 0 array_wires wire=1
-xpre_total vdd 0 top_total vcm outp_total outn_total ibias_total preamp
+xpre_total vdd 0 top_total vcm outp_total outn_total ibias_total 0 preamp
 xlat_total vdd 0 outp_total outn_total 0 cmp_total cmpn_total latch
 
 * preamplifier and latch input pair for .noise
@@ -43,7 +43,7 @@ xlat_total vdd 0 outp_total outn_total 0 cmp_total cmpn_total latch
 .control
 save v(vdd) v(kelvin) v(drain_p) v(drain_n) i(vhold_alpha) v(bottom) i(vhold_total) v(outp_pre) v(outn_pre)
 op
-let pair_current = (v(vdd) - v(drain_p)) / $r_int
+let pair_current = v(drain_p) / $r_int
 let latch_pair_ua = pair_current * 1e6
 echo "latch_pair_ua = $&latch_pair_ua"
 echo "r_int = $r_int"

@@ -4,12 +4,20 @@ vsupply vdd 0 {vdd}
 vsense vdd vdda 0
 vcmsrc vcmsrc 0 0.55
 rcm vcmsrc inn 100
-* top steps to full scale and back to 0.25 LSB of the other sign, both ways
+* top steps to full scale and back to 0.25 LSB of the other sign, both ways, through 430 ohm into
+* 800 fF, so that it comes within 10 mV about 1.4 ns after the step starts, as the array does
 vtopsrc topsrc 0 pwl(0 0.55 20n 0.55 20.5n 0.9 100n 0.9 100.5n 0.5498 300n 0.5498 300.5n 0.2 400n 0.2 400.5n 0.5502) ac 1
-rtop topsrc inp 100
+rtop topsrc inp 430
+ctop inp 0 800f
 ibias ibias 0 5u
 
-xpre vdda 0 inp inn outp outn ibias preamp
+* clkb rises 2 ns before each step of top. in convert the update moves top 2.03 ns to 2.08 ns after
+* prst rises at ss_hot and ff_hot, so prst ends as soon after the step as in the converter.
+vclkb_source clkb_in 0 pwl(0 0 18n 0 18.2n {vdd} 60n {vdd} 60.2n 0 98n 0 98.2n {vdd} 200n {vdd} 200.2n 0
++ 298n 0 298.2n {vdd} 350n {vdd} 350.2n 0 398n 0 398.2n {vdd})
+rclkb clkb_in clkb 50
+xpulse vdd 0 clkb 0 prst reset_pulse
+xpre vdda 0 inp inn outp outn ibias prst preamp
 * latch held in reset as the load
 xlat vdd 0 outp outn clkl cmp cmpn latch
 vclk clksrc 0 0

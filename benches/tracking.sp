@@ -64,7 +64,7 @@ xtop vdd 0 top topl vcm vrefp trke trken top_switch
 xwires top topl bus 0 array_wires wire=1
 
 * the preamplifier is top's load; the latch would load only its outputs, so it is left out
-xpre vdd 0 top vcm outp outn ibias preamp
+xpre vdd 0 top vcm outp outn ibias 0 preamp
 
 .tran 0.5n {tstop}
 

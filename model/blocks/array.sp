@@ -26,7 +26,7 @@ vterm term 0 dc 0.1 ac 0
 xarray top topl bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 term 0 cdac
 xswitch vdd 0 top topl vcm vrefp 0 vdd top_switch
 xwires top topl 0 0 array_wires wire=1
-xpre vdd 0 top vcm outp outn ibias preamp
+xpre vdd 0 top vcm outp outn ibias 0 preamp
 xlat vdd 0 outp outn 0 cmp cmpn latch
 
 .control

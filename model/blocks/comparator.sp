@@ -2,6 +2,8 @@ comparator trip point by successive approximation on a held input
 .include $ROOT/cells/array_wires.spice
 .param level=0
 
+* trtol of 1 as in the offset bench, so that one time step cannot span the start of regeneration
+.option trtol=1
 vsupply vdd 0 {vdd}
 vcm_source cm_in 0 0.55
 rcm cm_in inn 100
@@ -19,15 +21,13 @@ rtopl topl_in topl 1g
 xarray inp topl bottom bottom bottom bottom bottom bottom bottom bottom bottom bottom bottom 0 cdac
 xwires inp topl 0 0 array_wires wire=1
 
-* two decisions at 12 MHz through the clkl buffer of the offset bench
+* two decisions at 12 MHz, clkl and prst from clockgen as in the converter
 vclk clk_in 0 pulse(0 {vdd} 20n 0.5n 0.5n 41.1667n 83.3333n)
 rclk clk_in clk 50
-xbuf1n clkm clk 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuf1p clkm clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbuf2n clkl clkm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbuf2p clkl clkm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclock vdd 0 clk 0 clkb clkl trke trken trkl trkln clockgen
+xpulse vdd 0 clkb trkl prst reset_pulse
 
-xpre vdd 0 inp inn outp outn ibias preamp
+xpre vdd 0 inp inn outp outn ibias prst preamp
 xlat vdd 0 outp outn clkl cmp cmpn latch
 
 * one logic input on each output
@@ -48,7 +48,7 @@ dowhile step < 14
   let middle = (low + high) / 2
   alterparam level = $&middle
   reset
-  tran 0.2n 140n 0 0.2n
+  tran 0.1n 140n 0 0.1n
   meas tran decided find v(cmp) at=135n
   meas tran decided_n find v(cmpn) at=135n
   let half = v(vdd)[0] / 2
