@@ -867,3 +867,272 @@ lsb_weight on the extracted array
   figure moves by at most 0.0003 LSB. A scratch copy of the former deck with its nominal copy alone gives the new
   figures at tt and ff_hot to the printed digit, so the difference came from the three copies sharing one
   circuit, with one drive of trke and vcm and one time step.
+
+Comparator repair
+-----------------
+
+The preamplifier's recovery from a full-scale residue and the settling of top that it held up were the two rows
+that kept 2 MS/s from every corner. The causes were separated first with ideal aids in scratch copies of
+dac_settle and preamp_ac (Design failures, Ideal aids on the preamplifier). Only the mix of all four aids met
+8 ns of settling at tt and ss_hot: a lower output level that keeps the input device in saturation, a held tail
+gate, a held starved output and a limit on the output swing. None of the mixes met the recovery row, because a
+stage that starts from a large swing recovers at its own time constant.
+
+The repaired comparator supplies each part with a circuit. The input pair, tail and mirror are unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Part
+     - Circuit
+   * - input device kept in saturation, top decoupled from the outputs
+     - PMOS cascodes with their gates on vss. The pair's drains sit one Vsg of the same device type above vss,
+       so the on side stays in saturation with top 0.36 V below vcm, and top sees the outputs only through
+       overlap capacitance.
+   * - lower output level at the same gain
+     - low-Vt diode loads near gm/ID 12 with a cross-coupled pair of 0.7 of their width. The outputs sit at
+       0.50 V to 0.59 V and the gain is 4.9 to 5.3. The loop gain of the cross-coupled pair is about 0.5.
+   * - held tail gate
+     - a PMOS capacitor from the tail gate to vdd, 0.9 pF at its bias
+   * - no memory of a full-scale residue
+     - prst shorts the outputs from each clkb edge until the DAC update has moved top, and through tracking
+       until three delay stages after trkl falls (cells/reset_pulse.spice). The outputs then build each residue
+       from zero.
+   * - latch input range
+     - a PMOS-input StrongARM with a low-Vt pair, whose gates sit 1.1 V to 1.4 V below the supply
+
+prst is a phase of its own, not clkl low. It rises with clkb, after the latch has decided (the latch margin is at
+least 1.8 ns at every corner and crossing), and falls after four delay stages, 3.8 ns at ff, 1.89 V and 0 °C to
+7.3 ns at ss_hot (a scratch deck of reset_pulse driven by clockgen). In convert the DAC update moves top from about 2 ns after clkb. At 24 MHz at ss_hot the outputs
+then have 41.7 ns − 7.7 ns − 7.3 ns, about five of their time constants, to build the residue.
+
+Review of the comparator's topology
+  Before it was built, the changed block plan was read by one reviewer who had no part in it, given the
+  specification and the plan only. The reviewer simulated the preamplifier of the plan and a latch of its own
+  sizing on the kit. The findings below were checked against the project's benches and carried into the design.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 6 34 8 30 22
+
+     * - ID
+       - Failing case
+       - Severity
+       - Fix, or reason for none
+       - Test or run that covers it
+     * - P1
+       - The offset sigma exceeds the plan's 2 mV: 3.58 mV at tt in the reviewer's decks, where the input pair
+         alone gives about 2.3 mV and the loads about 2 mV. The loads carry almost the transconductance of the
+         pair (0.94 of it), so their mismatch is barely divided.
+       - serious
+       - Not met. Loads of four times the area cut the sigma by a quarter but moved the settling of top past 8 ns
+         at two crossings, and a larger pair moved it past 8 ns at ff_hot (Design failures, Offset above the
+         plan's 2 mV). The offset is reported without a limit, four sigma stays inside the 22 mV of headroom of
+         the SNDR sine, and the sndr rows run each sample's own offset.
+       - comparator_offset, 30 seeds at tt (3.16 mV in the whole run); sndr and sndr_other_corners
+     * - P2
+       - With a step of top that starts 2 ns after clkb and settles as the array does, a prst of 3 ns at ff ended
+         while top was still about 76 mV off, the outputs swung again, and the sign of a 0.25 LSB input came
+         23.7 ns to 26.2 ns after the step. The planned preamp_ac, with an ideal step, could not show it.
+       - serious
+       - prst lasts four delay stages (3.8 ns to 7.3 ns). preamp_ac now drives top through 430 Ohm into 800 fF
+         with clkb 2 ns ahead of the step, as convert shows the update, and dac_settle puts clkb 1.7 ns ahead of
+         the set edge. With three stages, the new preamp_ac gave 21.2 ns at tt and 24.1 ns at ff, 1.89 V and 0 °C;
+         with four, 3.5 ns to 4.1 ns at the locked corners and at most 16.1 ns at the crossings. A fifth stage held
+         top off its band for 8.3 ns at ff_hot.
+       - preamp_recovery and array_settling at every locked corner; crossings below
+     * - P3
+       - A hysteresis row that ramps every seed up and down on clockgen's clocks at a 10 ps step costs about
+         300 s a seed and corner, about 10 h for 30 seeds at four corners.
+       - serious
+       - The offset bench finds a coarse trip point on a ramp of 0.4 mV a decision and then ramps 0.6 mV up and
+         down around it at 15 µV a decision, with a 0.2 ns step and trtol at 1, and takes clkl from a two-stage
+         buffer and clkb 6 ns after clk. One sample takes about 40 s, so the 120 samples of the row take about
+         80 CPU-min.
+       - comparator_hysteresis; run time under DR7 below
+     * - P4
+       - The tail-gate capacitor sits 0.28 V to 0.61 V below vdd, under the pfet's threshold, so it is in depletion
+         and gives about a quarter of its oxide capacitance.
+       - minor
+       - Measured at its bias, 0.88 pF to 0.99 pF (a scratch AC deck at the locked corners), and its width set by
+         dac_settle, where a narrower or wider device settles later. Without it top took 14 ns to 17 ns.
+       - array_settling; crossings below
+     * - P5
+       - The plan gave the output range as 0.5 V to 0.7 V, but beyond about 28 LSB of residue the off side falls
+         to vss and the on side reaches 0.70 V.
+       - minor
+       - The range given to the latch is 0.50 V to 0.59 V balanced and vss to 0.70 V at a full residue. The latch
+         decides with one input at vss, as every large residue of convert shows.
+       - convert at every corner; latch_delay
+     * - P6
+       - The tail's margin over Vdsat at ss_cold shrinks to 50 mV at balance and 17 mV with top 0.36 V above vcm in
+         the reviewer's decks.
+       - minor
+       - preamp_ac reads 66.4 mV at balance at ss_cold and ss_cold_lowrc, as before the repair, and no decision
+         failed at ss_cold. The margin at a full residue is not a row. vcm comes from the bench at 0.55 V.
+       - preamp_tail_headroom; convert at ss_cold
+     * - P7
+       - The plan's noise factor for the cross-coupled loads, 1 + 3/A, is wrong: the loads add (gm_d + gm_x)/gm_in,
+         about 0.94, and the bench must also count the latch and kT/C.
+       - minor
+       - The noise bench counts the preamplifier, the latch's input pair replica (rebuilt as PMOS) and both kT/C
+         terms, each an estimate from .noise. The loads went to 190 fF for the added noise.
+       - noise and noise_stretch at every corner
+
+Findings of the plan's review of the repair
+  The review of the repair's plan (D1 to D5 of the shared design review) is covered as follows.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 6 44 50
+
+     * - ID
+       - Fix
+       - Test or run that covers it
+     * - D1
+       - No output reset on clkl low. prst is its own phase from clkb and trkl (reset_pulse), and the outputs
+         build each residue for the rest of the cycle.
+       - preamp_ac, dac_settle, latch_delay and offset drive prst from reset_pulse; noise runs .noise with prst
+         low; convert and full_steps at 12 MHz and 24 MHz at every corner
+     * - D2
+       - The mix was found in scratch runs with ideal aids before the circuit was drawn, and the circuit supplies
+         each part.
+       - recorded scratch runs (Design failures, Ideal aids on the preamplifier); array_settling at every locked
+         corner
+     * - D3
+       - A hysteresis row over the offset seeds at every locked corner; recovery held at every locked corner.
+       - comparator_hysteresis; preamp_recovery
+     * - D4
+       - The latch's rows are its margin, clkb rise less cmp settled to 10 % or 90 %, at every locked corner and
+         at ff, 1.89 V and 0 °C.
+       - latch_margin; latch_margin_fast_cold
+     * - D5
+       - The preamplifier's output range (0.50 V to 0.59 V balanced) is below what the NMOS-input StrongARM takes,
+         so the latch is PMOS-input. The latch replica of the noise fixture is rebuilt as its PMOS pair.
+       - noise at every corner; crossings below for preamp_ac and latch_delay
+
+Repairs from the review of the drawn array and the model
+  .. list-table::
+     :header-rows: 1
+     :widths: 20 45 35
+
+     * - Item
+       - Repair
+       - Run that covers it
+     * - Cp_L
+       - top_plate_parasitic in signoff/cdac.toml carries out_of_reach with the records of the three drawings
+         (doc/attempts), and stays printed, unmet and in signoff/pending.
+       - `signoff run signoff/cdac.toml`: 24.0 % at tt, 28.2 % at ff_hot, unmet and out of reach
+     * - cdac_weight
+       - One array stepped through the three outer wire estimates by alterparam and reset, so a mismatch sample
+         is compared with itself (LSB-half weight under mismatch, above).
+       - lsb_weight
+     * - noise fixture
+       - benches/noise.sp and model/blocks/noise.sp include one fixture, benches/comparator_noise.spice.
+       - noise; linearity (the model's comparator noise)
+     * - datasheet
+       - Area of each drawn block, ENOB and the Walden and Schreier figures of merit, and the power by block.
+       - power; `signoff run signoff/cdac.toml`
+
+Crossings of the comparator after the repair
+  The comparator's benches at the locked corners come from the whole run timed under DR7, and at the crossings from
+  `signoff sim characterization/crossings.toml preamp_ac latch_delay dac_settle sampled_offset --corner
+  ff_hot_lowvdd,ff_cold_highvdd,ss_cold_lowrc,ff_hot_highrc --samples 0`, with the preamplifier and latch as
+  schematics and the array extracted. sampled_offset at the locked corners is `signoff sim signoff/sar_adc.toml
+  sampled_offset --corner tt,ss_cold,ss_hot,ff_hot`.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Bench
+       - Figure
+       - Limit or budget
+       - ss_cold
+       - ff_hot_lowvdd
+       - ff_cold_highvdd
+       - ss_cold_lowrc
+       - ff_hot_highrc
+       - tt
+       - ss_hot
+       - ff_hot
+     * - preamp_ac
+       - gain
+       - 4 min
+       - 4.90
+       - 5.21
+       - 5.20
+       - 4.90
+       - 5.26
+       - 5.09
+       - 5.09
+       - 5.26
+     * - preamp_ac
+       - recovery_ns
+       - 20 max
+       - 3.9
+       - 3.4
+       - 16.1
+       - 3.9
+       - 4.3
+       - 3.5
+       - 3.9
+       - 4.1
+     * - preamp_ac
+       - tail_margin_mv
+       - 50 min
+       - 66.4
+       - 231.9
+       - 265.7
+       - 66.4
+       - 408.3
+       - 210.0
+       - 205.1
+       - 408.3
+     * - latch_delay
+       - clk_to_cmp_ns
+       - reported
+       - 4.13
+       - 2.30
+       - 1.88
+       - 3.48
+       - 2.10
+       - 2.63
+       - 3.57
+       - 1.81
+     * - latch_delay
+       - latch_margin_ns
+       - 1 min
+       - 2.34
+       - 3.09
+       - 2.12
+       - 3.00
+       - 2.76
+       - 2.67
+       - 3.90
+       - 3.04
+     * - dac_settle
+       - settle_ns
+       - 8 max
+       - 5.9
+       - 7.4
+       - 5.8
+       - 7.6
+       - 6.0
+       - 5.8
+       - 5.8
+       - 6.8
+     * - sampled_offset
+       - sampled_offset_lsb
+       - 0.6 max
+       - 0.074
+       - 0.157
+       - 0.141
+       - 0.102
+       - 0.114
+       - 0.097
+       - 0.077
+       - 0.161
+
+  Every figure meets its limit or budget. The recovery at ff, 1.89 V and 0 °C is the longest, because prst is
+  shortest there.

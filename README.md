@@ -3,8 +3,10 @@
 coolsar is a 10-bit, 1 MS/s single-ended charge-redistribution SAR ADC in SKY130 for the column readout of an X-ray
 imager. It converts 0.1 V to 0.9 V (one LSB is 781.25 µV) from a 1.8 V supply. A bootstrapped NMOS switch samples the
 input on the bottom plates of a split MIM array, whose bridge capacitor is sized from the top-plate parasitic and the
-top-to-topl coupling. A PMOS-input preamplifier with diode loads and explicit load capacitors sets the noise, and a
-StrongARM latch with an SR output latch makes each decision. The SAR logic is SystemVerilog, run inside ngspice through
+top-to-topl coupling. A cascoded PMOS-input preamplifier with diode loads, a weaker cross-coupled pair beside them
+and explicit load capacitors sets the noise; its outputs are shorted after each decision by a pulse of their own
+(prst), so no full-scale residue carries into the next bit. A PMOS-input StrongARM latch with an SR output latch makes
+each decision. The SAR logic is SystemVerilog, run inside ngspice through
 d_cosim and Verilator, and synthesised to sky130_fd_sc_hd for the power bench.
 
 Every block is a transistor-level schematic except the MIM array, which is drawn by layout/cdac.py, checked on its
@@ -18,16 +20,16 @@ datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ```
  vin --1k-- bootstrap --bus--> dac_switch x11 --bot9..bot0, term--> cdac --top--> preamp --> latch --cmp--> sar_logic --> data[9:0], eoc
-               ^ trkl              ^ trkl  ^ vrefp, vrefn            | topl        ^ vcm      ^ clkl       |  |
+               ^ trkl              ^ trkl  ^ vrefp, vrefn            | topl        ^ vcm,prst ^ clkl       |  |
                |                   |       |                         v             |          |            |  | code[9:0], trk
  clk --> clockgen (clkb = clk + 4..8 ns, clkl, trke, trkl) ----------- top_switch <- vcm, vrefp, trke ------+  |
-               ^                                                                                              |
+               ^   reset_pulse (prst from clkb and trkl)                                                      |
                +------------------------------------------- trk <-----------------------------------------------+
 ```
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/sar_adc.toml` (SIGNOFF OPEN) or `signoff run
+Every figure below comes from one whole `signoff run signoff/sar_adc.toml` (SIGNOFF PASS) or `signoff run
 signoff/cdac.toml`, unless the row names another run. In every transistor bench the MIM array is Magic's extraction
 of the drawn cdac, and the other blocks are schematics with estimated wires (cells/array_wires.spice). The model rows
 come from the real-number model with parameters from block runs of the same transistors and extracted array. The
@@ -38,38 +40,40 @@ datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at each corner.
 | Eight DC inputs at typical (function_typical) | 1.5 LSB | 0 LSB | convert, tt, transistors |
 | Eight DC inputs at every corner (dc_accuracy) | 1.5 LSB | 0 LSB | convert, every corner, transistors |
 | Eight DC inputs at 2 MS/s, stretch | 1.5 LSB | 0 LSB | convert at 24 MHz, tt, transistors |
-| Eight DC inputs at 2 MS/s at ss_cold, own stretch row | 1.5 LSB | 0 LSB | convert at 24 MHz, ss_cold, transistors |
+| Eight DC inputs at 2 MS/s at ss_cold, ss_hot and ff_hot, own stretch rows | 1.5 LSB | 0 LSB | convert at 24 MHz, transistors |
 | Full-scale steps down and up at 2 MS/s, own stretch row | 1.5 LSB | 0 LSB | full_steps, ss_cold, transistors |
-| LSB-half weight error (lsb_weight) | 0.25 LSB | 0.036 LSB | cdac_weight, ss_cold, worst of outer wires at 0.8, 1.0 and 1.2 times |
-| Tracking error through 1 kOhm (tracking) | 0.25 LSB | 0.018 LSB | tracking, tt, transistors |
-| Input-referred noise (noise), estimate from .noise plus kT/C | 0.5 LSB rms | 0.257 LSB rms | noise, ff_hot |
-| Noise, stretch | 0.3 LSB rms | 0.257 LSB rms | noise, ff_hot |
-| DNL (dnl, and the own row dnl_other_corners) | 0.9 LSB | 0.47 LSB | linearity, ff_hot seed 9 of ten at each corner, model |
-| INL (inl, inl_other_corners) | 2 LSB | 0.32 LSB | linearity, ff_hot seed 8, model |
-| SNDR at −0.5 dBFS near Nyquist (sndr, sndr_other_corners) | 54 dB | 58.0 dB | linearity, ss_hot seed 2, model with noise on |
+| LSB-half weight error (lsb_weight) | 0.25 LSB | 0.036 LSB (ss_cold) | cdac_weight, worst of outer wires at 0.8, 1.0 and 1.2 times |
+| Tracking error through 1 kOhm (tracking) | 0.25 LSB | 0.093 LSB (ss_cold) | tracking, transistors |
+| Input-referred noise (noise), estimate from .noise plus kT/C | 0.5 LSB rms | 0.280 LSB rms (ff_hot) | noise |
+| Noise, stretch | 0.3 LSB rms | 0.280 LSB rms (ff_hot) | noise |
+| DNL (dnl, and the own row dnl_other_corners) | 0.9 LSB | 0.47 LSB (ff_hot seed 9) | linearity, ten seeds at each corner, model |
+| INL (inl, inl_other_corners) | 2 LSB | 0.32 LSB (ff_hot seed 1) | linearity, model |
+| SNDR at −0.5 dBFS near Nyquist (sndr, sndr_other_corners) | 54 dB | 57.63 dB (ff_hot seed 6) | linearity, model with noise on |
 | Model against transistors, noise off (agreement) | 1 LSB | 0 LSB | agreement, every corner |
-| Power at 1 MS/s (power) | 260 µW | 126.3 µW | power, tt, transistors with the routed logic in kit cells |
+| Power at 1 MS/s (power) | 260 µW | 136.5 µW | power, tt, transistors with the routed logic in kit cells |
 | Logic bench, reset test, route violations | 0 | 0, 0, 0 | logic_bench, logic_reset, logic_flow |
 | Setup and hold slack at 24 MHz, slow and fast, 5 % derate | 0 ns | 0.126 ns, 0.303 ns | logic_flow, routed logic |
-| Top-plate parasitic Cp_L, own row of cdac.toml | 5 % of a unit | 24.0 % at tt, 28.2 % at ff_hot, unmet | cp_topl, extracted array with top_switch's topl leg |
+| Top-plate parasitic Cp_L, own row of cdac.toml | 5 % of a unit | 24.0 % at tt, 28.2 % at ff_hot, unmet, out of reach after three drawings | cp_topl, extracted array with top_switch's topl leg |
 | Unit matching sigma, own row | 0.17 % | 0.142 % | unit_match, tt, 30 samples of the kit's MIM mismatch |
-| Preamplifier tail margin over Vdsat, own row | 50 mV | 65.6 mV | preamp_ac, ss_cold |
+| Preamplifier tail margin over Vdsat, own row | 50 mV | 66.4 mV | preamp_ac, ss_cold |
 | Bootstrap largest terminal voltage at 1.89 V, own row | 1.95 V | 1.932 V | bootstrap_stress, ff_hot |
 | clkb delay at ff, 1.89 V, 0 °C, own row | 4 ns min | 4.13 ns | clockgen_timing |
-| Preamplifier recovery, own row | 20 ns | 35.6 ns, unmet | preamp_ac, ss_cold |
-| Array settling with the comparator as load, own row | 8 ns | 28.5 ns, unmet (15.5 ns to 28.5 ns) | dac_settle, tt |
+| Preamplifier recovery, own row | 20 ns | 3.5 ns to 4.1 ns, worst at ff_hot | preamp_ac, every corner, prst driven |
+| Array settling with the comparator as load, own row | 8 ns | 5.8 ns to 6.8 ns, worst at ff_hot | dac_settle, every corner |
+| Comparator hysteresis over the 30 offset seeds, own row | 0.1 LSB | 0.037 LSB (tt seed 7) | offset, every corner |
+| Latch margin, clkb rise less cmp settled, own rows | 1 ns min | 2.12 ns (ff_hot temp=0) | latch_delay, every corner and ff at 1.89 V and 0 °C |
 
-The comparator offset is reported without a limit. Over 30 mismatch samples (seeds 1 to 30) of the offset bench on
-the schematic (`signoff sim signoff/sar_adc.toml offset --corner C --samples 30`), seed 18 is the worst at every
-corner. The offset bench drives inp from a stiff source. In the converter top floats, and the latch's kick back
-through the preamplifier moves the trip point by about 0.1 mV, which the model's own comparator run includes.
+Every transistor figure comes from the preamplifier and latch as schematics and the array as extracted.
 
-| Corner | Sigma | Worst seed |
-|---|---|---|
-| tt | 1.850 mV | −5.385 mV (seed 18) |
-| ss_cold | 1.854 mV | −5.383 mV (seed 18) |
-| ss_hot | 1.857 mV | −5.384 mV (seed 18) |
-| ff_hot | 1.878 mV | −5.387 mV (seed 18) |
+The comparator offset is reported without a limit. Over 30 mismatch samples of the offset bench on the schematic,
+the sigma is above the 2 mV that the plan set so that four sigma fits inside the 22 mV of headroom of the SNDR sine
+(Design failures, Offset above the plan's 2 mV). Four sigma still fits, and the sndr rows run each sample's own
+offset. The offset bench drives inp from a 100 Ohm source, and the offset is the trip point of a ramp of 15 µV a
+decision going up.
+
+| Corner | Sigma | Worst | Run |
+|---|---|---|---|
+| tt | 3.16 mV | -5.95 mV | whole run |
 
 ## Ports
 
@@ -92,7 +96,8 @@ The logic runs on clkb, clk delayed by 4 ns to 8 ns in clockgen, and the latch f
 the array and the preamplifier settle for almost a whole cycle before each decision. After reset, and whenever start
 is low at the end of a conversion, the converter waits in hold with trk low, every bottom plate on vrefn and the boost
 capacitor charging. A conversion tracks for two cycles, then decides ten bits MSB first, loads data[9:0] and raises
-eoc. With start held high it runs at exactly one conversion every twelve clock cycles.
+eoc. After each decision the preamplifier's outputs are shorted from the clkb edge until the update of the array has
+moved top (prst), and they stay shorted through tracking, so every residue is built from zero. With start held high it runs at exactly one conversion every twelve clock cycles.
 
 start and the release of rst_n are taken on the falling edge of clkb, half a cycle away from the edge that uses
 them. start must therefore be stable from the falling edge of clk until 10 ns after it. Driving start from the

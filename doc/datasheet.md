@@ -7,18 +7,19 @@ the converter below the pixel's own noise in the small-signal region.
 
 The input is sampled by a bootstrapped NMOS switch on the bottom plates of a split MIM array (cap_mim_m3_1). The bridge
 between the two 5-bit halves is sized from the extracted top-plate parasitic and the coupling between the two top
-plates, and no wire runs under the array. A PMOS-input preamplifier with diode loads and explicit load capacitors sets
-the noise, a StrongARM latch with an SR output latch makes each decision, and synthesised SystemVerilog runs the
+plates, and no wire runs under the array. A cascoded PMOS-input preamplifier with diode loads, a weaker cross-coupled
+pair and explicit load capacitors sets the noise, and its outputs are shorted after each decision so that no
+full-scale residue carries into the next bit. A PMOS-input StrongARM latch with an SR output latch makes each decision, and synthesised SystemVerilog runs the
 successive approximation. References, the top-plate common mode, a bias current and the clock come from outside.
 
 ## Block diagram
 
 ```
  vin --1k-- bootstrap --bus--> dac_switch x11 --bot9..bot0, term--> cdac --top--> preamp --> latch --cmp--> sar_logic --> data[9:0], eoc
-               ^ trkl              ^ trkl  ^ vrefp, vrefn            | topl        ^ vcm      ^ clkl       |  |
+               ^ trkl              ^ trkl  ^ vrefp, vrefn            | topl        ^ vcm,prst ^ clkl       |  |
                |                   |       |                         v             |          |            |  | code[9:0], trk
  clk --> clockgen (clkb = clk + 4..8 ns, clkl, trke, trkl) ----------- top_switch <- vcm, vrefp, trke ------+  |
-               ^                                                                                              |
+               ^   reset_pulse (prst from clkb and trkl)                                                      |
                +------------------------------------------- trk <-----------------------------------------------+
 ```
 
@@ -28,9 +29,10 @@ successive approximation. References, the top-plate common mode, a bias current 
 | dac_switch | one bottom-plate group (input leg, vrefp and vrefn legs, break-before-make), eleven instances scaled 16 to 1 |
 | cdac | split array of 3.2 µm MIM units, 31 in each half plus one termination unit, the bridge and a ring of 36 dummies |
 | top_switch | top to vcm through a compensated NMOS, topl to vrefp through a transmission gate |
-| preamp | PMOS-input pair with NMOS diode loads and a 151 fF load on each output |
-| latch | StrongARM latch on clkl with an SR output latch |
+| preamp | PMOS-input pair with cascodes, low-Vt diode loads with a cross-coupled pair of 0.7 of their width, a 190 fF load on each output, and a switch that shorts the outputs while prst is high |
+| latch | PMOS-input StrongARM latch on clkl with an SR output latch |
 | clockgen | clkb (clk delayed 4 ns to 8 ns), clkl, and the early and late track phases trke and trkl |
+| reset_pulse | prst, high for four delay stages after each clkb edge (3.8 ns to 7.3 ns) and from trkl until three stages after it falls |
 | sar_logic | hold state, sequencer, successive-approximation register and output register (sky130_fd_sc_hd) |
 
 ## Ports
@@ -90,44 +92,51 @@ clk after eoc has risen. rst_n is asserted asynchronously and clears data[9:0].
 ## Electrical characteristics
 
 Every figure comes from the whole sign-off run of the converter that .ci/run makes on a fresh clone,
-`signoff run signoff/sar_adc.toml` (SIGNOFF OPEN, build/signoff/sar_adc), and Cp_L from `signoff run
-signoff/cdac.toml` in the same job. Two more whole runs, timed on 8 and on 2 cores, gave the same figures. The Source column says what each figure was simulated on. In every
-transistor bench the array is Magic's extraction of the drawn cdac, and the other blocks are schematics with
-estimated wire loads (cells/array_wires.spice). The model takes every parameter from block runs of the same
-transistors and extracted array at the corner and mismatch sample of the run. Corners are tt (1.8 V, 27 °C), ss_cold
-(1.71 V, 0 °C, passives high), ss_hot (1.71 V, 85 °C, passives high) and ff_hot (1.89 V, 85 °C, passives low).
-Mismatch rows give the worst of ten fixed seeds at each corner.
+`signoff run signoff/sar_adc.toml` (SIGNOFF PASS, build/signoff/sar_adc), and Cp_L from `signoff run
+signoff/cdac.toml` in the same job. The Source column says what each figure was simulated on. In every transistor
+bench the array is Magic's extraction of the drawn cdac, and the other blocks are schematics with estimated wire loads
+(cells/array_wires.spice). The model takes every parameter from block runs of the same transistors and extracted
+array at the corner and mismatch sample of the run. Corners are tt (1.8 V, 27 °C), ss_cold (1.71 V, 0 °C, passives
+high), ss_hot (1.71 V, 85 °C, passives high) and ff_hot (1.89 V, 85 °C, passives low). Mismatch rows give the worst of
+ten fixed seeds at each corner, or of 30 for the comparator.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|---|
 | Resolution | | 10 bits | | | | | |
 | Input range | | 0.1 V to 0.9 V | | | | | |
 | DC error, eight inputs across the range | 1.5 LSB max | 0 | 0 | 0 | 0 | transistors | convert |
-| DC error at 2 MS/s (24 MHz), stretch | 1.5 LSB max | 0 | 0 | | | transistors | convert at 24 MHz |
-| Full-scale steps down and up at 2 MS/s, stretch | 1.5 LSB max | | 0 | | | transistors | full_steps |
-| LSB-half weight error | 0.25 LSB max | 0.031 | 0.036 | 0.035 | 0.021 | extracted array with top_switch | cdac_weight |
-| Tracking error, full-scale step through 1 kOhm | 0.25 LSB max | 0.018 | 0.001 | 0.003 | 0.006 | transistors | tracking |
-| Input-referred noise (estimate from .noise plus kT/C) | 0.5 LSB rms max (stretch 0.3) | 0.215 | 0.191 | 0.218 | 0.257 | transistors | noise |
+| DC error at 2 MS/s (24 MHz), stretch | 1.5 LSB max | 0 | 0 | 0 | 0 | transistors | convert at 24 MHz |
+| Full-scale steps down and up at 2 MS/s, stretch | 1.5 LSB max |  | 0 |  |  | transistors | full_steps |
+| LSB-half weight error | 0.25 LSB max | 0.030 | 0.036 | 0.035 | 0.021 | extracted array with top_switch | cdac_weight |
+| Tracking error, full-scale step through 1 kOhm | 0.25 LSB max | 0.044 | 0.093 | 0.006 | 0.044 | transistors | tracking |
+| Input-referred noise (estimate from .noise plus kT/C) | 0.5 LSB rms max (stretch 0.3) | 0.233 | 0.204 | 0.241 | 0.280 | transistors | noise |
 | DNL, worst of ten seeds | 0.9 LSB max | 0.41 | 0.41 | 0.41 | 0.47 | model | linearity |
-| INL, worst of ten seeds | 2 LSB max | 0.29 | 0.28 | 0.29 | 0.32 | model | linearity |
-| SNDR, −0.5 dBFS sine at 499 kHz, worst of ten seeds | 54 dB min | 58.6 | 58.8 | 58.0 | 58.0 | model | linearity |
+| INL, worst of ten seeds | 2 LSB max | 0.29 | 0.28 | 0.28 | 0.32 | model | linearity |
+| SNDR, −0.5 dBFS sine at 499 kHz, worst of ten seeds | 54 dB min | 58.3 | 58.7 | 57.9 | 57.6 | model | linearity |
 | Model against transistor codes, noise off | 1 LSB max | 0 | 0 | 0 | 0 | model and transistors | agreement |
-| Power at 1 MS/s, reference charge and logic included | 260 µW max | 126.3 µW | | | | transistors, routed logic | power |
-| Comparator offset sigma, 30 seeds, before trim | reported | 1.85 mV | | | | transistors | offset |
-| Unit capacitor mismatch sigma, 30 seeds | 0.17 % max | 0.142 % | | | | kit statistics | unit_match |
-| Top-plate parasitic Cp_L, against one unit | 5 % max | 24.0 % | | | 28.2 % | extracted array | cp_topl, unmet |
-| Preamplifier recovery from a full-scale residue | 20 ns max | | 35.6 ns | | | transistors | preamp_ac, unmet |
-| Settling of top after an MSB step, comparator as load | 8 ns max | 28.5 ns | 15.5 ns | 27.2 ns | 22.1 ns | transistors | dac_settle, unmet |
-| Preamplifier tail margin over Vdsat | 50 mV min | 207 mV | 65.6 mV | 200 mV | 402 mV | transistors | preamp_ac |
-| Largest bootstrap terminal voltage at 1.89 V | 1.95 V max | | 1.931 V | | 1.932 V | transistors | bootstrap_stress |
-| clkb delay at ff, 1.89 V, 0 °C | 4 ns min | | | | 4.13 ns | transistors | clockgen_timing |
+| Power at 1 MS/s, reference charge and logic included | 260 µW max | 136.5 µW |  |  |  | transistors, routed logic | power |
+| Comparator offset sigma, 30 seeds, before trim | reported | 3.16 mV |  |  |  | transistors | offset |
+| Comparator hysteresis, worst of 30 seeds | 0.1 LSB max | 0.037 LSB |  |  |  | transistors | offset |
+| Unit capacitor mismatch sigma, 30 seeds | 0.17 % max | 0.142 % |  |  |  | kit statistics | unit_match |
+| Top-plate parasitic Cp_L, against one unit | 5 % max | 24.0 % |  |  | 28.2 % | extracted array | cp_topl, unmet, out of reach |
+| Preamplifier recovery from a full-scale residue, prst driven | 20 ns max | 3.5 ns | 3.9 ns | 3.9 ns | 4.1 ns | transistors | preamp_ac |
+| Settling of top after an MSB step, comparator as load | 8 ns max | 5.8 ns | 5.9 ns | 5.8 ns | 6.8 ns | transistors | dac_settle |
+| Latch margin, clkb rise less cmp settled | 1 ns min | 2.67 ns | 2.34 ns | 3.90 ns | 3.04 ns | transistors | latch_delay |
+| Preamplifier tail margin over Vdsat | 50 mV min | 210.0 mV | 66.4 mV | 205.1 mV | 408.3 mV | transistors | preamp_ac |
+| Largest bootstrap terminal voltage at 1.89 V | 1.95 V max |  | 1.931 V |  | 1.932 V | transistors | bootstrap_stress |
+| clkb delay at ff, 1.89 V, 0 °C | 4 ns min |  |  |  | 4.13 ns (0 °C) | transistors | clockgen_timing |
+| Latch margin at ff, 1.89 V, 0 °C | 1 ns min |  |  |  | 2.12 ns (0 °C) | transistors | latch_delay |
 
-Every row of the specification is met. Cp_L, the preamplifier's recovery and the settling of top are the project's
-own rows, taken from the parasitic and bit-cycle budgets of the plan, and they are unmet. Cp_L misses its 5 % after three recorded drawings of
-the array, because Magic gives the met4 straps of the LSB half about 4 fF of fringe to the substrate. The bridge is
-sized with Cp_L included, so the LSB-half weight holds. The preamplifier's recovery and the settling of top that it
-holds up miss the plan's budgets, and the converter still decides every bit right at 12 MHz and 24 MHz because the
-rest of the clock period is left for them. signoff/pending lists the three.
+Every row of the specification is met, and so is every own row of the converter. Cp_L is the array's own row, taken
+from the parasitic budget of the plan, and it is unmet and out of reach after three recorded drawings of the array,
+because Magic gives the met4 straps of the LSB half about 4 fF of fringe to the substrate. The bridge is sized with
+Cp_L included, so the LSB-half weight holds. The comparator offset sigma is above the 2 mV that the plan budgeted for
+it (Design failures, Offset above the plan's 2 mV); it is reported without a limit. signoff/pending lists what is open.
+
+The preamplifier's outputs are shorted by prst after each decision until the update of the array has moved top, and
+through tracking, so the recovery is the time from the step of top to the sign of a 0.25 LSB input with prst driven
+as in the converter, and the preamplifier carries no memory of a full-scale residue into the next bit. That is what
+lets the converter decide every bit right at 24 MHz at every locked corner.
 
 The two codes at midscale that read one high at ff_hot in earlier drawings came from the MSB half, whose bit 9 was
 0.7 LSB light against bits 8 to 0 because of the strap fringe. The straps of the MSB half are now drawn alike and
@@ -147,22 +156,41 @@ The routed logic holds 186 cells and 48 taps on 4086 µm² of sky130_fd_sc_hd (d
 
 ### Figures of merit
 
-The figures of merit take the worst SNDR of the sndr rows, 58.02 dB (linearity, ss_hot seed 2, model with noise
-on), and the power row, 126.3 µW at tt (power, transistors with the routed logic), both from the whole sign-off run
-above, at 1 MS/s. Power is simulated at tt only, so the SNDR is the worst corner's while the power is typical.
+The figures of merit take the worst SNDR of the sndr rows, 57.63 dB (ff_hot seed 6) (linearity, model with noise on), and the
+power row, 136.5 µW at tt (power, transistors with the routed logic), both from the whole sign-off run above, at
+1 MS/s. Power is simulated at tt only, so the SNDR is the worst corner's while the power is typical.
 
 | Figure | Definition | Value |
 |---|---|---|
-| ENOB | (SNDR − 1.76 dB) / 6.02 dB | 9.35 bits |
-| Walden figure of merit | P / (2^ENOB fs) | 194 fJ per conversion step |
-| Schreier figure of merit | SNDR + 10 log10((fs/2) / P) | 154.0 dB |
+| ENOB | (SNDR − 1.76 dB) / 6.02 dB | 9.28 bits |
+| Walden figure of merit | P / (2^ENOB fs) | 220 fJ per conversion step |
+| Schreier figure of merit | SNDR + 10 log10((fs/2) / P) | 153.3 dB |
 
 ### Power by block
 
-The power bench gives the total of the converter at tt. No run has split it by block yet, so the table is empty.
+The power bench feeds each block of sar_adc_core through its own 0 V source from vdd and averages each current over
+the same two conversions as the total, at tt and 1 MS/s. The parts add up to the total within 2e-06 %.
+Reference power is counted at each source's own voltage, and vrefn and vcm take in charge, so their power is
+negative.
 
-| Block | Power at tt | Source | Bench |
-|---|---|---|---|
+| Block | Power at tt | Share | Source | Bench |
+|---|---|---|---|---|
+| preamp, with its bias | 60.04 µW | 44.0 % | transistors | power |
+| sar_logic, routed kit cells | 29.98 µW | 22.0 % | transistors | power |
+| clockgen and reset_pulse | 21.71 µW | 15.9 % | transistors | power |
+| dac_switch, eleven groups with their drivers | 13.27 µW | 9.7 % | transistors | power |
+| latch | 10.86 µW | 8.0 % | transistors | power |
+| vrefp pin | 0.67 µW | 0.5 % | transistors | power |
+| bootstrap | 0.23 µW | 0.2 % | transistors | power |
+| top_switch | 0.00 µW | 0.0 % | transistors | power |
+| vrefn pin | -0.11 µW | -0.1 % | transistors | power |
+| vcm pin | -0.12 µW | -0.1 % | transistors | power |
+| sum of the parts | 136.53 µW | | | |
+| total (total_uw) | 136.53 µW | | | |
+
+The preamplifier draws the same current as before its repair. clockgen's supply also feeds reset_pulse, whose
+delay stages switch their gate capacitors on every clkb edge, and they add about 9 µW to the 12.8 µW that clockgen
+drew alone (power at tt before and after the repair).
 
 ## Typical performance
 

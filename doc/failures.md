@@ -82,7 +82,43 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 ### Recovery slower than its budget
 - Symptom: the outputs return to the sign of a 0.25 LSB input 25.3 ns to 38.7 ns after a full-scale residue, against 20 ns in the plan (preamp_ac at every locked corner and crossing, worst at ss_hot).
 - Cause: the diode loads discharge 151 fF each with a small-signal time constant of a few ns, and the residue starts from a fully steered pair.
-- Fix: none yet. The recovery fits in the 12 MHz bit cycle, and the tail change above does not move it by more than 1 ns.
+- Fix: the third attempt under Attempts at missed limits. The outputs are shorted after each decision by prst, so no residue carries into the next bit cycle.
+
+### Ideal aids on the preamplifier
+- Symptom: neither earlier attempt reached 8 ns for the settling of top, and the causes were known only one at a time.
+- Cause: top floats during a conversion, so every node tied to it through the input device moves it: the common-source node through Cgs, outn through Cgd, and both through the channel in triode. Scratch copies of dac_settle and preamp_ac placed a copy of the preamplifier with ideal aids on top (extracted array, the other cells as schematics, `signoff sim` of a scratch configuration at tt and ss_hot): E1 the diode sources on a source 0.1 V to 0.6 V below vss, E2 the tail gate driven by a unity buffer of the mirror node, E3 a one-sided clamp on each output 30 mV to 100 mV below the balanced level, E4 a clamp between the outputs beyond 0.1 V to 0.25 V.
+- Findings, settle_ns at tt and ss_hot (present design 28.5 and 27.2 ns): E1 at 0.45 V 10.8 and 7.3, E2 35.7 and 28.0, E3 at 50 mV 17.6 and 25.2, E4 at 0.2 V 33.4 and 35.2; E1, E2 and E3 5.3 and 10.8; E1, E2 and E4 7.1 and 9.6; all four 6.8 and 6.4 (6.3 ns at ss_cold and ff_hot), with the gain between 4.39 and 4.68. Only the mix of all four met 8 ns at both corners. E1 alone passes at ss_hot only because two slow errors cancel. E2 needs a source of 3 kOhm or less on the tail gate (1 kOhm gave 6.9 ns, 10 kOhm 14.0 ns at tt), where the mirror node is 11.9 kOhm to 14.0 kOhm.
+- The mix did not meet the recovery row: from a clamped output the stage still recovers at its own time constant, 22.5 ns at tt and 28.9 ns at ss_hot. A 0.05 V limit gave 19.4 ns at ss_cold but 8.5 ns of settling at ss_hot.
+- Fix: the circuit of the third attempt supplies each part. Cascodes and lower loads keep the input device saturated and take the outputs off top (E1 and E4 for top), a 4.5 pF gate capacitor holds the tail gate (E2), and prst removes the memory of the outputs that E3 and E4 only shortened.
+
+### Settling of top set by the off side's drain junction
+- Symptom: with the cascoded, cross-coupled stage and prst, top settled after the MSB fall in 8.3 ns at ff_hot against 8 ns, and in 2.8 ns to 3.2 ns at the other corners (dac_settle at the four locked corners).
+- Cause: after prst releases the outputs, the off side is pulled to vss by the cross-coupled device, and the off side's drain follows it down by about 0.25 V. The input devices' bulk is the common-source node, so that drain junction kicks the node that ties top through Cgs. A scratch copy with the pair's drain areas at half and at almost nothing gave 6.7 ns and 5.4 ns at ff_hot. Narrower cascodes (5 µm) and wider loads moved the figure by less than 1 ns.
+- Fix: each input device is two fingers around one drain, which halves the drain junction (ad 7.25 µm² against 14.5 µm²). The drawing must keep that. Top then settles in 6.7 ns at ff_hot.
+
+### Reset pulse ended before the first update of a conversion
+- Symptom: at 24 MHz at ss_hot the input at the centre of code 511 read 512 (`signoff sim signoff/sar_adc.toml convert --corner ss_hot,ff_hot` with the 24 MHz rows, extracted array). A scratch copy with top, the outputs and prst saved showed the outputs at −1.7 mV for a residue of +0.43 mV at the MSB decision.
+- Cause: the first update of a conversion waits for trkl and break-before-make, and top dips by about 60 mV for 2 ns as the input legs open. That came 4.5 ns after clkb at ss_hot, while a prst of three delay stages from clkb ended at 5.2 ns, so the dip drove the outputs to −88 mV. They decayed with a time constant of about 7 ns and were still wrong 34 ns later.
+- Tried first: five stages (9.2 ns at ss_hot). The update was covered, but the later release moved the settling of top after the MSB fall to 9.6 ns at ff_hot (dac_settle), because the off side only starts falling when prst ends.
+- Fix: reset_pulse holds prst high while trkl is high and for three stages after trkl falls, besides the three-stage pulse from each clkb. The outputs stay shorted through tracking and the first update, and each later update keeps the short pulse.
+
+## latch
+
+### NMOS input pair too slow at the new output level
+- Symptom: with the preamplifier's outputs at 0.52 V to 0.59 V, the StrongARM with a low-Vt NMOS input pair took 7.0 ns (ff_hot) to 15 ns (ss_cold) from clk to cmp, beyond clkb's 4.1 ns to 7.7 ns (scratch copy of latch_delay at the four locked corners).
+- Cause: the pair's gates sit only about 0.1 V above its threshold, the same overdrive as the diode loads that set the level.
+- Fix: a PMOS-input StrongARM with a low-Vt pair. Its gates sit 1.1 V to 1.4 V below the supply, so it is in strong inversion at ss_cold. The margin, clkb rise less cmp settled, is at least 2.1 ns at every locked corner and crossing (latch_delay). A standard-Vt PMOS pair took 22 ns at ss_cold.
+
+### Decisions that depended on the time step
+- Symptom: the hysteresis of the offset bench, trip point going up less going down on a 15 µV a decision ramp, read 146 µV at tt and 161 µV at ff_hot with a 0.2 ns maximum step, and 26 µV at both with 0.1 ns or 0.02 ns (`signoff sim signoff/sar_adc.toml offset --corner tt,ff_hot --samples 0` and scratch copies). At ff_hot every convert input read one off (2 for 1, 32 for 31, 31 for 32, 512 for 511) with the residue of 0.4 mV on top and 2.1 mV between the preamplifier outputs of the right sign (scratch copy of convert with the latch nodes saved).
+- Cause: the regeneration of the PMOS latch starts about 1 ns after clk, when the time step has grown to 0.2 ns, and one step spanned it, so the wrong side won. The offset bench runs with ngspice's trtol of 7, and convert set chgtol to 1e-14, while the latch's regeneration nodes carry less charge than that. The same scratch copy of convert decided right with chgtol at 1e-16 and a 2 ns maximum step, or with a 0.1 ns maximum step, and wrong with chgtol at 1e-14 and a 0.5 ns maximum step. trtol of 1 gave 26 µV in the offset bench at 0.2 ns.
+- Fix: the offset bench and the model's comparator deck set trtol to 1, as ngspice does by itself where d_cosim runs, and convert and full_steps keep the 1e-16 of the spice options. With trtol at 1 and a 0.2 ns step the offset bench gave 0.016 LSB to 0.037 LSB of hysteresis over 24 mismatch samples at tt, against up to 0.53 LSB with trtol at 7 (scratch copies of the offset bench, `--samples 12`), and convert reads every input exactly at every locked corner at 12 MHz and 24 MHz. convert runs about 1.6 times longer, and an offset sample takes about 40 s.
+
+### Offset above the plan's 2 mV
+- Symptom: the comparator offset sigma over 30 samples is above the 2 mV of the plan; the whole run's figure is in the README (offset, `--samples 30`). 12 samples of a scratch copy gave 2.25 mV at tt.
+- Cause: the diodes and the cross-coupled pair together carry almost the transconductance of the input pair, so their threshold mismatch reaches the input nearly undivided, where the former diodes were divided by the gain of 4.4. The input pair is unchanged at 20 µm².
+- Tried: loads at L 2 µm with the same W/L and a 53 fF MIM load, so that their gate capacitance replaced MIM capacitance. The same 12 samples gave 1.69 mV and the noise fell to 0.266 LSB at ff_hot, but with the tail-gate capacitor at its best width there (20 µm) top settled in 12.5 ns at ff, 1.89 V and 0 °C and in 9.9 ns at ss with low passives, against 2.6 ns and 7.6 ns for the kept design. Loads twice as wide at L 1 µm kept every settling figure under 7.6 ns but gave 3.19 mV, a gain of 4.48 and 0.302 LSB of noise at ff_hot. An input pair of 75 µm gave 1.52 mV with the L 2 µm loads, and 9.8 ns of settling at ff_hot. (Scratch copies of offset, dac_settle, preamp_ac and noise with a parametrized copy of the preamplifier.)
+- Kept: the 6/1 and 4.2/1 loads. The offset is reported without a limit and removed by the imager's dark-frame correction. Four times its sigma stays inside the 22 mV of headroom of the −0.5 dBFS sine, and the sndr rows run each sample's own comparator offset.
 
 ## converter
 
@@ -112,7 +148,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Symptom: `signoff sim signoff/sar_adc.toml convert --corner tt` took 678 CPU-s for its two runs (12 MHz and 24 MHz), and power took 718 CPU-s and 13.8 min of wall time on a loaded machine; on a fresh clone sharing the 8 cores power passed its 30 minutes.
 - Cause: in convert, chgtol=1e-16 doubled the number of time steps around every edge, and 77 % of the simulated time was stepped at the 0.5 ns maximum. In both benches 1.5 µs of the run went to the supply ramp and reset before the first conversion.
 - Fix: convert sets `.option chgtol=1e-14` for itself, because its logic is a cosim model without charge nodes, and power keeps 1e-16. Both take a 2 ns maximum step, and the supply ramps in 0.3 µs with reset released at 0.55 µs. power also uses KLU. The residues of a scratch copy of convert moved by at most 0.002 LSB. convert at tt dropped to 297 CPU-s for both runs, but power still took 655 CPU-s to 782 CPU-s and 11 min to 15 min of wall time on a loaded machine (`signoff sim signoff/sar_adc.toml power --corner tt`), against 10 min. Its gate-level logic still forces short steps at every clkb edge, so this stays open.
-
+- Later: with the PMOS-input latch, convert and full_steps keep chgtol at 1e-16 again (Decisions that depended on the time step, under latch), and each convert run takes about 1.6 times longer.
 
 ### Noise bench at the wrong operating point
 - Symptom: the noise bench gave an attenuation (alpha) of 0.824 and 898 fF on top at tt, where the array deck of the model, with top driven, gives 0.913 and 807 fF (noise and linearity, tt).
@@ -162,20 +198,23 @@ Repair C2 later made top_switch's topl leg a transmission gate (0.832 fF in plac
 
 Each drawing has its record in doc/attempts/ (top_plate_parasitic_1.md to top_plate_parasitic_3.md, the third with the block extractions), and the row's out_of_reach in signoff/cdac.toml names the three. `signoff run signoff/cdac.toml` then reports the row as unmet and out of reach (24.0 % at tt, 28.2 % at ff_hot) and ends SIGNOFF OPEN, with the row still in signoff/pending.
 
-### Preamplifier recovery and array settling (sar_adc:spec:preamp_recovery, 20 ns at ss_cold; sar_adc:spec:array_settling, 8 ns)
-Both rows are set by the preamplifier. The figures of the present design come from `signoff sim signoff/sar_adc.toml preamp_ac --corner tt,ss_cold,ss_hot,ff_hot` (schematic) and `signoff sim signoff/sar_adc.toml dac_settle --corner C` at the same four corners (extracted array, the other cells from their schematics). The wider tail of repair C5 had moved the recovery at ss_cold from 34.7 ns to 35.6 ns.
+### Preamplifier recovery and array settling (sar_adc:spec:preamp_recovery, 20 ns; sar_adc:spec:array_settling, 8 ns)
+Both rows are set by the preamplifier. The recovery row was held at ss_cold only until the third attempt, and is now held at every locked corner. The figures of the design before the third attempt come from `signoff sim signoff/sar_adc.toml preamp_ac --corner tt,ss_cold,ss_hot,ff_hot` (schematic) and `signoff sim signoff/sar_adc.toml dac_settle --corner C` at the same four corners (extracted array, the other cells from their schematics). The wider tail of repair C5 had moved the recovery at ss_cold from 34.7 ns to 35.6 ns.
 
 The falling edge of dac_settle leaves top 0.36 V below vcm, so xinp carries the whole tail current. outn then rises to the diode's voltage at 30 µA (1.284 V at tt) while the common-source node follows top down to 1.310 V, which leaves xinp 26 mV from drain to source, deep in triode. Its gate-channel capacitance then ties top to outn and the common-source node, and both settle with the diode load, so top still moved 7 mV after the first 1 ns of the edge (scratch copy of dac_settle at tt with these nodes saved). The starved output (outp) decays through its diode below threshold for the whole window, and its drain junction on the common-source node pulls on it as well. Two scratch copies of the same run separated the causes. Holding the tail's gate with 1 µF to vdd did not help (35.7 ns), because that node moved by less than 3 mV. Moving the sources of both diode loads 0.45 V below vss with a voltage source in the scratch deck, which keeps xinp in saturation, brought the settling to 10.9 ns at tt and 7.2 ns at ss_hot, and 0.3 V gave 12.8 ns and 30.5 ns. Once xinp stays in saturation, the kick of the common-source node through the tail's Cgd into its gate, which recovers in about 20 ns, and the starved output are what remain. A diode-loaded stage with a gain of 4 keeps its outputs near 1 V, and the latch's NMOS input pair needs them there, so the output level cannot simply be lowered.
 
 | Attempt | What was tried | recovery_ns at tt, ss_cold, ss_hot, ff_hot | gain at ss_cold | settle_ns at tt, ss_cold, ss_hot, ff_hot | Kept |
 |---|---|---|---|---|---|
-| present design | tail 288/1, mirror 48/1 (30 µA), pair 50/0.4, diodes 1.15/3 | 30.3, 35.6, 38.7, 28.4 | 4.36 | 28.5, 15.4, 27.2, 22.0 | |
+| design before the attempts | tail 288/1, mirror 48/1 (30 µA), pair 50/0.4, diodes 1.15/3, NMOS-input latch | 30.3, 35.6, 38.7, 28.4 | 4.36 | 28.5, 15.4, 27.2, 22.0 | |
 | 1 | twice the current: tail 576/1 with the 48/1 mirror (60 µA), pair 100/0.4, diodes 1.35/1.5 | 16.7, 19.6, 20.8, 15.5 | 4.15 | 41.7, 41.7, 32.5, 36.7 | no |
 | 2 | as 1 with the tail and mirror at half length: tail 288/0.5, mirror 24/0.5 | 16.7, 21.4, 21.3, 14.4 | 3.69 | 26.5, 13.9, 20.3, 10.8 | no |
+| 3 | same tail, mirror and pair (two fingers); cascodes 8/0.15 with the gate on vss; low-Vt diodes 6/1 with a cross-coupled pair 4.2/1; 190 fF loads; 4.5 pF on the tail gate; outputs shorted by prst after each decision and through tracking; PMOS-input latch | 3.5, 3.9, 3.9, 4.1 | 4.90 | 5.8, 5.9, 5.8, 6.8 | yes |
 
 Attempt 1 keeps the gain above 4 and the tail margin at 65.4 mV at ss_cold, and meets the recovery row at ss_cold by 0.4 ns (`signoff sim signoff/sar_adc.toml preamp_ac --corner tt,ss_cold,ss_hot,ff_hot`, schematic, cells/preamp.spice changed). It was dropped because the doubled pair and tail made the settling of top worse at every corner (`signoff sim signoff/sar_adc.toml dac_settle --corner tt,ss_cold` and `--corner ss_hot,ff_hot`, extracted array). At 24 MHz the tail of that settling would reach the next decision. It also doubles the preamplifier's power.
 
 Attempt 2 lightens the tail's gate node, and the settling improved at every corner in the same runs. It was dropped because neither row is met, and the short mirror moves the tail current from 42.8 µA at ss_cold to 79.8 µA at ff_hot, so the gain fell to 3.69 at ss_cold, under the 4 of the plan. Diodes of 1.1/1.5 bring the gain back to 4.17 at ss_cold but the recovery there to 23.3 ns (scratch copy of preamp_ac). Neither attempt reached the convert, noise, offset or power benches, and no bench was changed. cells/preamp.spice is as before both attempts.
+
+Attempt 3 follows the scratch study of ideal aids (Ideal aids on the preamplifier, under preamp) and supplies each part with a circuit. The plan of the changed comparator was reviewed before it was built (doc/design_review.rst, Review of the comparator's topology). PMOS cascodes with their gates on vss hold the pair's drains one Vsg of the same device type above vss, 0.66 V at ff_hot to 0.92 V at ss_cold, so the on side stays in saturation when top is 0.36 V below vcm and top no longer sees the outputs through Cgd. Low-Vt diodes near gm/ID 12 set the outputs at 0.52 V to 0.59 V, under the cascodes, and a cross-coupled pair of 0.7 of their width brings the gain back to 4.9 to 5.3; its loop gain of about 0.5 cannot latch. A 4.5 pF PMOS capacitor holds the tail gate. The outputs would then recover more slowly, because the cross-coupled pair pulls the off side to vss, so prst (cells/reset_pulse.spice) shorts them from each clkb edge for 2.7 ns to 5.2 ns, and through tracking until three delay stages after trkl falls. The recovery is then measured from the step of top with prst driven as in the converter. The loads grew to 190 fF, because the cross-coupled pair adds noise current, and the latch became PMOS-input, because its NMOS pair could not work from 0.52 V (latch, under Design failures). The supply current of the preamplifier is unchanged (33.2 µA at tt); clockgen's supply also feeds reset_pulse. The figures are those of the whole run (`signoff run signoff/sar_adc.toml`, preamplifier and latch as schematics, extracted array), with the step of top 2 ns after clkb through the array's time constant in preamp_ac and clkb 1.7 ns ahead of the set edge in dac_settle. Both rows are met at every locked corner and at the four crossings (doc/design_review.rst, Crossings of the comparator after the repair).
 
 ### DNL at code 511 (sar_adc:spec:dnl, 0.9 LSB)
 Each attempt is a drawing of layout/cdac.py, with the bridge and the trim from `make bridge`. The width of code 511 before mismatch is w9 − (w8 + … + w0) over the mean code width, from the model weights in parameters.txt of `signoff sim signoff/sar_adc.toml linearity --corner C --samples 0` (model, extracted array). The row is `signoff sim signoff/sar_adc.toml linearity --corner tt,ss_cold,ss_hot,ff_hot -j 1`, seeds 1 to 10 at each corner, with the ramp at 17 conversions a code (Model, Ramp a hit or two short of 16 a code).
