@@ -13,6 +13,11 @@ rtrack track trk 100
 
 xdut vdd vss clk trk clkb clkl trke trken trkl trkln clockgen
 
+* the preamplifier's reset pulse on a supply of its own, so that clockgen_uw stays clockgen's
+vpulse_supply vdd_pulse 0 {vdd}
+xpulse vdd_pulse vss clkb trkl prst reset_pulse
+cprst prst vss 5f
+
 * loads
 xcclkb clkb vss sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 xcclkl clkl vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
@@ -22,7 +27,7 @@ xctrkl trkl vss sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
 xctrkln trkln vss sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
 
 .control
-save v(vdd) v(clk) v(clkb) v(clkl) v(trke) v(trkl) vsupply#branch
+save v(vdd) v(clk) v(clkb) v(clkl) v(trke) v(trkl) v(prst) vsupply#branch
 tran 0.05n 1.7u
 
 let supply = vecmax(v(vdd))
@@ -34,6 +39,14 @@ let high_edge = supply * 0.9
 meas tran clkb_rise_s trig v(clkb) val=low_edge rise=6 targ v(clkb) val=high_edge rise=6
 meas tran trkl_lag_s trig v(trke) val=half fall=1 targ v(trkl) val=half fall=1
 meas tran supply_a avg vsupply#branch from=0.52u to=1.52u
+
+meas tran prst_width_s trig v(prst) val=half rise=6 targ v(prst) val=half fall=6
+meas tran trkl_fall when v(trkl)=half fall=1
+meas tran prst_release when v(prst)=half fall=1 from=$&trkl_fall
+let prst_width_ns = prst_width_s * 1e9
+let prst_after_trkl_ns = (prst_release - trkl_fall) * 1e9
+echo "prst_width_ns = $&prst_width_ns"
+echo "prst_after_trkl_ns = $&prst_after_trkl_ns"
 
 let clkb_delay_ns = clkb_delay_s * 1e9
 let clkl_delay_ns = clkl_delay_s * 1e9

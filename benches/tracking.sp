@@ -63,8 +63,10 @@ xdac top topl bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 term 0 cdac
 xtop vdd 0 top topl vcm vrefp trke trken top_switch
 xwires top topl bus 0 array_wires wire=1
 
-* the preamplifier is top's load; the latch would load only its outputs, so it is left out
-xpre vdd 0 top vcm outp outn ibias 0 preamp
+* the preamplifier is top's load, its outputs shorted by prst as in the converter; the latch would
+* load only its outputs, so it is left out
+xpulse vdd 0 clkb trkl prst reset_pulse
+xpre vdd 0 top vcm outp outn ibias prst preamp
 
 .tran 0.5n {tstop}
 

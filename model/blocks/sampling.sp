@@ -43,7 +43,8 @@ xswt vdd 0 bus term vrefp vrefn trkl 0 dac_switch scale=1
 xdac top topl bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 term 0 cdac
 xtop vdd 0 top topl vcm vrefp trke trken top_switch
 xwires top topl bus 0 array_wires wire=1
-xpre vdd 0 top vcm outp outn ibias 0 preamp
+xpulse vdd 0 clkb trkl prst reset_pulse
+xpre vdd 0 top vcm outp outn ibias prst preamp
 xlat vdd 0 outp outn clkl cmp cmpn latch
 
 .control
