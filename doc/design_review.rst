@@ -904,8 +904,10 @@ The repaired comparator supplies each part with a circuit. The input pair, tail 
 
 prst is a phase of its own, not clkl low. It rises with clkb, after the latch has decided (the latch margin is at
 least 1.8 ns at every corner and crossing), and falls after four delay stages, 3.8 ns at ff, 1.89 V and 0 °C to
-7.3 ns at ss_hot (a scratch deck of reset_pulse driven by clockgen). In convert the DAC update moves top from about 2 ns after clkb. At 24 MHz at ss_hot the outputs
-then have 41.7 ns − 7.7 ns − 7.3 ns, about five of their time constants, to build the residue.
+7.4 ns at ss_hot. After tracking it falls 2.8 ns to 6.4 ns after trkl (clockgen_timing, which drives reset_pulse from
+clockgen, at each corner's own temperature). In convert the DAC update moves top from about 2 ns after clkb. At
+24 MHz at ss_hot the outputs then have 41.7 ns − 7.7 ns − 7.4 ns, about five of their time constants, to build the
+residue.
 
 Review of the comparator's topology
   Before it was built, the changed block plan was read by one reviewer who had no part in it, given the
@@ -936,7 +938,7 @@ Review of the comparator's topology
          while top was still about 76 mV off, the outputs swung again, and the sign of a 0.25 LSB input came
          23.7 ns to 26.2 ns after the step. The planned preamp_ac, with an ideal step, could not show it.
        - serious
-       - prst lasts four delay stages (3.8 ns to 7.3 ns). preamp_ac now drives top through 430 Ohm into 800 fF
+       - prst lasts four delay stages (3.8 ns to 7.4 ns). preamp_ac now drives top through 430 Ohm into 800 fF
          with clkb 2 ns ahead of the step, as convert shows the update, and dac_settle puts clkb 1.7 ns ahead of
          the set edge. With three stages, the new preamp_ac gave 21.2 ns at tt and 24.1 ns at ff, 1.89 V and 0 °C;
          with four, 3.5 ns to 4.1 ns at the locked corners and at most 16.1 ns at the crossings. A fifth stage held

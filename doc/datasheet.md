@@ -32,7 +32,7 @@ successive approximation. References, the top-plate common mode, a bias current 
 | preamp | PMOS-input pair with cascodes, low-Vt diode loads with a cross-coupled pair of 0.7 of their width, a 190 fF load on each output, and a switch that shorts the outputs while prst is high |
 | latch | PMOS-input StrongARM latch on clkl with an SR output latch |
 | clockgen | clkb (clk delayed 4 ns to 8 ns), clkl, and the early and late track phases trke and trkl |
-| reset_pulse | prst, high for four delay stages after each clkb edge (3.8 ns to 7.3 ns) and from trkl until three stages after it falls |
+| reset_pulse | prst, high for four delay stages after each clkb edge (3.8 ns to 7.4 ns) and from trkl until three stages after it falls |
 | sar_logic | hold state, sequencer, successive-approximation register and output register (sky130_fd_sc_hd) |
 
 ## Ports

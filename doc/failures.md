@@ -89,7 +89,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Cause: top floats during a conversion, so every node tied to it through the input device moves it: the common-source node through Cgs, outn through Cgd, and both through the channel in triode. Scratch copies of dac_settle and preamp_ac placed a copy of the preamplifier with ideal aids on top (extracted array, the other cells as schematics, `signoff sim` of a scratch configuration at tt and ss_hot): E1 the diode sources on a source 0.1 V to 0.6 V below vss, E2 the tail gate driven by a unity buffer of the mirror node, E3 a one-sided clamp on each output 30 mV to 100 mV below the balanced level, E4 a clamp between the outputs beyond 0.1 V to 0.25 V.
 - Findings, settle_ns at tt and ss_hot (present design 28.5 and 27.2 ns): E1 at 0.45 V 10.8 and 7.3, E2 35.7 and 28.0, E3 at 50 mV 17.6 and 25.2, E4 at 0.2 V 33.4 and 35.2; E1, E2 and E3 5.3 and 10.8; E1, E2 and E4 7.1 and 9.6; all four 6.8 and 6.4 (6.3 ns at ss_cold and ff_hot), with the gain between 4.39 and 4.68. Only the mix of all four met 8 ns at both corners. E1 alone passes at ss_hot only because two slow errors cancel. E2 needs a source of 3 kOhm or less on the tail gate (1 kOhm gave 6.9 ns, 10 kOhm 14.0 ns at tt), where the mirror node is 11.9 kOhm to 14.0 kOhm.
 - The mix did not meet the recovery row: from a clamped output the stage still recovers at its own time constant, 22.5 ns at tt and 28.9 ns at ss_hot. A 0.05 V limit gave 19.4 ns at ss_cold but 8.5 ns of settling at ss_hot.
-- Fix: the circuit of the third attempt supplies each part. Cascodes and lower loads keep the input device saturated and take the outputs off top (E1 and E4 for top), a 4.5 pF gate capacitor holds the tail gate (E2), and prst removes the memory of the outputs that E3 and E4 only shortened.
+- Fix: the circuit of the third attempt supplies each part. Cascodes and lower loads keep the input device saturated and take the outputs off top (E1 and E4 for top), a PMOS capacitor of 0.9 pF at its bias holds the tail gate (E2), and prst removes the memory of the outputs that E3 and E4 only shortened.
 
 ### Settling of top set by the off side's drain junction
 - Symptom: with the cascoded, cross-coupled stage and prst, top settled after the MSB fall in 8.3 ns at ff_hot against 8 ns, and in 2.8 ns to 3.2 ns at the other corners (dac_settle at the four locked corners).
@@ -208,13 +208,13 @@ The falling edge of dac_settle leaves top 0.36 V below vcm, so xinp carries the 
 | design before the attempts | tail 288/1, mirror 48/1 (30 µA), pair 50/0.4, diodes 1.15/3, NMOS-input latch | 30.3, 35.6, 38.7, 28.4 | 4.36 | 28.5, 15.4, 27.2, 22.0 | |
 | 1 | twice the current: tail 576/1 with the 48/1 mirror (60 µA), pair 100/0.4, diodes 1.35/1.5 | 16.7, 19.6, 20.8, 15.5 | 4.15 | 41.7, 41.7, 32.5, 36.7 | no |
 | 2 | as 1 with the tail and mirror at half length: tail 288/0.5, mirror 24/0.5 | 16.7, 21.4, 21.3, 14.4 | 3.69 | 26.5, 13.9, 20.3, 10.8 | no |
-| 3 | same tail, mirror and pair (two fingers); cascodes 8/0.15 with the gate on vss; low-Vt diodes 6/1 with a cross-coupled pair 4.2/1; 190 fF loads; 4.5 pF on the tail gate; outputs shorted by prst after each decision and through tracking; PMOS-input latch | 3.5, 3.9, 3.9, 4.1 | 4.90 | 5.8, 5.9, 5.8, 6.8 | yes |
+| 3 | same tail, mirror and pair (two fingers); cascodes 8/0.15 with the gate on vss; low-Vt diodes 6/1 with a cross-coupled pair 4.2/1; 190 fF loads; a PMOS capacitor of 0.9 pF at its bias on the tail gate; outputs shorted by prst after each decision and through tracking; PMOS-input latch | 3.5, 3.9, 3.9, 4.1 | 4.90 | 5.8, 5.9, 5.8, 6.8 | yes |
 
 Attempt 1 keeps the gain above 4 and the tail margin at 65.4 mV at ss_cold, and meets the recovery row at ss_cold by 0.4 ns (`signoff sim signoff/sar_adc.toml preamp_ac --corner tt,ss_cold,ss_hot,ff_hot`, schematic, cells/preamp.spice changed). It was dropped because the doubled pair and tail made the settling of top worse at every corner (`signoff sim signoff/sar_adc.toml dac_settle --corner tt,ss_cold` and `--corner ss_hot,ff_hot`, extracted array). At 24 MHz the tail of that settling would reach the next decision. It also doubles the preamplifier's power.
 
 Attempt 2 lightens the tail's gate node, and the settling improved at every corner in the same runs. It was dropped because neither row is met, and the short mirror moves the tail current from 42.8 µA at ss_cold to 79.8 µA at ff_hot, so the gain fell to 3.69 at ss_cold, under the 4 of the plan. Diodes of 1.1/1.5 bring the gain back to 4.17 at ss_cold but the recovery there to 23.3 ns (scratch copy of preamp_ac). Neither attempt reached the convert, noise, offset or power benches, and no bench was changed. cells/preamp.spice is as before both attempts.
 
-Attempt 3 follows the scratch study of ideal aids (Ideal aids on the preamplifier, under preamp) and supplies each part with a circuit. The plan of the changed comparator was reviewed before it was built (doc/design_review.rst, Review of the comparator's topology). PMOS cascodes with their gates on vss hold the pair's drains one Vsg of the same device type above vss, 0.66 V at ff_hot to 0.92 V at ss_cold, so the on side stays in saturation when top is 0.36 V below vcm and top no longer sees the outputs through Cgd. Low-Vt diodes near gm/ID 12 set the outputs at 0.52 V to 0.59 V, under the cascodes, and a cross-coupled pair of 0.7 of their width brings the gain back to 4.9 to 5.3; its loop gain of about 0.5 cannot latch. A 4.5 pF PMOS capacitor holds the tail gate. The outputs would then recover more slowly, because the cross-coupled pair pulls the off side to vss, so prst (cells/reset_pulse.spice) shorts them from each clkb edge for 2.7 ns to 5.2 ns, and through tracking until three delay stages after trkl falls. The recovery is then measured from the step of top with prst driven as in the converter. The loads grew to 190 fF, because the cross-coupled pair adds noise current, and the latch became PMOS-input, because its NMOS pair could not work from 0.52 V (latch, under Design failures). The supply current of the preamplifier is unchanged (33.2 µA at tt); clockgen's supply also feeds reset_pulse. The figures are those of the whole run (`signoff run signoff/sar_adc.toml`, preamplifier and latch as schematics, extracted array), with the step of top 2 ns after clkb through the array's time constant in preamp_ac and clkb 1.7 ns ahead of the set edge in dac_settle. Both rows are met at every locked corner and at the four crossings (doc/design_review.rst, Crossings of the comparator after the repair).
+Attempt 3 follows the scratch study of ideal aids (Ideal aids on the preamplifier, under preamp) and supplies each part with a circuit. The plan of the changed comparator was reviewed before it was built (doc/design_review.rst, Review of the comparator's topology). PMOS cascodes with their gates on vss hold the pair's drains one Vsg of the same device type above vss, 0.66 V at ff_hot to 0.92 V at ss_cold, so the on side stays in saturation when top is 0.36 V below vcm and top no longer sees the outputs through Cgd. Low-Vt diodes near gm/ID 12 set the outputs at 0.52 V to 0.59 V, under the cascodes, and a cross-coupled pair of 0.7 of their width brings the gain back to 4.9 to 5.3; its loop gain of about 0.5 cannot latch. A PMOS capacitor from the tail gate to vdd holds it; it sits in depletion and gives 0.88 pF to 0.99 pF at its bias. The outputs would then recover more slowly, because the cross-coupled pair pulls the off side to vss, so prst (cells/reset_pulse.spice) shorts them from each clkb edge for 2.7 ns to 5.2 ns, and through tracking until three delay stages after trkl falls. The recovery is then measured from the step of top with prst driven as in the converter. The loads grew to 190 fF, because the cross-coupled pair adds noise current, and the latch became PMOS-input, because its NMOS pair could not work from 0.52 V (latch, under Design failures). The supply current of the preamplifier is unchanged (33.2 µA at tt); clockgen's supply also feeds reset_pulse. The figures are those of the whole run (`signoff run signoff/sar_adc.toml`, preamplifier and latch as schematics, extracted array), with the step of top 2 ns after clkb through the array's time constant in preamp_ac and clkb 1.7 ns ahead of the set edge in dac_settle. Both rows are met at every locked corner and at the four crossings (doc/design_review.rst, Crossings of the comparator after the repair).
 
 ### DNL at code 511 (sar_adc:spec:dnl, 0.9 LSB)
 Each attempt is a drawing of layout/cdac.py, with the bridge and the trim from `make bridge`. The width of code 511 before mismatch is w9 − (w8 + … + w0) over the mean code width, from the model weights in parameters.txt of `signoff sim signoff/sar_adc.toml linearity --corner C --samples 0` (model, extracted array). The row is `signoff sim signoff/sar_adc.toml linearity --corner tt,ss_cold,ss_hot,ff_hot -j 1`, seeds 1 to 10 at each corner, with the ramp at 17 conversions a code (Model, Ramp a hit or two short of 16 a code).
