@@ -29,8 +29,8 @@ schematic of the first cut (`signoff sim signoff/sar_adc.toml BENCH --corner C`)
      - The preamplifier's noise is set by its load capacitance, so with only the latch as load the noise row
        was marginal.
      - serious
-     - An explicit 151 fF MIM load on each preamplifier output; the noise bench refers every term to the input
-       through the measured attenuation.
+     - An explicit MIM load on each preamplifier output, 151 fF in the first cut and 190 fF since the comparator
+       repair; the noise bench refers every term to the input through the measured attenuation.
      - noise at every corner, each term printed
    * - DR3
      - A wide top-plate switch put 19 to 49 LSB of charge on the array, beyond what a dummy cancels.
@@ -71,9 +71,11 @@ schematic of the first cut (`signoff sim signoff/sar_adc.toml BENCH --corner C`)
    * - DR9
      - The untrimmed comparator offset shifts the range, so a full-scale sine clips.
      - serious
-     - The SNDR sine is −0.5 dBFS. The comparator offset sigma is 1.85 mV to 1.88 mV over 30 samples at the four locked corners (offset).
-     - comparator_offset, and sndr with each sample's comparator offset in the model: 58.65 dB to 59.26 dB at tt
-       and at least 58.02 dB at the other corners over the ten seeds (Model and logic, below)
+     - The SNDR sine is −0.5 dBFS. The comparator offset sigma over 30 samples at the four locked corners was
+       1.85 mV to 1.88 mV before the comparator repair and is 3.07 mV to 3.40 mV after it (Comparator repair, P1),
+       so four sigma still fits inside the 22 mV of headroom.
+     - comparator_offset, and sndr with each sample's comparator offset in the model: 58.36 dB to 59.06 dB at tt
+       and at least 57.68 dB at the other corners over the ten seeds (whole run of .ci/run after the repair)
    * - DR10
      - The boosted gate overstressed the gate pull-down at 1.89 V, and more so at inputs up to vdd.
      - serious
@@ -248,6 +250,16 @@ DR7: wall time of a whole sign-off run
   129 s of 15, tracking 87 s of 10, dac_settle 70 s of 10, linearity 41 s of 5).
   `signoff run signoff/cdac.toml` takes a few seconds. On the first cut, SIGNOFF OPEN both times: 1074 s on
   8 cores and 2274 s on 2.
+
+  After the comparator repair, .ci/run on a fresh clone of commit 2b8632c with ../shared beside it and an empty
+  HOME ended with rc 0 in 32 min 58 s on 8 cores (235.6 CPU-min): `signoff run signoff/sar_adc.toml` SIGNOFF PASS,
+  its spec check 1746 s and its faults 109 s, and `signoff run signoff/cdac.toml` SIGNOFF OPEN with Cp_L out of
+  reach. The latch keeps convert and full_steps at chgtol 1e-16 and the offset bench at trtol 1, and the hysteresis
+  row runs 120 offset samples. The longest single runs in that job were power 945 s, convert 533 s at 24 MHz,
+  agreement 469 s, full_steps 351 s and an offset sample 57 s. full_steps had passed a third of its 15 minutes and
+  convert came within a minute of a third of its 30, so their minutes are now 20 and 45. The others stayed
+  within a third. On 2 cores the same CPU time comes to about two hours, over CI's limit, so a 2-core machine would
+  need the hysteresis and the other-corner linearity rows in a make target of their own; that has not been done.
 
 Model and logic
   The rows DR9, DR11 and DR13 are judged by the real-number model (doc/model.md), whose parameters come from block

@@ -43,12 +43,12 @@ datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at each corner.
 | Eight DC inputs at 2 MS/s at ss_cold, ss_hot and ff_hot, own stretch rows | 1.5 LSB | 0 LSB | convert at 24 MHz, transistors |
 | Full-scale steps down and up at 2 MS/s, own stretch row | 1.5 LSB | 0 LSB | full_steps, ss_cold, transistors |
 | LSB-half weight error (lsb_weight) | 0.25 LSB | 0.036 LSB (ss_cold) | cdac_weight, worst of outer wires at 0.8, 1.0 and 1.2 times |
-| Tracking error through 1 kOhm (tracking) | 0.25 LSB | 0.093 LSB (ss_cold) | tracking, transistors |
+| Tracking error through 1 kOhm (tracking) | 0.25 LSB | 0.042 LSB (ff_hot) | tracking, transistors |
 | Input-referred noise (noise), estimate from .noise plus kT/C | 0.5 LSB rms | 0.280 LSB rms (ff_hot) | noise |
 | Noise, stretch | 0.3 LSB rms | 0.280 LSB rms (ff_hot) | noise |
 | DNL (dnl, and the own row dnl_other_corners) | 0.9 LSB | 0.47 LSB (ff_hot seed 9) | linearity, ten seeds at each corner, model |
-| INL (inl, inl_other_corners) | 2 LSB | 0.32 LSB (ff_hot seed 1) | linearity, model |
-| SNDR at −0.5 dBFS near Nyquist (sndr, sndr_other_corners) | 54 dB | 57.63 dB (ff_hot seed 6) | linearity, model with noise on |
+| INL (inl, inl_other_corners) | 2 LSB | 0.32 LSB (ff_hot seed 8) | linearity, model |
+| SNDR at −0.5 dBFS near Nyquist (sndr, sndr_other_corners) | 54 dB | 57.68 dB (ff_hot seed 6) | linearity, model with noise on |
 | Model against transistors, noise off (agreement) | 1 LSB | 0 LSB | agreement, every corner |
 | Power at 1 MS/s (power) | 260 µW | 136.5 µW | power, tt, transistors with the routed logic in kit cells |
 | Logic bench, reset test, route violations | 0 | 0, 0, 0 | logic_bench, logic_reset, logic_flow |
@@ -60,7 +60,7 @@ datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at each corner.
 | clkb delay at ff, 1.89 V, 0 °C, own row | 4 ns min | 4.13 ns | clockgen_timing |
 | Preamplifier recovery, own row | 20 ns | 3.5 ns to 4.1 ns, worst at ff_hot | preamp_ac, every corner, prst driven |
 | Array settling with the comparator as load, own row | 8 ns | 5.8 ns to 6.8 ns, worst at ff_hot | dac_settle, every corner |
-| Comparator hysteresis over the 30 offset seeds, own row | 0.1 LSB | 0.037 LSB (tt seed 7) | offset, every corner |
+| Comparator hysteresis over the 30 offset seeds, own row | 0.1 LSB | 0.038 LSB (ss_cold seed 7) | offset, every corner |
 | Latch margin, clkb rise less cmp settled, own rows | 1 ns min | 2.12 ns (ff_hot temp=0) | latch_delay, every corner and ff at 1.89 V and 0 °C |
 
 Every transistor figure comes from the preamplifier and latch as schematics and the array as extracted.
@@ -74,6 +74,9 @@ decision going up.
 | Corner | Sigma | Worst | Run |
 |---|---|---|---|
 | tt | 3.16 mV | -5.95 mV | whole run |
+| ss_cold | 3.07 mV | -5.90 mV | whole run |
+| ss_hot | 3.20 mV | -6.01 mV | whole run |
+| ff_hot | 3.40 mV | -6.47 mV | whole run |
 
 ## Ports
 

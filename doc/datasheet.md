@@ -108,15 +108,15 @@ ten fixed seeds at each corner, or of 30 for the comparator.
 | DC error at 2 MS/s (24 MHz), stretch | 1.5 LSB max | 0 | 0 | 0 | 0 | transistors | convert at 24 MHz |
 | Full-scale steps down and up at 2 MS/s, stretch | 1.5 LSB max |  | 0 |  |  | transistors | full_steps |
 | LSB-half weight error | 0.25 LSB max | 0.030 | 0.036 | 0.035 | 0.021 | extracted array with top_switch | cdac_weight |
-| Tracking error, full-scale step through 1 kOhm | 0.25 LSB max | 0.044 | 0.093 | 0.006 | 0.044 | transistors | tracking |
+| Tracking error, full-scale step through 1 kOhm | 0.25 LSB max | 0.038 | 0.013 | 0.003 | 0.042 | transistors | tracking |
 | Input-referred noise (estimate from .noise plus kT/C) | 0.5 LSB rms max (stretch 0.3) | 0.233 | 0.204 | 0.241 | 0.280 | transistors | noise |
 | DNL, worst of ten seeds | 0.9 LSB max | 0.41 | 0.41 | 0.41 | 0.47 | model | linearity |
-| INL, worst of ten seeds | 2 LSB max | 0.29 | 0.28 | 0.28 | 0.32 | model | linearity |
-| SNDR, −0.5 dBFS sine at 499 kHz, worst of ten seeds | 54 dB min | 58.3 | 58.7 | 57.9 | 57.6 | model | linearity |
+| INL, worst of ten seeds | 2 LSB max | 0.31 | 0.28 | 0.31 | 0.32 | model | linearity |
+| SNDR, −0.5 dBFS sine at 499 kHz, worst of ten seeds | 54 dB min | 58.4 | 58.7 | 57.9 | 57.7 | model | linearity |
 | Model against transistor codes, noise off | 1 LSB max | 0 | 0 | 0 | 0 | model and transistors | agreement |
 | Power at 1 MS/s, reference charge and logic included | 260 µW max | 136.5 µW |  |  |  | transistors, routed logic | power |
 | Comparator offset sigma, 30 seeds, before trim | reported | 3.16 mV |  |  |  | transistors | offset |
-| Comparator hysteresis, worst of 30 seeds | 0.1 LSB max | 0.037 LSB |  |  |  | transistors | offset |
+| Comparator hysteresis, worst of 30 seeds | 0.1 LSB max | 0.037 LSB | 0.038 LSB | 0.038 LSB | 0.037 LSB | transistors | offset |
 | Unit capacitor mismatch sigma, 30 seeds | 0.17 % max | 0.142 % |  |  |  | kit statistics | unit_match |
 | Top-plate parasitic Cp_L, against one unit | 5 % max | 24.0 % |  |  | 28.2 % | extracted array | cp_topl, unmet, out of reach |
 | Preamplifier recovery from a full-scale residue, prst driven | 20 ns max | 3.5 ns | 3.9 ns | 3.9 ns | 4.1 ns | transistors | preamp_ac |
@@ -156,14 +156,14 @@ The routed logic holds 186 cells and 48 taps on 4086 µm² of sky130_fd_sc_hd (d
 
 ### Figures of merit
 
-The figures of merit take the worst SNDR of the sndr rows, 57.63 dB (ff_hot seed 6) (linearity, model with noise on), and the
+The figures of merit take the worst SNDR of the sndr rows, 57.68 dB (ff_hot seed 6) (linearity, model with noise on), and the
 power row, 136.5 µW at tt (power, transistors with the routed logic), both from the whole sign-off run above, at
 1 MS/s. Power is simulated at tt only, so the SNDR is the worst corner's while the power is typical.
 
 | Figure | Definition | Value |
 |---|---|---|
-| ENOB | (SNDR − 1.76 dB) / 6.02 dB | 9.28 bits |
-| Walden figure of merit | P / (2^ENOB fs) | 220 fJ per conversion step |
+| ENOB | (SNDR − 1.76 dB) / 6.02 dB | 9.29 bits |
+| Walden figure of merit | P / (2^ENOB fs) | 218 fJ per conversion step |
 | Schreier figure of merit | SNDR + 10 log10((fs/2) / P) | 153.3 dB |
 
 ### Power by block
@@ -202,7 +202,7 @@ drawn by doc/plot_linearity.py from the records of that run.
 ![Output spectrum](spectrum.png)
 
 Spectrum of the 1024-point −0.5 dBFS sine of 511 cycles in the same sample, with the model's noise on
-(SNDR 58.42 dB).
+(SNDR 58.28 dB).
 
 ![Noise budget](noise.png)
 
@@ -212,8 +212,9 @@ doc/plot_noise.py.
 ![One conversion](conversion.png)
 
 The second conversion of the convert bench at tt: top against vcm, cmp, trk and the trial code, transistors with
-the extracted array. doc/plot_conversion.py reruns the deck of the convert run at tt of the 8-core whole run with
-these nodes saved.
+the extracted array. doc/plot_conversion.py reruns the deck of the convert run at tt of the whole run in .ci/run with
+these nodes saved. The spikes on top at each update are the plates switching; the preamplifier's outputs are
+shorted through them by prst.
 
 ## Layout
 

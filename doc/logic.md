@@ -78,7 +78,7 @@ logic_bench.
 | setup_slack_ns | at least 0 | 0.126 ns at ss (cmp to code1), 0.779 ns at ff | `signoff sim signoff/sar_adc.toml logic_flow --corner tt`, routed layout |
 | hold_slack_ns | at least 0 | 0.303 ns at ff (trk to itself), 0.898 ns at ss | the same run |
 | route_violations | 0 | 0 | the same run |
-| total_uw of the power bench | 260 µW | 126.2 µW, codes 100, 600 and 900 read right | `signoff sim signoff/sar_adc.toml power --corner tt`, routed logic with lumped wire capacitance, extracted array, other blocks as schematics |
+| total_uw of the power bench | 260 µW | 136.5 µW, of which the logic 30.0 µW; codes 100, 600 and 900 read right | power at tt in the whole run of .ci/run after the comparator repair, routed logic with lumped wire capacitance, extracted array, other blocks as schematics |
 
 The routed block has 186 cells and 48 taps on a die of 4086 µm². They include 38 flip-flops, a clock tree of
 five clkbuf_8 with two bufinv_16 as balancing loads, and 51 buffers from port buffering and repair. Its nets

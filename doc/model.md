@@ -140,18 +140,17 @@ prints both sets of codes and the largest difference.
 
 ## Results
 
-linearity comes from `signoff sim signoff/sar_adc.toml linearity --corner tt,ss_cold,ss_hot,ff_hot -j 1`, the
-rows' ten samples (seeds 1 to 10) at each locked corner, and agreement from
-`signoff sim signoff/sar_adc.toml agreement --corner C -j 1`. Every figure is the model's, on parameters from
+linearity and agreement come from the whole run in .ci/run after the comparator repair (`signoff run
+signoff/sar_adc.toml`), the rows' ten samples (seeds 1 to 10) at each locked corner for linearity. Every figure is the model's, on parameters from
 the extracted array and the schematics of the other blocks; the transistor codes of agreement come from the
 whole converter with the extracted array.
 
 | Corner | dnl_lsb (least to worst) | inl_lsb (worst) | sndr_db (least to most) | max_diff_lsb |
 |---|---|---|---|---|
-| tt | 0.235 to 0.412 | 0.290 | 58.65 to 59.26 | 0 |
-| ss_cold | 0.177 to 0.412 | 0.285 | 58.82 to 59.62 | 0 |
-| ss_hot | 0.177 to 0.412 | 0.289 | 58.02 to 58.70 | 0 |
-| ff_hot | 0.236 to 0.471 | 0.321 | 58.03 to 58.67 | 0 |
+| tt | 0.235 to 0.412 | 0.307 | 58.36 to 59.06 | 0 |
+| ss_cold | 0.235 to 0.412 | 0.283 | 58.72 to 59.38 | 0 |
+| ss_hot | 0.235 to 0.412 | 0.311 | 57.90 to 58.43 | 0 |
+| ff_hot | 0.294 to 0.471 | 0.323 | 57.68 to 58.42 | 0 |
 
 DNL, INL and SNDR meet their limits at every corner and sample. Code 511, which the array drawn before the bit 9
 trim left 0.72 LSB (tt) to 0.83 LSB (ff_hot) narrow, is 1.02 LSB wide at tt and 1.04 LSB at ff_hot before
