@@ -110,15 +110,16 @@ asynchronously.
 ## Commands
 
 ```
-make          # builds every view, then prints the typical figures bench by bench (about 5 min)
+make          # builds every view, then prints the typical figures bench by bench (about 8 min)
 make test     # the test command: views, unit tests, signoff run of cdac.toml and sar_adc.toml, signoff/pending
 ```
 
 `make` builds the gm/ID and delay tables (characterization/), the Verilator library for d_cosim (build/rtl/), the
 logic placed and routed by the stock OpenROAD flow and typed out with its wire capacitance (build/flow,
 build/logic/) and the array's GDS (build/layout/cdac.gds), then runs tracking, noise, cdac_weight and convert at tt
-one after another, echoing each command and printing its figures as it ends (4.8 min with the views built, on an idle
-machine, and about 2 min more for the views on a fresh clone, the flow included).
+one after another, echoing each command and printing its figures as it ends (8.0 min with the views built, on an idle
+machine, most of it the two convert runs at 12 MHz and 24 MHz, and about 2 min more for the views on a fresh clone,
+the flow included).
 Longer sets are targets of their own: `make power` (gate-level power at tt, in all and for each block through its own supply port, 9 min alone to 15 min on a busy machine), `make
 offset` (30 mismatch samples), `make model` (the linearity bench of the model over the ten seeds at tt, about 4 min),
 `make agreement` (model against transistors at tt, about 4 min), `make flow` (the logic's flow alone, 2 min), `make corners` (the converter benches at ss_cold, ss_hot and ff_hot) and `make long`
