@@ -1,4 +1,4 @@
-comparator offset from one slow ramp, hysteresis from a fine ramp up and down
+comparator offset and hysteresis from a fine ramp up and down around the trip point of a coarse ramp
 
 * trtol of 1 as under d_cosim: with ngspice's 7, one time step could span the start of regeneration,
 * and decisions within about 0.3 mV of the trip point came out either way
