@@ -256,9 +256,10 @@ DR7: wall time of a whole sign-off run
   its spec check 1746 s and its faults 109 s, and `signoff run signoff/cdac.toml` SIGNOFF OPEN with Cp_L out of
   reach. The latch keeps convert and full_steps at chgtol 1e-16 and the offset bench at trtol 1, and the hysteresis
   row runs 120 offset samples. The longest single runs in that job were power 945 s, convert 533 s at 24 MHz,
-  agreement 469 s, full_steps 351 s and an offset sample 57 s. full_steps had passed a third of its 15 minutes and
-  convert came within a minute of a third of its 30, so their minutes are now 20 and 45. The others stayed
-  within a third. On 2 cores the same CPU time comes to about two hours, over CI's limit, so a 2-core machine would
+  agreement 469 s, full_steps 351 s and an offset sample 57 s. A second .ci/run on a fresh clone of b906fac gave the
+  same figures in 42 min 53 s (275.3 CPU-min, spec check 2312 s), with power 1204 s, convert 882 s, full_steps
+  674 s, agreement 494 s and an offset sample 84 s. So that each finishes within a third of its time-out on such a
+  loaded machine, convert has 50 minutes, full_steps 35 and power 70. On 2 cores the same CPU time comes to about two hours, over CI's limit, so a 2-core machine would
   need the hysteresis and the other-corner linearity rows in a make target of their own; that has not been done.
 
 Model and logic
