@@ -29,9 +29,12 @@ rin in_s vin 1k
 xadc vdd 0 vin vrefp vrefn vcm ibias clk rst_n start
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 eoc sar_adc
 
-* chgtol stays at the 1e-16 of the spice options. the regeneration nodes of the latch carry less than
-* 1e-14 C, and with the looser value one time step spanned the start of regeneration, so residues of
-* 0.5 lsb were decided the wrong way at ff_hot. the 2 ns maximum step only covers the settled stretches.
+* the regeneration nodes of the latch carry less than 1e-14 C. with chgtol at that value and nothing
+* else, one time step spanned the start of regeneration and residues of 0.5 lsb were decided the wrong
+* way at ff_hot, so the steps are held short around each decision. the logic is a cosim model without
+* charge nodes, and the 2 ns maximum step only covers the settled stretches.
+.include decision_steps.spice
+.option chgtol=1e-14 klu
 .tran 0.5n {trun+8*tc+3*tclk} 0 2n
 
 .control

@@ -26,7 +26,9 @@ rin in_s vin 1k
 xadc vdd 0 vin vrefp vrefn vcm ibias clk rst_n start
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 eoc sar_adc
 
-* chgtol stays at the 1e-16 of the spice options, as in convert
+* short steps around each decision and a chgtol of 1e-14 elsewhere, as in convert
+.include decision_steps.spice
+.option chgtol=1e-14 klu
 .tran 0.5n {trun+5*tc+3*tclk} 0 2n
 
 .control

@@ -9,8 +9,23 @@ vcmsrc vcmsrc 0 0.55
 rcm vcmsrc inn 100
 ibias ibias 0 5u
 
-* coarse ramp of 20 mV over 50 clock cycles, 0.4 mV a decision
-vtopsrc topsrc 0 pwl(0 0.54 100n 0.54 4.2667u 0.56)
+* bisection: the level is held at 0.54 V for two decisions, set to 0.55 V, and then moved toward the
+* trip point after each of eight decisions by 8 mV halved each time. each move is made 20 ns to 32 ns
+* after clk, while cmp holds the decision
+vmove move 0 pulse(0 1 40n 1n 1n 10n 83.3333n)
+bsearch 0 level i = v(move) / 11 * (time < 100n ? 0 : time < 180n ? 10m : time < 820n ?
++ 8m * pow(2, -floor((time - 186.6666n) / 83.3333n)) * (v(cmp) > {vdd / 2} ? -1 : 1) : 0)
+clevel level 0 1n
+.ic v(level)=0.54
+
+* from 820 ns the coarse ramp of 0.4 mV a decision, shifted by whole clock periods so that it starts
+* 0.8 mV to 1.2 mV below the bisection and its decisions are taken at the levels of the full ramp,
+* 0.54 V at 100 ns and 0.56 V at 4.2667 us. select picks the fine ramp in the second run
+vfine fine 0 0
+vselect select 0 0
+btop topsrc 0 v = v(select) > 0.5 ? v(fine) : time < 820n ? v(level) :
++ 0.54 + (time - 100n - 83.3333n * ceil((720n - (v(level) - 0.5408) * (4.2667u - 100n) / 0.02) / 83.3333n))
++ * 0.02 / (4.2667u - 100n)
 rtop topsrc inp 100
 
 * 12 MHz clock through a two-stage clkl buffer, and clkb 6 ns after clk as clockgen gives it at tt
@@ -34,31 +49,46 @@ xldnn cmpnl cmpn 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.
 xldnp cmpnl cmpn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
-save v(vdd) v(topsrc) v(vcmsrc) v(cmp)
-tran 0.2n 4.28u 0 0.2n
+save v(vdd) v(topsrc) v(vcmsrc) v(cmp) v(level)
+
+* bisection and coarse ramp; the coarse trip point is the first decision at clk edge 12 or 13
+tran 0.2n 1.12u 0 0.5n
 let half = v(vdd)[0] / 2
-meas tran coarse_time when v(cmp)=half rise=1 from=150n
+meas tran estimate find v(level) at=820n
+meas tran coarse_time when v(cmp)=half rise=1 from=820n
 meas tran coarse find v(topsrc) at=coarse_time
 
-* fine ramp at 15 uV a decision, up over 40 decisions from 0.5 mV below the coarse trip point and
-* down again. the offset is the trip point going up. the loads use positive feedback, so a memory
-* of the last decisions would show as a difference between the two trip points.
-let start = coarse - 0.5m
-let turn = coarse + 0.1m
-alter @vtopsrc[pwl] = [ 0 $&start 200n $&start 3.5333u $&turn 6.8667u $&start ]
-tran 0.2n 6.9u 0 0.2n
+* fine ramp at 15 uV a decision on the grid of the full fine ramp, which ran 40 decisions up from
+* 0.5 mV below the coarse trip point and 40 down again. here it runs from six decisions below the
+* bisection to six above it and back. the offset is the trip point going up. the loads use positive
+* feedback, so a memory of the last decisions would show as a difference between the two trip points.
+let step = 0.6m / 3.3333u * 83.3333n
+let start = coarse - 0.5m + (floor((estimate - coarse + 0.5m) / step) - 6) * step
+let turn = start + 12 * step
+alter @vfine[pwl] = [ 0 $&start 200n $&start 1.2u $&turn 2.2u $&start ]
+alter vselect dc = 1
+tran 0.2n 2.233u 0 0.5n
 let half = v(vdd)[0] / 2
-meas tran up_time when v(cmp)=half rise=last from=200n to=3.5333u
-meas tran down_time when v(cmp)=half fall=last from=3.5333u to=6.8667u
+meas tran first_level find v(cmp) at=200n
+meas tran turn_level find v(cmp) at=1.2u
+meas tran last_level find v(cmp) at=2.233u
+meas tran up_time when v(cmp)=half rise=last from=200n to=1.2u
+meas tran down_time when v(cmp)=half fall=last from=1.2u to=2.2u
 meas tran trip_up find v(topsrc) at=up_time
 meas tran trip_down find v(topsrc) at=down_time
 meas tran reference find v(vcmsrc) at=up_time
-let offset_mv = (trip_up - reference) * 1e3
-echo "offset_mv = $&offset_mv"
-let hysteresis_uv = (trip_up - trip_down) * 1e6
-* one lsb at top is the input lsb times the smallest attenuation onto top over the corners, 0.9
-let hysteresis_lsb = abs(trip_up - trip_down) / (0.9 * 781.25e-6)
-echo "hysteresis_uv = $&hysteresis_uv"
-echo "hysteresis_lsb = $&hysteresis_lsb"
+
+* both trip points inside the ramp, or no figures
+if first_level < half & turn_level > half & last_level < half
+  let offset_mv = (trip_up - reference) * 1e3
+  echo "offset_mv = $&offset_mv"
+  let hysteresis_uv = (trip_up - trip_down) * 1e6
+  * one lsb at top is the input lsb times the smallest attenuation onto top over the corners, 0.9
+  let hysteresis_lsb = abs(trip_up - trip_down) / (0.9 * 781.25e-6)
+  echo "hysteresis_uv = $&hysteresis_uv"
+  echo "hysteresis_lsb = $&hysteresis_lsb"
+else
+  echo "error: the fine ramp did not cross the trip point both ways"
+end
 .endc
 .end
