@@ -1,4 +1,6 @@
 dac_settle: array settling after the msb set toggles
+.include $ROOT/cells/preamp_wells.spice
+.include $ROOT/cells/latch_wells.spice
 .include $ROOT/cells/array_wires.spice
 * gear, because trapezoidal ringing on the reference nodes outlasts the 0.1 lsb band
 .option method=gear
@@ -53,8 +55,8 @@ ibias ibias 0 5u
 vclkb_source clkb_in 0 pwl(0 0 128.3n 0 128.5n {vdd} 150n {vdd} 150.2n 0 178.3n 0 178.5n {vdd})
 rclkb clkb_in clkb 50
 xpulse vdd 0 clkb 0 prst reset_pulse
-xpre vdd 0 top vcm outp outn ibias prst preamp
-xlatch vdd 0 outp outn clkl cmp cmpn latch
+xpre vdd 0 top vcm outp outn ibias prst preamp_wells
+xlatch vdd 0 outp outn clkl cmp cmpn latch_wells
 cwire_outp outp 0 3f
 cwire_outn outn 0 3f
 cwire_cmp cmp 0 5f
@@ -67,6 +69,10 @@ rclkl clkl_in clkl 50
 
 .control
 run
+let preamp_wells = (@d.xpre.dtail[cd] + @d.xpre.dcasp[cd] + @d.xpre.dcasn[cd]) * 1e15
+echo "preamp_wells_ff = $&preamp_wells"
+let latch_wells = @d.xlatch.dtail[cd] * 1e15
+echo "latch_wells_ff = $&latch_wells"
 
 * levels and edges
 meas tran set_rise when v(set9)=0.9 rise=1

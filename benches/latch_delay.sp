@@ -1,4 +1,6 @@
 latch delay from clk for a 0.1 LSB input of either sign
+.include $ROOT/cells/preamp_wells.spice
+.include $ROOT/cells/latch_wells.spice
 
 vsupply vdd 0 {vdd}
 vsense vdd vddl 0
@@ -16,8 +18,8 @@ rclk clksrc clk 50
 xclock vdd 0 clk 0 clkb clkl trke trken trkl trkln clockgen
 
 xpulse vdd 0 clkb trkl prst reset_pulse
-xpre vdd 0 inp inn outp outn ibias prst preamp
-xlat vddl 0 outp outn clkl cmp cmpn latch
+xpre vdd 0 inp inn outp outn ibias prst preamp_wells
+xlat vddl 0 outp outn clkl cmp cmpn latch_wells
 
 * one logic input on each output
 xldpn cmpl cmp 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
@@ -28,6 +30,10 @@ xldnp cmpnl cmpn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 .control
 save v(vdd) v(clk) v(clkb) v(cmp) i(vsense)
 tran 0.01n 270n
+let preamp_wells = (@d.xpre.dtail[cd] + @d.xpre.dcasp[cd] + @d.xpre.dcasn[cd]) * 1e15
+echo "preamp_wells_ff = $&preamp_wells"
+let latch_wells = @d.xlat.dtail[cd] * 1e15
+echo "latch_wells_ff = $&latch_wells"
 let supply = v(vdd)[0]
 let half = supply / 2
 meas tran clk_edge_first when v(clk)=half rise=2

@@ -1,4 +1,6 @@
 input-referred noise of the converter, estimate from .noise plus kT/C
+.include $ROOT/cells/preamp_wells.spice
+.include $ROOT/cells/latch_wells.spice
 .include $ROOT/cells/array_wires.spice
 
 * ngspice devices are silent in transient, so every term below comes from small-signal
@@ -20,8 +22,8 @@ vbottom bottom 0 0.5 ac 1
 xarray_alpha top_alpha topl_alpha bottom bottom bottom bottom bottom bottom bottom bottom bottom bottom bottom 0 cdac
 xtop_alpha vdd 0 top_alpha topl_alpha vcm vrefp 0 vdd top_switch
 xwires_alpha top_alpha topl_alpha 0 0 array_wires wire=1
-xpre_alpha vdd 0 top_alpha vcm outp_alpha outn_alpha ibias_alpha 0 preamp
-xlat_alpha vdd 0 outp_alpha outn_alpha 0 cmp_alpha cmpn_alpha latch
+xpre_alpha vdd 0 top_alpha vcm outp_alpha outn_alpha ibias_alpha 0 preamp_wells
+xlat_alpha vdd 0 outp_alpha outn_alpha 0 cmp_alpha cmpn_alpha latch_wells
 
 * top is held at vcm by a source whose current gives the coupling of the plates onto top. left
 * floating, top has no dc path and settles near vss with the preamplifier fully steered.
@@ -34,8 +36,8 @@ xarray_total top_total topl_total bottom_ground bottom_ground bottom_ground bott
 + bottom_ground bottom_ground bottom_ground bottom_ground bottom_ground 0 cdac
 xtop_total vdd 0 top_total topl_total vcm vrefp 0 vdd top_switch
 xwires_total top_total topl_total 0 0 array_wires wire=1
-xpre_total vdd 0 top_total vcm outp_total outn_total ibias_total 0 preamp
-xlat_total vdd 0 outp_total outn_total 0 cmp_total cmpn_total latch
+xpre_total vdd 0 top_total vcm outp_total outn_total ibias_total 0 preamp_wells
+xlat_total vdd 0 outp_total outn_total 0 cmp_total cmpn_total latch_wells
 
 * preamplifier and latch input pair for .noise
 .include $ROOT/benches/comparator_noise.spice
@@ -43,6 +45,10 @@ xlat_total vdd 0 outp_total outn_total 0 cmp_total cmpn_total latch
 .control
 save v(vdd) v(kelvin) v(drain_p) v(drain_n) i(vhold_alpha) v(bottom) i(vhold_total) v(outp_pre) v(outn_pre)
 op
+let preamp_wells = (@d.xpre_total.dtail[cd] + @d.xpre_total.dcasp[cd] + @d.xpre_total.dcasn[cd]) * 1e15
+echo "preamp_wells_ff = $&preamp_wells"
+let latch_wells = @d.xlat_total.dtail[cd] * 1e15
+echo "latch_wells_ff = $&latch_wells"
 let pair_current = v(drain_p) / $r_int
 let latch_pair_ua = pair_current * 1e6
 echo "latch_pair_ua = $&latch_pair_ua"

@@ -1,4 +1,6 @@
 comparator offset and hysteresis from a fine ramp up and down around the trip point of a coarse ramp
+.include $ROOT/cells/preamp_wells.spice
+.include $ROOT/cells/latch_wells.spice
 
 * trtol of 1 as under d_cosim: with ngspice's 7, one time step could span the start of regeneration,
 * and decisions within about 0.3 mV of the trip point came out either way
@@ -24,8 +26,8 @@ vclkb clkbsrc 0 pulse(0 {vdd} 26n 0.3n 0.3n 41.3667n 83.3333n)
 rclkb clkbsrc clkb 50
 xpulse vdd 0 clkb 0 prst reset_pulse
 
-xpre vdd 0 inp inn outp outn ibias prst preamp
-xlat vdd 0 outp outn clkl cmp cmpn latch
+xpre vdd 0 inp inn outp outn ibias prst preamp_wells
+xlat vdd 0 outp outn clkl cmp cmpn latch_wells
 
 * one logic input on each output
 xldpn cmpl cmp 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
@@ -36,6 +38,10 @@ xldnp cmpnl cmpn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 .control
 save v(vdd) v(topsrc) v(vcmsrc) v(cmp)
 tran 0.2n 4.28u 0 0.2n
+let preamp_wells = (@d.xpre.dtail[cd] + @d.xpre.dcasp[cd] + @d.xpre.dcasn[cd]) * 1e15
+echo "preamp_wells_ff = $&preamp_wells"
+let latch_wells = @d.xlat.dtail[cd] * 1e15
+echo "latch_wells_ff = $&latch_wells"
 let half = v(vdd)[0] / 2
 meas tran coarse_time when v(cmp)=half rise=1 from=150n
 meas tran coarse find v(topsrc) at=coarse_time

@@ -1,4 +1,6 @@
 preamp gain, bandwidth, output common mode, current and recovery
+.include $ROOT/cells/preamp_wells.spice
+.include $ROOT/cells/latch_wells.spice
 
 vsupply vdd 0 {vdd}
 vsense vdd vdda 0
@@ -17,15 +19,25 @@ vclkb_source clkb_in 0 pwl(0 0 18n 0 18.2n {vdd} 60n {vdd} 60.2n 0 98n 0 98.2n {
 + 298n 0 298.2n {vdd} 350n {vdd} 350.2n 0 398n 0 398.2n {vdd})
 rclkb clkb_in clkb 50
 xpulse vdd 0 clkb 0 prst reset_pulse
-xpre vdda 0 inp inn outp outn ibias prst preamp
+xpre vdda 0 inp inn outp outn ibias prst preamp_wells
+
+* copy of the tail source at the tail's own bias, for its vdsat: the drawn preamplifier's devices
+* cannot be probed by name. the copy's gate and drain follow through e-sources, so it loads nothing.
+egate_copy gate_copy 0 ibias 0 1
+etail_copy tail_copy 0 xpre.tail 0 1
+xtail_copy tail_copy gate_copy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=288 l=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
 * latch held in reset as the load
-xlat vdd 0 outp outn clkl cmp cmpn latch
+xlat vdd 0 outp outn clkl cmp cmpn latch_wells
 vclk clksrc 0 0
 rclk clksrc clkl 50
 
 .control
-save v(outp) v(outn) v(inp) v(vdda) v(xpre.tail) i(vsense) @m.xpre.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save v(outp) v(outn) v(inp) v(vdda) v(xpre.tail) i(vsense) @m.xtail_copy.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 op
+let preamp_wells = (@d.xpre.dtail[cd] + @d.xpre.dcasp[cd] + @d.xpre.dcasn[cd]) * 1e15
+echo "preamp_wells_ff = $&preamp_wells"
+let latch_wells = @d.xlat.dtail[cd] * 1e15
+echo "latch_wells_ff = $&latch_wells"
 let out_cm = (v(outp) + v(outn)) / 2
 let current = i(vsense) * 1e6
 echo "out_cm_v = $&out_cm"
@@ -33,7 +45,7 @@ echo "preamp_ua = $&current"
 
 * tail headroom
 let tail_vds = (v(vdda) - v(xpre.tail)) * 1e3
-let tail_vdsat = abs(@m.xpre.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1e3
+let tail_vdsat = abs(@m.xtail_copy.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1e3
 let tail_margin = tail_vds - tail_vdsat
 echo "tail_vds_mv = $&tail_vds"
 echo "tail_vdsat_mv = $&tail_vdsat"

@@ -1,4 +1,5 @@
 coolsar tracking: full-scale step through 1 kohm in the 167 ns window, against a long settled track
+.include $ROOT/cells/preamp_wells.spice
 .include ../cells/array_wires.spice
 
 .param tclk={1/12e6}
@@ -66,9 +67,15 @@ xwires top topl bus 0 array_wires wire=1
 * the preamplifier is top's load, its outputs shorted by prst as in the converter; the latch would
 * load only its outputs, so it is left out
 xpulse vdd 0 clkb trkl prst reset_pulse
-xpre vdd 0 top vcm outp outn ibias prst preamp
+xpre vdd 0 top vcm outp outn ibias prst preamp_wells
 
 .tran 0.5n {tstop}
+
+.control
+run
+let preamp_wells = (@d.xpre.dtail[cd] + @d.xpre.dcasp[cd] + @d.xpre.dcasn[cd]) * 1e15
+echo "preamp_wells_ff = $&preamp_wells"
+.endc
 
 .meas tran top_long find v(top) at={tlong_end+3*tclk}
 .meas tran top_gain find v(top) at={tlong_end+5*tclk}

@@ -1,4 +1,7 @@
-.subckt latch vdd vss inp inn clkl cmp cmpn
+.subckt latch vdd vss inp inn clkl cmp cmpn tail
+
+* tail is a port because it carries the input pair's floating well, whose junction to the substrate
+* sits in latch_wells
 
 * clock for the pmos core, on while clkl is high
 xclkn clkn clkl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the tail and four reset gates

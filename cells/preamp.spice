@@ -1,4 +1,7 @@
-.subckt preamp vdd vss inp inn outp outn ibias prst
+.subckt preamp vdd vss inp inn outp outn ibias prst tail drainp drainn
+
+* tail, drainp and drainn are ports because they carry the floating wells, whose junctions to the
+* substrate sit in preamp_wells
 
 * bias mirror, 5 uA in, 30 uA tail
 xbias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ one sixth of the tail, same l, so the mirror ratio is set by width alone

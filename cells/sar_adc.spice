@@ -1,5 +1,7 @@
 * sar_adc: the converter's top level with estimated wire loads; the logic view comes from the bench
 .include array_wires.spice
+.include preamp_wells.spice
+.include latch_wells.spice
 
 * every block on the one rail
 .subckt sar_adc vdd vss vin vrefp vrefn vcm ibias clk rst_n start
@@ -37,8 +39,8 @@ xtop vdd_top_switch vss top topl vcm vrefp trke trken top_switch
 xwires top topl bus vss array_wires wire=1
 
 * comparator
-xpre vdd_preamp vss top vcm outp outn ibias prst preamp
-xlatch vdd_latch vss outp outn clkl cmp cmpn latch
+xpre vdd_preamp vss top vcm outp outn ibias prst preamp_wells
+xlatch vdd_latch vss outp outn clkl cmp cmpn latch_wells
 
 * timing and logic, the preamp's reset pulse counted with the clocks
 xclock vdd_clockgen vss clk trk clkb clkl trke trken trkl trkln clockgen

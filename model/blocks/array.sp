@@ -1,4 +1,6 @@
 array capacitances in the conversion state, top_switch open and the preamplifier on top
+.include $ROOT/cells/preamp_wells.spice
+.include $ROOT/cells/latch_wells.spice
 .include $ROOT/cells/array_wires.spice
 
 vsupply vdd 0 {vdd}
@@ -26,8 +28,8 @@ vterm term 0 dc 0.1 ac 0
 xarray top topl bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 term 0 cdac
 xswitch vdd 0 top topl vcm vrefp 0 vdd top_switch
 xwires top topl 0 0 array_wires wire=1
-xpre vdd 0 top vcm outp outn ibias 0 preamp
-xlat vdd 0 outp outn 0 cmp cmpn latch
+xpre vdd 0 top vcm outp outn ibias 0 preamp_wells
+xlat vdd 0 outp outn 0 cmp cmpn latch_wells
 
 .control
 set num_threads=1
@@ -37,6 +39,10 @@ let omega = 2 * pi * 1e6
 * own and mutual capacitance of top and topl
 alter vtop acmag = 1
 ac lin 1 1meg 1meg
+let preamp_wells = (@d.xpre.dtail[cd] + @d.xpre.dcasp[cd] + @d.xpre.dcasn[cd]) * 1e15
+echo "preamp_wells_ff = $&preamp_wells"
+let latch_wells = @d.xlat.dtail[cd] * 1e15
+echo "latch_wells_ff = $&latch_wells"
 let c_top_total = -imag(i(vtop)) / omega
 let c_top_topl = imag(i(vtopl)) / omega
 echo "c_top_total = $&c_top_total"

@@ -1,4 +1,6 @@
 comparator trip point by successive approximation on a held input
+.include $ROOT/cells/preamp_wells.spice
+.include $ROOT/cells/latch_wells.spice
 .include $ROOT/cells/array_wires.spice
 .param level=0
 
@@ -27,8 +29,8 @@ rclk clk_in clk 50
 xclock vdd 0 clk 0 clkb clkl trke trken trkl trkln clockgen
 xpulse vdd 0 clkb trkl prst reset_pulse
 
-xpre vdd 0 inp inn outp outn ibias prst preamp
-xlat vdd 0 outp outn clkl cmp cmpn latch
+xpre vdd 0 inp inn outp outn ibias prst preamp_wells
+xlat vdd 0 outp outn clkl cmp cmpn latch_wells
 
 * one logic input on each output
 xldpn cmpl cmp 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
@@ -64,5 +66,9 @@ dowhile step < 14
 end
 let comparator_offset_v = (low + high) / 2
 echo "comparator_offset_v = $&comparator_offset_v"
+let preamp_wells = (@d.xpre.dtail[cd] + @d.xpre.dcasp[cd] + @d.xpre.dcasn[cd]) * 1e15
+echo "preamp_wells_ff = $&preamp_wells"
+let latch_wells = @d.xlat.dtail[cd] * 1e15
+echo "latch_wells_ff = $&latch_wells"
 .endc
 .end

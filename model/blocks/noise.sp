@@ -1,4 +1,6 @@
 comparator noise at top, estimate from .noise of the preamplifier and a latch input pair replica
+.include $ROOT/cells/preamp_wells.spice
+.include $ROOT/cells/latch_wells.spice
 * .options sparse keeps the default solver because KLU breaks .noise
 .options sparse
 
@@ -12,6 +14,10 @@ rcm cm_in vcm 100
 set num_threads=1
 save v(drain_p) v(drain_n) v(outp_pre) v(outn_pre) v(vdd)
 ac lin 1 1k 1k
+let preamp_wells = (@d.xpre.dtail[cd] + @d.xpre.dcasp[cd] + @d.xpre.dcasn[cd]) * 1e15
+echo "preamp_wells_ff = $&preamp_wells"
+let latch_wells = @d.xlat.dtail[cd] * 1e15
+echo "latch_wells_ff = $&latch_wells"
 let gain_pre = mag(v(outp_pre) - v(outn_pre))
 let gain_rep = mag(v(drain_n) - v(drain_p))
 set gain_pre = "$&gain_pre"

@@ -1,4 +1,6 @@
 sampling network: charge left on top when tracking ends, and the tracking lag of a sine
+.include $ROOT/cells/preamp_wells.spice
+.include $ROOT/cells/latch_wells.spice
 .include $ROOT/cells/array_wires.spice
 * gear, because trapezoidal ringing on the reference nodes would bias the averages.
 * chgtol as in convert, since no gate-level logic is here
@@ -44,8 +46,8 @@ xdac top topl bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 term 0 cdac
 xtop vdd 0 top topl vcm vrefp trke trken top_switch
 xwires top topl bus 0 array_wires wire=1
 xpulse vdd 0 clkb trkl prst reset_pulse
-xpre vdd 0 top vcm outp outn ibias prst preamp
-xlat vdd 0 outp outn clkl cmp cmpn latch
+xpre vdd 0 top vcm outp outn ibias prst preamp_wells
+xlat vdd 0 outp outn clkl cmp cmpn latch_wells
 
 .control
 set num_threads=1
@@ -54,6 +56,10 @@ save v(in) v(top) v(vcm) v(bot9) v(bot8) v(bot7) v(bot6) v(bot5) v(bot4) v(bot3)
 * the sample at 0.1 V on a fine step: top against vcm with every plate back on vrefn, which is
 * where it was sampled, so that top holds only the charge that the switches left
 tran 0.5n 320n 0 0.5n
+let preamp_wells = (@d.xpre.dtail[cd] + @d.xpre.dcasp[cd] + @d.xpre.dcasn[cd]) * 1e15
+echo "preamp_wells_ff = $&preamp_wells"
+let latch_wells = @d.xlat.dtail[cd] * 1e15
+echo "latch_wells_ff = $&latch_wells"
 meas tran top_held avg v(top) from=280n to=320n
 meas tran cm_held avg v(vcm) from=280n to=320n
 let sampled_offset = top_held - cm_held
