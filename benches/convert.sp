@@ -37,7 +37,7 @@ xadc vdd 0 vin vrefp vrefn vcm ibias clk rst_n start
 .control
 save v(eoc) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 run
-let preamp_wells = (@d.xadc.xcore.xpre.dtail[cd] + @d.xadc.xcore.xpre.dcasp[cd] + @d.xadc.xcore.xpre.dcasn[cd]) * 1e15
+let preamp_wells = @d.xadc.xcore.xpre.dtail[cd] * 1e15
 echo "preamp_wells_ff = $&preamp_wells"
 let latch_wells = @d.xadc.xcore.xlatch.dtail[cd] * 1e15
 echo "latch_wells_ff = $&latch_wells"

@@ -69,7 +69,7 @@ rclkl clkl_in clkl 50
 
 .control
 run
-let preamp_wells = (@d.xpre.dtail[cd] + @d.xpre.dcasp[cd] + @d.xpre.dcasn[cd]) * 1e15
+let preamp_wells = @d.xpre.dtail[cd] * 1e15
 echo "preamp_wells_ff = $&preamp_wells"
 let latch_wells = @d.xlatch.dtail[cd] * 1e15
 echo "latch_wells_ff = $&latch_wells"

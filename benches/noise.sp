@@ -45,7 +45,7 @@ xlat_total vdd 0 outp_total outn_total 0 cmp_total cmpn_total latch_wells
 .control
 save v(vdd) v(kelvin) v(drain_p) v(drain_n) i(vhold_alpha) v(bottom) i(vhold_total) v(outp_pre) v(outn_pre)
 op
-let preamp_wells = (@d.xpre_total.dtail[cd] + @d.xpre_total.dcasp[cd] + @d.xpre_total.dcasn[cd]) * 1e15
+let preamp_wells = @d.xpre_total.dtail[cd] * 1e15
 echo "preamp_wells_ff = $&preamp_wells"
 let latch_wells = @d.xlat_total.dtail[cd] * 1e15
 echo "latch_wells_ff = $&latch_wells"

@@ -53,7 +53,7 @@ save v(eoc) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(dat
 + i(vsense_switch4) i(vsense_switch3) i(vsense_switch2) i(vsense_switch1) i(vsense_switch0) i(vsense_switch_term)
 + i(vsense_top_switch) i(vsense_preamp) i(vsense_latch) i(vsense_clockgen) i(vsense_logic)
 run
-let preamp_wells = (@d.xadc.xpre.dtail[cd] + @d.xadc.xpre.dcasp[cd] + @d.xadc.xpre.dcasn[cd]) * 1e15
+let preamp_wells = @d.xadc.xpre.dtail[cd] * 1e15
 echo "preamp_wells_ff = $&preamp_wells"
 let latch_wells = @d.xadc.xlatch.dtail[cd] * 1e15
 echo "latch_wells_ff = $&latch_wells"

@@ -34,7 +34,7 @@ rclk clksrc clkl 50
 .control
 save v(outp) v(outn) v(inp) v(vdda) v(xpre.tail) i(vsense) @m.xtail_copy.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 op
-let preamp_wells = (@d.xpre.dtail[cd] + @d.xpre.dcasp[cd] + @d.xpre.dcasn[cd]) * 1e15
+let preamp_wells = @d.xpre.dtail[cd] * 1e15
 echo "preamp_wells_ff = $&preamp_wells"
 let latch_wells = @d.xlat.dtail[cd] * 1e15
 echo "latch_wells_ff = $&latch_wells"

@@ -73,7 +73,7 @@ xpre vdd 0 top vcm outp outn ibias prst preamp_wells
 
 .control
 run
-let preamp_wells = (@d.xpre.dtail[cd] + @d.xpre.dcasp[cd] + @d.xpre.dcasn[cd]) * 1e15
+let preamp_wells = @d.xpre.dtail[cd] * 1e15
 echo "preamp_wells_ff = $&preamp_wells"
 .endc
 

@@ -1,16 +1,16 @@
-.subckt preamp vdd vss inp inn outp outn ibias prst tail drainp drainn
+.subckt preamp vdd vss inp inn outp outn ibias prst tail
 
-* tail, drainp and drainn are ports because they carry the floating wells, whose junctions to the
-* substrate sit in preamp_wells
+* tail is a port because it carries the input pair's floating well, whose junction to the substrate
+* sits in preamp_wells
 
 * bias mirror, 5 uA in, 30 uA tail
 xbias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ one sixth of the tail, same l, so the mirror ratio is set by width alone
 xtail tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=288 l=1 ad=83.52 as=83.52 pd=576.58 ps=576.58 $ gm/id 17.5 at l 1 (ss_cold table), vdsat 68 mV under the 133 mV left at ss_cold
 * tail gate held against the kick of the common-source node through the tail's cgd. the gate sits only
-* 0.29 V to 0.6 V below vdd, so the device is in depletion and gives 0.88 pF to 0.99 pF, a fifth of
-* its oxide. the width is set by dac_settle at the locked corners and the crossings: 20 um left top
-* 12.3 ns off its band at ff, 1.89 V and 0 C, where 25 um gives 5.8 ns.
-xhold vdd ibias vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* 0.29 V to 0.6 V below vdd, so the device is in depletion and gives about 1 pF, a fifth of its oxide.
+* the width is set by dac_settle at the locked corners and the crossings with the input pair's well
+* junction on tail: 25 um left top 8.6 ns off its band at ss with low passives, 28 um 7.8 ns.
+xhold vdd ibias vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=20 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
 * input pair, bulk on the common source
 * the drain junctions sit on the common-source node, and the off side's drain falls with the starved
@@ -21,9 +21,11 @@ xinn drainp inn tail tail sky130_fd_pr__pfet_01v8 w=50 l=0.4 ad=7.25 as=14.5 pd=
 
 * cascodes, gate on vss
 * the pair's drains sit one vsg of the same device type above vss, so the on side stays in saturation
-* with top 0.36 V below vcm, and top no longer sees the output swing through the pair's cgd
-xcasn outn vss drainn drainn sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ narrow, so vsg and the room under the outputs grow: 0.66 V at ff_hot
-xcasp outp vss drainp drainp sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ narrow, so vsg and the room under the outputs grow: 0.66 V at ff_hot
+* with top 0.36 V below vcm, and top no longer sees the output swing through the pair's cgd.
+* bulk on vdd: a well of their own on each drain put its junction there, and the starved side's drain
+* then took up to 21 ns to recover at tt
+xcasn outn vss drainn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ narrow, so vsg and the room under the outputs grow: 0.66 V at ff_hot
+xcasp outp vss drainp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ narrow, so vsg and the room under the outputs grow: 0.66 V at ff_hot
 
 * loads, diodes with a weaker cross-coupled pair
 * the diodes run near gm/id 12, so the outputs sit at 0.52 V to 0.59 V. the cross-coupled pair

@@ -39,7 +39,7 @@ let omega = 2 * pi * 1e6
 * own and mutual capacitance of top and topl
 alter vtop acmag = 1
 ac lin 1 1meg 1meg
-let preamp_wells = (@d.xpre.dtail[cd] + @d.xpre.dcasp[cd] + @d.xpre.dcasn[cd]) * 1e15
+let preamp_wells = @d.xpre.dtail[cd] * 1e15
 echo "preamp_wells_ff = $&preamp_wells"
 let latch_wells = @d.xlat.dtail[cd] * 1e15
 echo "latch_wells_ff = $&latch_wells"

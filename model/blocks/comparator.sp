@@ -66,7 +66,7 @@ dowhile step < 14
 end
 let comparator_offset_v = (low + high) / 2
 echo "comparator_offset_v = $&comparator_offset_v"
-let preamp_wells = (@d.xpre.dtail[cd] + @d.xpre.dcasp[cd] + @d.xpre.dcasn[cd]) * 1e15
+let preamp_wells = @d.xpre.dtail[cd] * 1e15
 echo "preamp_wells_ff = $&preamp_wells"
 let latch_wells = @d.xlat.dtail[cd] * 1e15
 echo "latch_wells_ff = $&latch_wells"

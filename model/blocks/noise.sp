@@ -14,7 +14,7 @@ rcm cm_in vcm 100
 set num_threads=1
 save v(drain_p) v(drain_n) v(outp_pre) v(outn_pre) v(vdd)
 ac lin 1 1k 1k
-let preamp_wells = (@d.xpre.dtail[cd] + @d.xpre.dcasp[cd] + @d.xpre.dcasn[cd]) * 1e15
+let preamp_wells = @d.xpre.dtail[cd] * 1e15
 echo "preamp_wells_ff = $&preamp_wells"
 let latch_wells = @d.xlat.dtail[cd] * 1e15
 echo "latch_wells_ff = $&latch_wells"

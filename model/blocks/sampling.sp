@@ -56,7 +56,7 @@ save v(in) v(top) v(vcm) v(bot9) v(bot8) v(bot7) v(bot6) v(bot5) v(bot4) v(bot3)
 * the sample at 0.1 V on a fine step: top against vcm with every plate back on vrefn, which is
 * where it was sampled, so that top holds only the charge that the switches left
 tran 0.5n 320n 0 0.5n
-let preamp_wells = (@d.xpre.dtail[cd] + @d.xpre.dcasp[cd] + @d.xpre.dcasn[cd]) * 1e15
+let preamp_wells = @d.xpre.dtail[cd] * 1e15
 echo "preamp_wells_ff = $&preamp_wells"
 let latch_wells = @d.xlat.dtail[cd] * 1e15
 echo "latch_wells_ff = $&latch_wells"
