@@ -71,8 +71,9 @@ xpre vdd 0 top vcm outp outn ibias prst preamp_wells
 
 .tran 0.5n {tstop}
 
+* the well junction at the operating point; the transient runs after the control section
 .control
-run
+op
 let preamp_wells = @d.xpre.dtail[cd] * 1e15
 echo "preamp_wells_ff = $&preamp_wells"
 .endc
