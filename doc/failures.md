@@ -102,6 +102,16 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Tried first: five stages (9.2 ns at ss_hot). The update was covered, but the later release moved the settling of top after the MSB fall to 9.6 ns at ff_hot (dac_settle), because the off side only starts falling when prst ends.
 - Fix: reset_pulse holds prst high while trkl is high and for three stages after trkl falls, besides the three-stage pulse from each clkb. The outputs stay shorted through tracking and the first update, and each later update keeps the short pulse.
 
+### Recovery lost to the cascodes' well junctions
+- Symptom: with the junctions of the floating wells to the substrate added (preamp_wells, first estimate of 300 µm² on tail and 50 µm² on each cascode's well), preamp_ac at tt gave recovery_ns = 21.2 against 3.5 without them, and 13.8 at ff_hot (`signoff sim signoff/sar_adc.toml preamp_ac dac_settle --corner tt,ss_hot,ff_hot`, schematic with the wrapper).
+- Cause: each cascode's bulk sat on its own source, the pair's drain, so its well's junction loaded drainn and drainp. The starved side's drain recharges from a small current after a full-scale residue. With the tail's junction alone the rise recovery was still 17.8 ns, with the cascode wells cut to 12 µm² still 14.9 ns.
+- Fix: the cascodes sit in the vdd well with their bulk on vdd. The pair's drains then carry no well, and the body effect leaves the output level and gain as they were (out_cm_v 0.5625 V, gain 5.10 at tt). Recovery is 3.9 ns to 4.1 ns at the locked corners and 17.3 ns at ff, 1.89 V and 0 °C. The cascodes on the pair's well (bulk on tail) recovered as fast but took top 8.8 ns to settle at ff_hot.
+
+### Settling of top past 8 ns at ss with low passives with the tail's well junction
+- Symptom: with the cascodes on vdd and the pair's well junction on tail, dac_settle gave settle_ns = 8.57 at ss_cold with low passives (`signoff sim characterization/crossings.toml dac_settle --corner ss_cold_lowrc`, schematic with the wrapper), against 7.6 before.
+- Cause: the junction adds about 45 fF to the common-source node, whose kick through the tail's cgd the tail-gate capacitor holds off.
+- Fix: the tail-gate capacitor went from 25 µm to 28 µm wide (about 1.02 pF at its bias at tt against 0.91 pF), inside the 24 µm to 35 µm that the width sweep passes. settle_ns is then 7.83 at ss_cold_lowrc, 6.05 at ff_hot, 6.19 at ff, 1.89 V and 0 °C and 6.60 at tt.
+
 ## latch
 
 ### NMOS input pair too slow at the new output level
