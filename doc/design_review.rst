@@ -1151,3 +1151,97 @@ Crossings of the comparator after the repair
 
   Every figure meets its limit or budget. The recovery at ff, 1.89 V and 0 °C is the longest, because prst is
   shortest there.
+
+Comparator floorplan as reviewed
+--------------------------------
+
+The preamplifier and the latch are drawn as two cells, preamp and latch, by layout/preamp.py and
+layout/latch.py. Each script places the kit's own devices with Magic's device generator (one device a
+generator call, `nf` fingers, no guard ring of the generator's own) and draws the wells, taps and wires around
+them on fixed coordinates. Each cell is LVS-matched against cells/preamp.spice and cells/latch.spice. In the
+core the latch sits south of the preamplifier on the same vertical axis, and the preamplifier's west edge faces
+the array's top pin.
+
+Both cells are mirror images about their vertical axis, except where a row below says otherwise. In the
+preamplifier the west half is the n side (drainn, outn) and the east half the p side (drainp, outp). In the
+latch the west half is the a side (da, lp, cmp) and the east half the b side (db, ln, cmpn).
+
+Floating wells
+  The preamplifier's input pair sits in an n-well of its own on tail (the common-source node), and the latch's
+  input pair in one on the latch's tail. Each such net is a port of its cell, labelled on metal, and the
+  well's junction to the substrate is in the wrappers preamp_wells and latch_wells with the drawn well's area
+  and perimeter. The cascodes of the preamplifier sit in the vdd well (bulk on vdd, not on their sources), so
+  that drainp and drainn carry no well junction. Every other PMOS has its bulk on vdd.
+
+Preamplifier, north to south
+  ==========  ==================================================================================================
+  Row         Devices and placement
+  ==========  ==================================================================================================
+  vdd rail    met1 rail on the north edge. ibias enters here on met2 at the axis.
+  P1          xhold, the tail-gate capacitor (pfet_01v8, l 20 µm), in the vdd well, gate on ibias, drain,
+              source and bulk on vdd, as two fingers side by side on the axis.
+  P2          mirror and tail in one row of 12 µm fingers of l 1 µm, in the same vdd well as P1: a dummy, twelve
+              fingers of xtail, the four fingers of xbias, twelve fingers of xtail, a dummy. The bias fingers sit
+              on the axis, so the row is common-centroid for the mirror. Dummies have gate, source and drain on
+              vdd. Shared source diffusions carry vdd.
+  P3          input pair, cross-coupled quad in its own n-well on tail: two rows, west to east "dummy, A, B,
+              dummy" and "dummy, B, A, dummy", where A is half of xinp (inp, drain drainn) and B half of xinn (inn,
+              drain drainp). Each half is two fingers of w 12.5 µm, l 0.4 µm around one drain, so every drain
+              junction stays that of two fingers around one drain (Design failures, Settling of top set by the
+              off side's drain junction). Dummies are one finger with every terminal on tail. An n-tap ring
+              around the well is on tail, labelled tail on met1.
+  P4          cascodes in the vdd well: xcasn west and xcasp east, each two fingers of w 4 µm, l 0.15 µm, gates
+              on vss, mirror images, each under the drain it takes (drainn west, drainp east).
+  N1          loads in the p-substrate, one row of l 1 µm devices, west to east: a dummy, xloadn (two fingers of
+              3 µm), xcrossn (two fingers of 2.1 µm), xcrossp, xloadp, a dummy; dummies with every terminal on
+              vss. xreset (lvt, w 1 µm, l 0.15 µm) sits on the axis just south of the row, between the two outputs.
+  C1          xcapn west and xcapp east, 9.6 µm MIM units side by side, capm on outn and outp, met3 plates on vss.
+  vss rail    met1 rail on the south edge, and a p-tap ring around N1 and C1 on vss.
+  ==========  ==================================================================================================
+
+Preamplifier wires
+  - inp (top) enters on the west edge on met2 at the height of P3, runs straight to the gates of the A halves,
+    and crosses no output, prst, clkl or ibias wire. inn (vcm) enters on the west edge on met2 one track south,
+    with a vss wire between the two, and reaches the B halves by the same kind of route, so both inputs see the
+    same wiring.
+  - The drains of P3 go south on met2 to the cascodes, drainn on the west and drainp on the east.
+  - outn and outp run from the cascode drains down to N1 and C1 on met2, mirror images, and leave on the south
+    edge at equal distances from the axis. The cross-coupled gates cross on met1 at the axis.
+  - prst enters on the south edge at the axis on met1 and reaches only xreset.
+  - tail connects the tail's drains in P2 to the sources of P3 by a wide met1/met2 strap on the axis.
+  - Every wire that crosses the axis does so symmetrically; nothing clocked enters the preamplifier but prst.
+
+Latch, north to south
+  ==========  ==================================================================================================
+  Row         Devices and placement
+  ==========  ==================================================================================================
+  vdd rail    met1 rail on the north edge.
+  L1          xtail (two fingers of 2.5 µm, l 0.5 µm) on the axis in a vdd well, drain on tail.
+  L2          input pair interdigitated in its own n-well on tail, west to east "dummy, A, B, B, A, dummy", where A
+              is half of xinp (gate inp, drain da) and B half of xinn (gate inn, drain db), each half two fingers of
+              w 4 µm, l 0.5 µm (lvt) around one drain, and a dummy finger with every terminal on tail at each end.
+              An n-tap ring on tail, labelled tail. xcapa (da) and xcapb (db), 7 µm MIM units, sit west and east of
+              the row, mirror images, met3 plates on vss.
+  L3          vdd well, mirror images about the axis: xpa west and xpb east on the axis (sources da and db), then
+              the buffers xbrp (input lp) west and xbsp (input ln) east, then the output latch's PMOS, xq1p and
+              xq2p (cmp) west, xb1p and xb2p (cmpn) east. xclkp sits on the axis between xpa and xpb.
+  L4          p-substrate, mirror images: xna west and xnb east beside xclkn on the axis, then xrla and xrda west,
+              xrlb and xrdb east, the buffers' NMOS under their PMOS, and the output latch's series pairs
+              (xq1n, xq2n west; xb1n, xb2n east).
+  vss rail    met1 rail on the south edge, p-tap ring around L3 and L4 on vss.
+  ==========  ==================================================================================================
+
+Latch wires
+  - inp and inn enter on the north edge at the preamplifier's output spacing and run on met2 to the A and B
+    gates, mirror images.
+  - clkl enters on the south edge at the axis, drives xclkn and xclkp, and clkn runs north on the axis on met2
+    to xtail's gate, with a symmetric met1 branch on each side to the four reset gates, so that both halves see
+    the same clock wiring.
+  - da and db run from L2 to the capacitors and to the sources of xpa and xpb, mirror images. lp and ln cross at
+    the axis on met1 for the cross-coupled gates. setn (from ln, east) and resetn (from lp, west) cross the axis
+    once each, symmetrically, to the output latch.
+  - cmp leaves on the south edge west of the axis and cmpn east of it, at equal distances.
+
+Area
+  The preamplifier is expected near 50 µm by 70 µm (the tail row and the tail-gate capacitor set its width),
+  the latch near 40 µm by 30 µm.
