@@ -1245,3 +1245,68 @@ Latch wires
 Area
   The preamplifier is expected near 50 µm by 70 µm (the tail row and the tail-gate capacitor set its width),
   the latch near 40 µm by 30 µm.
+
+Comparator floorplan review
+---------------------------
+
+The floorplan above, the specification and the schematics of preamp and latch with their wrappers were given to
+one reviewer who had no part in them. The reviewer generated single devices and short wires in Magic, extracted
+them, ran netgen on a dummy pair and one AC deck, and reported seven findings. Each fix below went into the
+drawing scripts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
+   * - F1
+     - No n-tap in any vdd well. Magic's full DRC reports nwell.4 and LU.3 on a generated pfet without one, and an
+       untapped well extracts as a floating net, so LVS fails. P4 sits about 45 µm from the north rail.
+     - high
+     - Contacted n-tap strips on vdd in every vdd well, within 15 µm of every p-diffusion, and p-taps on vss
+       within 15 µm of every n-diffusion.
+     - DRC in KLayout and Magic and LVS of signoff/preamp.toml and signoff/latch.toml
+   * - F2
+     - Dummies with every terminal on one net were kept by a plain netgen run and failed the match against
+       schematics without them.
+     - high
+     - Checked with signoff's LVS on the drawn cells before the rest was drawn.
+     - LVS of signoff/preamp.toml and signoff/latch.toml
+   * - F3
+     - The quad's drain wires, 20 µm to 35 µm of met2 side by side, add 2 fF to 6 fF to drainn and drainp, about
+       0.2 ns of settling of top for each fF.
+     - medium
+     - drainn and drainp are kept short and apart, and the extracted netlist carries what remains.
+     - dac_settle on the extracted comparator at the locked corners and the crossings
+   * - F4
+     - The quad's wiring could not be drawn on the layers given: inp's met2 met the tail strap and inn's track,
+       and a wide met1 tail strap inside the quad shorted the drain straps.
+     - low
+     - The tail strap inside the quad is at most 0.8 µm of met1, and the input cross-overs are on met3.
+     - DRC and LVS of signoff/preamp.toml
+   * - F5
+     - prst had to cross one output to reach the axis, which kicks that output by about 0.3 mV at each release
+       of prst, a systematic offset.
+     - low
+     - prst crosses both outputs alike, or neither.
+     - offset on the extracted comparator
+   * - F6
+     - The latch's pair in ABBA order is common-centroid but not mirror-imaged, and clkn on the axis coupled
+       0.045 fF to db against 0.005 fF to da, about 0.65 mV on db at each fall of clkn.
+     - low
+     - clkn reaches the latch's tail by two symmetric branches around the pair's well, or runs shielded over it.
+     - offset on the extracted comparator
+   * - F7
+     - The crossings of the cross-coupled gates, of lp and ln and of setn and resetn could not be drawn on one
+       layer.
+     - low
+     - Symmetric cross-overs in which both nets change layer once.
+     - LVS; offset on the extracted comparator
+
+The reviewer also checked, and found no fault in, the wrapper's well estimate (a drawn quad well of 190 µm² to
+270 µm² gives about 50 fF at 1.2 V), the MIM terminal order, the generator's lengths, the common centroid of the quad
+and the mirror, the absence of any path from the outputs, clkl or clkn onto inp, and 4 fF to 6 fF of wire on inp.
