@@ -1310,3 +1310,40 @@ drawing scripts.
 The reviewer also checked, and found no fault in, the wrapper's well estimate (a drawn quad well of 190 µm² to
 270 µm² gives about 50 fF at 1.2 V), the MIM terminal order, the generator's lengths, the common centroid of the quad
 and the mirror, the absence of any path from the outputs, clkl or clkn onto inp, and 4 fF to 6 fF of wire on inp.
+
+Repairs from the review of the comparator repair
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Item
+     - Repair
+     - Run that covers it
+   * - Floating wells
+     - Each floating well is a port of its cell, labelled on metal in the drawing: tail of preamp (the input
+       pair's well) and tail of latch. The junction of each well to the substrate, the kit's
+       sky130_fd_pr__model__parasitic__diode_ps2nw with the drawn well's area and perimeter, sits in the wrappers
+       preamp_wells and latch_wells, which sar_adc_core and every bench that holds the comparator use. The combined
+       models that the benches load leave that diode out, so signoff/sar_adc.toml includes its model file and
+       cells/well_diode.spice gives its corner factors, the kit's ss values (the largest) at every corner. Every
+       bench that holds a wrapper prints preamp_wells_ff and latch_wells_ff, the junctions' capacitance at its
+       operating point or its last time point.
+     - preamp_wells_ff and latch_wells_ff in convert, full_steps, power, tracking, noise, offset, preamp_ac,
+       latch_delay, dac_settle and the model's block runs
+   * - What the junctions moved
+     - With the cascodes' bulks on their own sources, each cascode's well put its junction on the pair's drain,
+       and the preamplifier's recovery went from 3.5 ns to 21.2 ns at tt (Design failures, Recovery lost to the
+       cascodes' well junctions). The cascodes now sit in the vdd well, so only the input pair's well floats.
+       The pair's junction on tail moved the settling of top at ss with low passives from 7.6 ns to 8.6 ns,
+       which the wider tail-gate capacitor below brings back to 7.8 ns. The latch's junction moved its margin
+       at tt from 2.67 ns to 2.58 ns.
+     - preamp_ac, dac_settle and latch_delay with the wrappers, schematic (Design failures)
+   * - Tail-gate capacitor
+     - The depletion-mode PMOS stays, referenced to vdd, so its value follows its bias as before and no vdd step
+       reaches the tail's Vsg. Its width went from 25 µm to 28 µm for the pair's well junction, inside the 24 µm
+       to 35 µm that the width sweep passes at every locked corner and crossing. The drawn cell holds the same
+       LVS-matched device, so the drawing cannot move its value; dac_settle and preamp_ac run on the extracted
+       comparator at the four crossings.
+     - array_settling and preamp_recovery at every locked corner; crossings on the extracted comparator below
