@@ -3,6 +3,6 @@
 .subckt preamp_wells vdd vss inp inn outp outn ibias prst
 xcore vdd vss inp inn outp outn ibias prst tail preamp
 
-* area in um2 and perimeter in um of the drawn well
-dtail vss tail sky130_fd_pr__model__parasitic__diode_ps2nw area=300 pj=70 $ input pair
+* area in um2 and perimeter in um of the input pair's well as drawn by layout/preamp.py
+dtail vss tail sky130_fd_pr__model__parasitic__diode_ps2nw area=189.14 pj=71.98 $ input pair
 .ends
