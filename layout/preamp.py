@@ -200,7 +200,7 @@ def draw(magic):
     pair_pitch = Mos(0, 0, PAIR_W, PAIR_L, 2, True).pitch
     row_pitch = 1.29
 
-    # vss rail with the p-tap ring around the loads and capacitors; prst crosses the rail on metal1
+    # vss rail, split at the axis where prst enters on metal1
     ring_x = 12.4
     magic.tap("p", -HALF_WIDTH + 0.13, 0.13, -0.5, 0.13 + TAP)
     magic.tap("p", 0.5, 0.13, HALF_WIDTH - 0.13, 0.13 + TAP)
@@ -237,8 +237,8 @@ def draw(magic):
         magic.paint("m1", inner, reset_y - 0.15, sign * (CASCODE_X + 0.18), reset_y + 0.15)
         magic.via("via1", sign * CASCODE_X, reset_y)
 
-    # loads: dummy, diode and cross-coupled device on each side; loads and cross-coupled devices
-    # have separate diffusions because their widths differ
+    # loads, each side a dummy, a diode and a cross-coupled device
+    # the diodes and the cross-coupled devices differ in width, so their diffusions are kept apart
     outn_track = reset_y + 1.4
     outp_track = outn_track + 0.8
     cross_bar = outp_track + 0.6
@@ -286,8 +286,8 @@ def draw(magic):
         end = -sign * CASCODE_X
         magic.wire("m2", 0.3, track, end, track)
 
-    # output lines on met2 from the cascodes to the south edge; each is broken where the vss bus
-    # crosses, and the load's drain column carries it there
+    # output lines from the cascodes to the south edge
+    # each line is broken where the vss bus crosses the row, and the diode's drain column carries it there
     ring_top = load_y + 1.5 + 0.275 + 0.115 + 0.5
     cascode_y = ring_top + TAP + 0.4 + 0.5 + 2.5
     for sign in (-1, 1):
@@ -301,11 +301,9 @@ def draw(magic):
     magic.tap("p", -ring_x, ring_top, ring_x, ring_top + TAP)
 
     # cascodes in a vdd well, gates on vss through a loop of metal1 on the outer side
-    cascode = {}
     for sign, side in ((-1, "n"), (1, "p")):
         x = sign * CASCODE_X
         mos = magic.device(f"xcas{side}", PFET, x, cascode_y, 4, 0.15, 2, sign > 0)
-        cascode[side] = mos
         outer = x + sign * 0.98
         top = mos.pad(1, 1)
         bottom = mos.pad(0, -1)
@@ -343,7 +341,7 @@ def draw(magic):
     magic.port("tail", "m1", outer_x, pair_ring + 2.0, outer_x + TAP, pair_ring + 2.5)
 
     rows = {}
-    for row, y, side, first, second in ((1, row1_y, -1, "inp", "inn"), (2, row2_y, 1, "inn", "inp")):
+    for row, y, side in ((1, row1_y, -1), (2, row2_y, 1)):
         contacts = {"botc": 1, "topc": 0} if side < 0 else {"topc": 1, "botc": 0}
         west = magic.device(f"xpair{row}a", PFET, -pair_pitch, y, PAIR_W, PAIR_L, 2, **contacts)
         east = magic.device(f"xpair{row}b", PFET, pair_pitch, y, PAIR_W, PAIR_L, 2, **contacts)
@@ -352,7 +350,7 @@ def draw(magic):
             mos = magic.device(f"xpair{row}{name}", PFET, sign * 2.5 * pair_pitch, y, PAIR_W, PAIR_L, 1, sign > 0, **contacts)
             tie_dummy(magic, mos, 0, side)
             ends.append(mos)
-        rows[row] = (west, east, first, second)
+        rows[row] = (west, east)
 
         # tail columns to the ring on the side away from the channel
         edge = pair_top + TAP / 2 if row == 1 else pair_ring + TAP / 2
@@ -364,8 +362,14 @@ def draw(magic):
         magic.paint("m1", *west.bar(0, 1, side))
         magic.paint("m1", *east.bar(0, 1, side))
 
-    # drains: row 1 straight out, row 2 crossing once each, 1.2 um apart
-    for sign, mos, y in ((-1, rows[1][0], row1_y), (1, rows[1][1], row1_y), (1, rows[2][0], row2_y + 0.6), (-1, rows[2][1], row2_y - 0.6)):
+    # drain stubs, those of the lower row 1.2 um apart where they pass each other
+    stubs = [
+        (rows[1][0], row1_y, -1),
+        (rows[1][1], row1_y, 1),
+        (rows[2][0], row2_y + 0.6, 1),
+        (rows[2][1], row2_y - 0.6, -1),
+    ]
+    for mos, y, sign in stubs:
         x = mos.column(1)
         magic.via("via1", x, y)
         magic.wire("m2", x, y, sign * CASCODE_X, y, 0.26)
