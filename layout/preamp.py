@@ -417,9 +417,11 @@ def draw(magic):
     # tail source and mirror: dummy, twelve tail fingers, four mirror fingers, twelve tail fingers, dummy
     pair_well_top = pair_well[3]
     mirror_y = pair_well_top + 1.3 + 6.8
+    # the tail's drains are contacted over a fifth of their width, the generator's least, because the
+    # contacts' fringe to the gate kicks the held tail gate and slows the settling of top
     tail = {}
     for sign, side in ((-1, "w"), (1, "e")):
-        tail[side] = magic.device(f"xtail{side}", PFET_LVT, sign * 8 * row_pitch, mirror_y, 12, 1, 12, topc=0)
+        tail[side] = magic.device(f"xtail{side}", PFET_LVT, sign * 8 * row_pitch, mirror_y, 12, 1, 12, topc=0, diffcov=20, viasrc=20)
     bias = magic.device("xbias", PFET_LVT, 0, mirror_y, 12, 1, 4, topc=0)
     ends = []
     for sign, side in ((-1, "w"), (1, "e")):
@@ -444,13 +446,13 @@ def draw(magic):
     magic.tap("n", -21.7, strap_tap, 21.7, strap_tap + TAP)
     magic.paint("m1", -HALF_WIDTH, strap_tap, HALF_WIDTH, strap_tap + TAP)
 
-    # tail drains on a met2 bus over the lower part of the row, down the axis to the pair's ring
+    # tail drains on a narrow met2 bus across the middle of the row, down the axis to the pair's ring
     for mos in (tail["w"], tail["e"]):
         for index in range(1, 12, 2):
-            magic.via("via1", mos.column(index), mirror_y - 2.5, 0.26, 5.0)
-    magic.paint("m2", tail["w"].column(1) - 0.2, mirror_y - 5.3, tail["e"].column(11) + 0.2, mirror_y + 0.3)
-    magic.paint("m2", -1.0, pair_top, 1.0, mirror_y - 5.0)
-    magic.via("via1", 0, pair_top + TAP / 2, 1.6, 0.26)
+            magic.via("via1", mos.column(index), mirror_y)
+    magic.paint("m2", tail["w"].column(1) - 0.2, mirror_y - 0.18, tail["e"].column(11) + 0.2, mirror_y + 0.18)
+    magic.paint("m2", -0.2, pair_top, 0.2, mirror_y)
+    magic.via("via1", 0, pair_top + TAP / 2, 0.4, 0.26)
 
     # tail-gate capacitor above the tap strip, its gates along the top
     hold_y = strap_tap + TAP + 0.3 + 7.0
