@@ -183,6 +183,23 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Cause: the bot4 plate of the packed LSB half faced the bridge's met3 plate, which is on top, across the boundary channel, and Magic extracted 0.15 fF between bot4 and top. A coupling straight onto top counts 32 times more than one on topl.
 - Fix: the LSB column beside the bridge holds term at the bridge's row and the smaller bits elsewhere, with their lines 1.2 µm from the bridge's plate behind the vss line. bot4 to top is then below 0.001 fF, and lsb_weight is 0.040 LSB at worst.
 
+## preamp layout
+
+### Settling of top slowed by the tail's drain contacts
+- Symptom: with the drawn preamplifier, top took 33.7 ns to settle to 0.1 LSB after the MSB fall at tt, against 6.7 ns with the schematic, and preamp_ac's recovery went from 3.9 ns to 14.2 ns (`signoff sim signoff/sar_adc.toml dac_settle --corner tt` and `preamp_ac --corner tt`, drawn array and preamplifier, each against the same run with `--schematic`).
+- Cause: Magic puts 24 fF between tail and ibias, nearly all of it the fringe between the tail source's drain contacts and its 288 µm of gate. The model leaves that fringe out (cgdo of 2e-11 F/m and cf of 0, about 6 fF of overlap). Each MSB step moves tail by about 0.32 V, which kicks the held tail gate, and the gate drifts back over some tens of ns through xbias. The tail current drifts with it, and top follows out of its band. In scratch copies of the extracted run, that one capacitor at 0 fF gave 6.8 ns, at 10 fF 25.7 ns and at 19 fF 31.7 ns, while dropping the wire capacitance of inp, or of tail to vdd and vss, moved the figure by less than 1 ns.
+- Fix, in part: the tail's drains are contacted over a fifth of their width, the generator's least, and collected on a narrow bus across the middle of the row. The coupling is then 6.5 fF, the settling 21.4 ns and the recovery 8.2 ns at tt. A scratch copy of a run with 7.6 fF of coupling gave 8.3 ns with that capacitor set to 3 fF and 6.3 ns with it at 0 fF, so the 8 ns budget needs less coupling than the contacts alone carry. The row array_settling stays missed on the drawn preamplifier, and its repair belongs to the circuit.
+
+### Diffusion moved by one-sided gate contacts
+- Symptom: nsdm overlapping psdm, varactor and p-tap area errors along the n-tap strips, and metal1 spacing errors at the gate bars (`signoff run signoff/preamp.toml --only drc`, first drawing).
+- Cause: with gate contacts on one side only (topc or botc 0), the generator centres the device's outline, not its diffusion, so the diffusion moves 0.18 µm (PMOS) or 0.155 µm (NMOS) away from the contacts.
+- Fix: layout/preamp.py places such devices that much the other way, so that each diffusion sits where the taps and bars expect it. Both decks then report no errors.
+
+### Top-plate island too near the capacitor's bottom plate
+- Symptom: capm.2b_a and met3 wide-spacing errors at the met3 islands that take each output up to its capacitor's top plate (`signoff run signoff/preamp.toml --only drc`).
+- Cause: the kit wants 1.2 µm between a MIM's met3 bottom plate and other met3, and the islands were 0.3 µm away.
+- Fix: the islands sit 1.2 µm north of the plates.
+
 ## Attempts at missed limits
 
 ### Top-plate parasitic (cdac:spec:top_plate_parasitic, 5 % of a unit)
