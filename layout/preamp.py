@@ -2,8 +2,8 @@
 
     python3 layout/preamp.py [--out build/layout/preamp.gds]
 
-The kit's devices come from Magic's generator without guard rings; wells, taps and wires are painted
-around them on fixed coordinates, following the comparator floorplan in the design review.
+The kit's devices come from Magic's generator without guard rings, and the wells, taps and wires are
+painted around them on fixed coordinates, following the comparator floorplan in the design review.
 """
 
 import argparse
