@@ -6,11 +6,13 @@
 * bias mirror, 5 uA in, 30 uA tail
 xbias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ one sixth of the tail, same l, so the mirror ratio is set by width alone
 xtail tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=288 l=1 ad=83.52 as=83.52 pd=576.58 ps=576.58 $ gm/id 17.5 at l 1 (ss_cold table), vdsat 68 mV under the 133 mV left at ss_cold
-* tail gate held against the kick of the common-source node through the tail's cgd. the gate sits only
-* 0.29 V to 0.6 V below vdd, so the device is in depletion and gives about 1 pF, a fifth of its oxide.
-* the width is set by dac_settle at the locked corners and the crossings with the input pair's well
-* junction on tail: 25 um left top 8.6 ns off its band at ss with low passives, 28 um 7.8 ns.
-xhold vdd ibias vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=20 ad=8.12 as=8.12 pd=56.58 ps=56.58
+* tail gate held against the kick of the common-source node through the tail's cgd and the fringe of
+* its drain contacts, which the drawn cell adds (6.5 fF from tail to ibias, 24 fF before the contacts were
+* cut back). the gate sits only 0.29 V to 0.6 V below vdd, so the device is in depletion and gives about
+* a fifth of its oxide. the width is set by dac_settle with that fringe at the locked corners and the
+* crossings: 28 um left top 20 ns to 24 ns off its band, 56 um 10.5 ns at ss with low passives, 80 um
+* at most 7.2 ns.
+xhold vdd ibias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * input pair, bulk on the common source
 * the drain junctions sit on the common-source node, and the off side's drain falls with the starved

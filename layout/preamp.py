@@ -36,6 +36,10 @@ INPUT_NEAR = 0.3
 INPUT_FAR = 1.0
 CASCODE_X = 4.47
 
+# tail-gate capacitor, two rows of two fingers of l 20 um
+HOLD_FINGER = 20
+HOLD_ROWS = 2
+
 
 def snap(value):
     return round(value / 0.005) * 0.005
@@ -454,15 +458,24 @@ def draw(magic):
     magic.paint("m2", -0.2, pair_top, 0.2, mirror_y)
     magic.via("via1", 0, pair_top + TAP / 2, 0.4, 0.26)
 
-    # tail-gate capacitor above the tap strip, its gates along the top
-    hold_y = strap_tap + TAP + 0.3 + 7.0
-    hold = magic.device("xhold", PFET, 0, hold_y, 14, 20, 2, botc=0)
-    for index in range(3):
-        strip(magic, hold, index, strap_tap + TAP / 2, hold.bottom)
-    magic.paint("m1", *hold.bar(0, 1, 1))
+    # tail-gate capacitor above the tap strip in two rows with an n-tap strip between them, so that no
+    # diffusion lies more than 15 um from a tap; each row's gates along its top
+    holds = []
+    tap_y = strap_tap
+    for row in range(HOLD_ROWS):
+        hold_y = tap_y + TAP + 0.3 + HOLD_FINGER / 2
+        hold = magic.device(f"xhold{row}", PFET, 0, hold_y, HOLD_FINGER, 20, 2, botc=0)
+        for index in range(3):
+            strip(magic, hold, index, tap_y + TAP / 2, hold.bottom)
+        magic.paint("m1", *hold.bar(0, 1, 1))
+        holds.append(hold)
+        tap_y = hold_y + HOLD_FINGER / 2 + 0.8
+        if row < HOLD_ROWS - 1:
+            magic.tap("n", -21.7, tap_y, 21.7, tap_y + TAP)
+            magic.paint("m1", -HALF_WIDTH, tap_y, HALF_WIDTH, tap_y + TAP)
 
     # vdd rail on an n-tap, side straps down to the cascodes' tap
-    rail = hold_y + 7.8
+    rail = tap_y
     magic.tap("n", -22.3, rail, 22.3, rail + TAP)
     magic.paint("m1", -HALF_WIDTH, rail, HALF_WIDTH, rail + TAP + 0.1)
     top = rail + TAP + 0.1
@@ -472,9 +485,9 @@ def draw(magic):
     magic.port("vdd", "m1", -0.5, rail, 0.5, top)
 
     # ibias from the north edge on met2 to both gate bars and the mirror's drains
-    magic.paint("m2", -0.3, hold.gate_y(1), 0.3, top)
-    magic.via("via1", 0, hold.gate_y(1))
-    magic.paint("m2", -0.3, mirror_y + 1.5, 0.3, hold.gate_y(1))
+    magic.paint("m2", -0.3, mirror_y + 1.5, 0.3, top)
+    for hold in holds:
+        magic.via("via1", 0, hold.gate_y(1))
     magic.paint("m2", bias.column(1) - 0.2, mirror_y + 1.5, bias.column(3) + 0.2, mirror_y + 5.8)
     for index in (1, 3):
         magic.via("via1", bias.column(index), mirror_y + 3.6, 0.26, 4.0)

@@ -198,7 +198,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 ### Settling of top slowed by the tail's drain contacts
 - Symptom: with the drawn preamplifier, top took 33.7 ns to settle to 0.1 LSB after the MSB fall at tt, against 6.7 ns with the schematic, and preamp_ac's recovery went from 3.9 ns to 14.2 ns (`signoff sim signoff/sar_adc.toml dac_settle --corner tt` and `preamp_ac --corner tt`, drawn array and preamplifier, each against the same run with `--schematic`).
 - Cause: Magic puts 24 fF between tail and ibias, nearly all of it the fringe between the tail source's drain contacts and its 288 µm of gate. The model leaves that fringe out (cgdo of 2e-11 F/m and cf of 0, about 6 fF of overlap). Each MSB step moves tail by about 0.32 V, which kicks the held tail gate, and the gate drifts back over some tens of ns through xbias. The tail current drifts with it, and top follows out of its band. In scratch copies of the extracted run, that one capacitor at 0 fF gave 6.8 ns, at 10 fF 25.7 ns and at 19 fF 31.7 ns, while dropping the wire capacitance of inp, or of tail to vdd and vss, moved the figure by less than 1 ns.
-- Fix, in part: the tail's drains are contacted over a fifth of their width, the generator's least, and collected on a narrow bus across the middle of the row. The coupling is then 6.5 fF, the settling 21.4 ns and the recovery 8.2 ns at tt. A scratch copy of a run with 7.6 fF of coupling gave 8.3 ns with that capacitor set to 3 fF and 6.3 ns with it at 0 fF, so the 8 ns budget needs less coupling than the contacts alone carry. The row array_settling stays missed on the drawn preamplifier, and its repair belongs to the circuit.
+- Fix, in part: the tail's drains are contacted over a fifth of their width, the generator's least, and collected on a narrow bus across the middle of the row. The coupling is then 6.5 fF, the settling 21.4 ns and the recovery 8.2 ns at tt. A scratch copy of a run with 7.6 fF of coupling gave 8.3 ns with that capacitor set to 3 fF and 6.3 ns with it at 0 fF, so the 8 ns budget needs less coupling than the contacts alone carry. The rest of the repair is the circuit's: the tail-gate capacitor went from 28 µm to 80 µm wide, which holds the gate against the kick of the 6.5 fF. In a scratch copy of the schematic with 6.5 fF from tail to ibias, dac_settle gave 20.5 ns, 13.0 ns, 6.6 ns and 6.2 ns at tt for 28 µm, 40 µm, 56 µm and 80 µm, and 24.0 ns, 20.8 ns, 10.5 ns and 7.2 ns at ss with low passives (`signoff sim characterization/crossings.toml dac_settle --corner tt,ff_hot,ss_cold_lowrc`). The 80 µm device is drawn as two rows of two 20 µm fingers with an n-tap strip between them (LU.3 refused one row of 40 µm fingers). On the drawn preamplifier settle_ns is 5.9 ns at tt, 6.2 ns at ss_cold, 7.4 ns at ss_hot and 5.4 ns at ff_hot, and recovery_ns 4.2 ns to 7.7 ns (`signoff sim signoff/sar_adc.toml dac_settle preamp_ac --corner tt,ss_hot,ff_hot,ss_cold`, drawn array and preamplifier).
 
 ### Diffusion moved by one-sided gate contacts
 - Symptom: nsdm overlapping psdm, varactor and p-tap area errors along the n-tap strips, and metal1 spacing errors at the gate bars (`signoff run signoff/preamp.toml --only drc`, first drawing).
