@@ -1343,7 +1343,10 @@ Repairs from the review of the comparator repair
    * - Tail-gate capacitor
      - The depletion-mode PMOS stays, referenced to vdd, so its value follows its bias as before and no vdd step
        reaches the tail's Vsg. Its width went from 25 µm to 28 µm for the pair's well junction, inside the 24 µm
-       to 35 µm that the width sweep passes at every locked corner and crossing. The drawn cell holds the same
-       LVS-matched device, so the drawing cannot move its value; dac_settle and preamp_ac run on the extracted
-       comparator at the four crossings.
+       to 35 µm that the width sweep passed on the schematic. The drawn preamplifier then added 6.5 fF from tail
+       to ibias, the fringe of the tail source's drain contacts that the model leaves out (24 fF before the
+       contacts were cut back), and top took 21.4 ns to settle at tt. The sweep's range no longer held with that
+       coupling, so the width went to 80 µm (Design failures, Settling of top slowed by the tail's drain
+       contacts). The drawn cell holds the same LVS-matched device, so the drawing cannot move its value, and
+       dac_settle and preamp_ac run on the extracted comparator at the locked corners and the four crossings.
      - array_settling and preamp_recovery at every locked corner; crossings on the extracted comparator below
