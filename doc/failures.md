@@ -102,6 +102,16 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Tried first: five stages (9.2 ns at ss_hot). The update was covered, but the later release moved the settling of top after the MSB fall to 9.6 ns at ff_hot (dac_settle), because the off side only starts falling when prst ends.
 - Fix: reset_pulse holds prst high while trkl is high and for three stages after trkl falls, besides the three-stage pulse from each clkb. The outputs stay shorted through tracking and the first update, and each later update keeps the short pulse.
 
+### Recovery lost to the cascodes' well junctions
+- Symptom: with the junctions of the floating wells to the substrate added (preamp_wells, first estimate of 300 µm² on tail and 50 µm² on each cascode's well), preamp_ac at tt gave recovery_ns = 21.2 against 3.5 without them, and 13.8 at ff_hot (`signoff sim signoff/sar_adc.toml preamp_ac dac_settle --corner tt,ss_hot,ff_hot`, schematic with the wrapper).
+- Cause: each cascode's bulk sat on its own source, the pair's drain, so its well's junction loaded drainn and drainp. The starved side's drain recharges from a small current after a full-scale residue. With the tail's junction alone the rise recovery was still 17.8 ns, with the cascode wells cut to 12 µm² still 14.9 ns.
+- Fix: the cascodes sit in the vdd well with their bulk on vdd. The pair's drains then carry no well, and the body effect leaves the output level and gain as they were (out_cm_v 0.5625 V, gain 5.10 at tt). Recovery is 3.9 ns to 4.1 ns at the locked corners and 17.3 ns at ff, 1.89 V and 0 °C. The cascodes on the pair's well (bulk on tail) recovered as fast but took top 8.8 ns to settle at ff_hot.
+
+### Settling of top past 8 ns at ss with low passives with the tail's well junction
+- Symptom: with the cascodes on vdd and the pair's well junction on tail, dac_settle gave settle_ns = 8.57 at ss_cold with low passives (`signoff sim characterization/crossings.toml dac_settle --corner ss_cold_lowrc`, schematic with the wrapper), against 7.6 before.
+- Cause: the junction adds about 45 fF to the common-source node, whose kick through the tail's cgd the tail-gate capacitor holds off.
+- Fix: the tail-gate capacitor went from 25 µm to 28 µm wide (about 1.02 pF at its bias at tt against 0.91 pF), inside the 24 µm to 35 µm that the width sweep passes. settle_ns is then 7.83 at ss_cold_lowrc, 6.05 at ff_hot, 6.19 at ff, 1.89 V and 0 °C and 6.60 at tt.
+
 ## latch
 
 ### NMOS input pair too slow at the new output level
@@ -182,6 +192,23 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Symptom: lsb_half_error_lsb of 0.24 LSB to 0.31 LSB, over the 0.25 LSB of lsb_weight at tt and ff_hot, on a first version of the third drawing (`signoff sim signoff/sar_adc.toml cdac_weight --corner C`, extracted array).
 - Cause: the bot4 plate of the packed LSB half faced the bridge's met3 plate, which is on top, across the boundary channel, and Magic extracted 0.15 fF between bot4 and top. A coupling straight onto top counts 32 times more than one on topl.
 - Fix: the LSB column beside the bridge holds term at the bridge's row and the smaller bits elsewhere, with their lines 1.2 µm from the bridge's plate behind the vss line. bot4 to top is then below 0.001 fF, and lsb_weight is 0.040 LSB at worst.
+
+## preamp layout
+
+### Settling of top slowed by the tail's drain contacts
+- Symptom: with the drawn preamplifier, top took 33.7 ns to settle to 0.1 LSB after the MSB fall at tt, against 6.7 ns with the schematic, and preamp_ac's recovery went from 3.9 ns to 14.2 ns (`signoff sim signoff/sar_adc.toml dac_settle --corner tt` and `preamp_ac --corner tt`, drawn array and preamplifier, each against the same run with `--schematic`).
+- Cause: Magic puts 24 fF between tail and ibias, nearly all of it the fringe between the tail source's drain contacts and its 288 µm of gate. The model leaves that fringe out (cgdo of 2e-11 F/m and cf of 0, about 6 fF of overlap). Each MSB step moves tail by about 0.32 V, which kicks the held tail gate, and the gate drifts back over some tens of ns through xbias. The tail current drifts with it, and top follows out of its band. In scratch copies of the extracted run, that one capacitor at 0 fF gave 6.8 ns, at 10 fF 25.7 ns and at 19 fF 31.7 ns, while dropping the wire capacitance of inp, or of tail to vdd and vss, moved the figure by less than 1 ns.
+- Fix, in part: the tail's drains are contacted over a fifth of their width, the generator's least, and collected on a narrow bus across the middle of the row. The coupling is then 6.5 fF, the settling 21.4 ns and the recovery 8.2 ns at tt. A scratch copy of a run with 7.6 fF of coupling gave 8.3 ns with that capacitor set to 3 fF and 6.3 ns with it at 0 fF, so the 8 ns budget needs less coupling than the contacts alone carry. The rest of the repair is the circuit's: the tail-gate capacitor went from 28 µm to 80 µm wide, which holds the gate against the kick of the 6.5 fF. In a scratch copy of the schematic with 6.5 fF from tail to ibias, dac_settle gave 20.5 ns, 13.0 ns, 6.6 ns and 6.2 ns at tt for 28 µm, 40 µm, 56 µm and 80 µm, and 24.0 ns, 20.8 ns, 10.5 ns and 7.2 ns at ss with low passives (`signoff sim characterization/crossings.toml dac_settle --corner tt,ff_hot,ss_cold_lowrc`). The 80 µm device is drawn as two rows of two 20 µm fingers with an n-tap strip between them (LU.3 refused one row of 40 µm fingers). On the drawn preamplifier settle_ns is 5.9 ns at tt, 6.2 ns at ss_cold, 7.4 ns at ss_hot and 5.4 ns at ff_hot, and recovery_ns 4.2 ns to 7.7 ns (`signoff sim signoff/sar_adc.toml dac_settle preamp_ac --corner tt,ss_hot,ff_hot,ss_cold`, drawn array and preamplifier).
+
+### Diffusion moved by one-sided gate contacts
+- Symptom: nsdm overlapping psdm, varactor and p-tap area errors along the n-tap strips, and metal1 spacing errors at the gate bars (`signoff run signoff/preamp.toml --only drc`, first drawing).
+- Cause: with gate contacts on one side only (topc or botc 0), the generator centres the device's outline, not its diffusion, so the diffusion moves 0.18 µm (PMOS) or 0.155 µm (NMOS) away from the contacts.
+- Fix: layout/preamp.py places such devices that much the other way, so that each diffusion sits where the taps and bars expect it. Both decks then report no errors.
+
+### Top-plate island too near the capacitor's bottom plate
+- Symptom: capm.2b_a and met3 wide-spacing errors at the met3 islands that take each output up to its capacitor's top plate (`signoff run signoff/preamp.toml --only drc`).
+- Cause: the kit wants 1.2 µm between a MIM's met3 bottom plate and other met3, and the islands were 0.3 µm away.
+- Fix: the islands sit 1.2 µm north of the plates.
 
 ## Attempts at missed limits
 
