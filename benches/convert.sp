@@ -32,7 +32,8 @@ xadc vdd 0 vin vrefp vrefn vcm ibias clk rst_n start
 * the regeneration nodes of the latch carry less than 1e-14 C. with chgtol at that value and nothing
 * else, one time step spanned the start of regeneration and residues of 0.5 lsb were decided the wrong
 * way at ff_hot, so the steps are held short around each decision. the logic is a cosim model without
-* charge nodes, and the 2 ns maximum step only covers the settled stretches.
+* charge nodes, and the 2 ns maximum step only covers the settled stretches. klu is faster here, and
+* the bench has no .noise
 .include decision_steps.spice
 .option chgtol=1e-14 klu
 .tran 0.5n {trun+8*tc+3*tclk} 0 2n
