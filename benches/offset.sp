@@ -1,4 +1,4 @@
-comparator offset and hysteresis from a fine ramp up and down around the trip point of a coarse ramp
+comparator offset and hysteresis from a fine ramp up and down around the trip point of a bisection and a coarse ramp
 .include $ROOT/cells/preamp_wells.spice
 .include $ROOT/cells/latch_wells.spice
 
@@ -11,22 +11,22 @@ vcmsrc vcmsrc 0 0.55
 rcm vcmsrc inn 100
 ibias ibias 0 5u
 
-* bisection: the level is held at 0.54 V for two decisions, set to 0.55 V, and then moved toward the
-* trip point after each of eight decisions by 8 mV halved each time. each move is made 20 ns to 32 ns
+* the level is held at 0.54 V for two decisions and set to 0.55 V. after each of the next ten
+* decisions it moves toward the trip point by 8 mV, halved each time. each move is made 20 ns to 32 ns
 * after clk, while cmp holds the decision
 vmove move 0 pulse(0 1 40n 1n 1n 10n 83.3333n)
-bsearch 0 level i = v(move) / 11 * (time < 100n ? 0 : time < 180n ? 10m : time < 820n ?
+bsearch 0 level i = v(move) / 11 * (time < 100n ? 0 : time < 180n ? 10m : time < 986.6667n ?
 + 8m * pow(2, -floor((time - 186.6666n) / 83.3333n)) * (v(cmp) > {vdd / 2} ? -1 : 1) : 0)
 clevel level 0 1n
 .ic v(level)=0.54
 
-* from 820 ns the coarse ramp of 0.4 mV a decision, shifted by whole clock periods so that it starts
-* 0.8 mV to 1.2 mV below the bisection and its decisions are taken at the levels of the full ramp,
-* 0.54 V at 100 ns and 0.56 V at 4.2667 us. select picks the fine ramp in the second run
+* from 986.67 ns the coarse ramp of 0.4 mV a decision starts 0.8 mV to 1.2 mV below the bisection's
+* level. it is shifted by whole clock periods, so its decisions fall on the levels of the former ramp
+* from 0.54 V at 100 ns to 0.56 V at 4.2667 us. select picks the fine ramp in the second run
 vfine fine 0 0
 vselect select 0 0
-btop topsrc 0 v = v(select) > 0.5 ? v(fine) : time < 820n ? v(level) :
-+ 0.54 + (time - 100n - 83.3333n * ceil((720n - (v(level) - 0.5408) * (4.2667u - 100n) / 0.02) / 83.3333n))
+btop topsrc 0 v = v(select) > 0.5 ? v(fine) : time < 986.6667n ? v(level) :
++ 0.54 + (time - 100n - 83.3333n * ceil((886.6667n - (v(level) - 0.5408) * (4.2667u - 100n) / 0.02) / 83.3333n))
 + * 0.02 / (4.2667u - 100n)
 rtop topsrc inp 100
 
@@ -53,27 +53,29 @@ xldnp cmpnl cmpn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 .control
 save v(vdd) v(topsrc) v(vcmsrc) v(cmp) v(level)
 
-* bisection and coarse ramp; the coarse trip point is the first decision at clk edge 12 or 13
-tran 0.2n 1.12u 0 0.5n
+* bisection and coarse ramp, which crosses the trip point at clk edge 14 or 15
+tran 0.2n 1.28667u 0 0.2n
 let preamp_wells = @d.xpre.dtail[cd] * 1e15
 echo "preamp_wells_ff = $&preamp_wells"
 let latch_wells = @d.xlat.dtail[cd] * 1e15
 echo "latch_wells_ff = $&latch_wells"
 let half = v(vdd)[0] / 2
-meas tran estimate find v(level) at=820n
-meas tran coarse_time when v(cmp)=half rise=1 from=820n
+meas tran estimate find v(level) at=986.6667n
+meas tran coarse_time when v(cmp)=half rise=1 from=986.6667n
 meas tran coarse find v(topsrc) at=coarse_time
 
-* fine ramp at 15 uV a decision on the grid of the full fine ramp, which ran 40 decisions up from
-* 0.5 mV below the coarse trip point and 40 down again. here it runs from six decisions below the
-* bisection to six above it and back. the offset is the trip point going up. the loads use positive
-* feedback, so a memory of the last decisions would show as a difference between the two trip points.
+* fine ramp at 15 uV a decision on the grid of the former ramp, which ran 40 decisions up from 0.5 mV
+* below the coarse trip point and 40 down again. this one runs 12 decisions up from seven or eight
+* below the bisection's level and back. the bisection ends within 16 uV of the trip point, and the
+* window leaves room below it for a hysteresis of 0.1 lsb. the offset is the trip point going up.
+* the loads use positive feedback, so a memory of the last decisions would show as a difference
+* between the two trip points.
 let step = 0.6m / 3.3333u * 83.3333n
-let start = coarse - 0.5m + (floor((estimate - coarse + 0.5m) / step) - 6) * step
+let start = coarse - 0.5m + (floor((estimate - coarse + 0.5m) / step) - 7) * step
 let turn = start + 12 * step
 alter @vfine[pwl] = [ 0 $&start 200n $&start 1.2u $&turn 2.2u $&start ]
 alter vselect dc = 1
-tran 0.2n 2.233u 0 0.5n
+tran 0.2n 2.233u 0 0.2n
 let half = v(vdd)[0] / 2
 meas tran first_level find v(cmp) at=200n
 meas tran turn_level find v(cmp) at=1.2u
