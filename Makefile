@@ -17,10 +17,13 @@ deps:
 
 views: deps tables cosim gates flow layout
 
-layout: build/layout/cdac.gds
+layout: build/layout/cdac.gds build/layout/latch.gds
 
 build/layout/cdac.gds: layout/cdac.py cells/cdac.py
 	$(PYTHON) layout/cdac.py --out $@
+
+build/layout/latch.gds: layout/latch.py
+	$(PYTHON) layout/latch.py --out $@
 
 tables: build/characterization/gmid.csv build/characterization/delay.csv
 

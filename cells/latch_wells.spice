@@ -3,6 +3,6 @@
 .subckt latch_wells vdd vss inp inn clkl cmp cmpn
 xcore vdd vss inp inn clkl cmp cmpn tail latch
 
-* area in um2 and perimeter in um of the drawn well
-dtail vss tail sky130_fd_pr__model__parasitic__diode_ps2nw area=110 pj=45 $ input pair
+* area in um2 and perimeter in um of the well as drawn by layout/latch.py
+dtail vss tail sky130_fd_pr__model__parasitic__diode_ps2nw area=78.54 pj=35.7 $ input pair
 .ends
