@@ -1151,3 +1151,202 @@ Crossings of the comparator after the repair
 
   Every figure meets its limit or budget. The recovery at ff, 1.89 V and 0 °C is the longest, because prst is
   shortest there.
+
+Comparator floorplan as reviewed
+--------------------------------
+
+The preamplifier and the latch are drawn as two cells, preamp and latch, by layout/preamp.py and
+layout/latch.py. Each script places the kit's own devices with Magic's device generator (one device a
+generator call, `nf` fingers, no guard ring of the generator's own) and draws the wells, taps and wires around
+them on fixed coordinates. Each cell is LVS-matched against cells/preamp.spice and cells/latch.spice. In the
+core the latch sits south of the preamplifier on the same vertical axis, and the preamplifier's west edge faces
+the array's top pin.
+
+Both cells are mirror images about their vertical axis, except where a row below says otherwise. In the
+preamplifier the west half is the n side (drainn, outn) and the east half the p side (drainp, outp). In the
+latch the west half is the a side (da, lp, cmp) and the east half the b side (db, ln, cmpn).
+
+Floating wells
+  The preamplifier's input pair sits in an n-well of its own on tail (the common-source node), and the latch's
+  input pair in one on the latch's tail. Each such net is a port of its cell, labelled on metal, and the
+  well's junction to the substrate is in the wrappers preamp_wells and latch_wells with the drawn well's area
+  and perimeter. The cascodes of the preamplifier sit in the vdd well (bulk on vdd, not on their sources), so
+  that drainp and drainn carry no well junction. Every other PMOS has its bulk on vdd.
+
+Preamplifier, north to south
+  ==========  ==================================================================================================
+  Row         Devices and placement
+  ==========  ==================================================================================================
+  vdd rail    met1 rail on the north edge. ibias enters here on met2 at the axis.
+  P1          xhold, the tail-gate capacitor (pfet_01v8, l 20 µm), in the vdd well, gate on ibias, drain,
+              source and bulk on vdd, as two fingers side by side on the axis.
+  P2          mirror and tail in one row of 12 µm fingers of l 1 µm, in the same vdd well as P1: a dummy, twelve
+              fingers of xtail, the four fingers of xbias, twelve fingers of xtail, a dummy. The bias fingers sit
+              on the axis, so the row is common-centroid for the mirror. Dummies have gate, source and drain on
+              vdd. Shared source diffusions carry vdd.
+  P3          input pair, cross-coupled quad in its own n-well on tail: two rows, west to east "dummy, A, B,
+              dummy" and "dummy, B, A, dummy", where A is half of xinp (inp, drain drainn) and B half of xinn (inn,
+              drain drainp). Each half is two fingers of w 12.5 µm, l 0.4 µm around one drain, so every drain
+              junction stays that of two fingers around one drain (Design failures, Settling of top set by the
+              off side's drain junction). Dummies are one finger with every terminal on tail. An n-tap ring
+              around the well is on tail, labelled tail on met1.
+  P4          cascodes in the vdd well: xcasn west and xcasp east, each two fingers of w 4 µm, l 0.15 µm, gates
+              on vss, mirror images, each under the drain it takes (drainn west, drainp east).
+  N1          loads in the p-substrate, one row of l 1 µm devices, west to east: a dummy, xloadn (two fingers of
+              3 µm), xcrossn (two fingers of 2.1 µm), xcrossp, xloadp, a dummy; dummies with every terminal on
+              vss. xreset (lvt, w 1 µm, l 0.15 µm) sits on the axis just south of the row, between the two outputs.
+  C1          xcapn west and xcapp east, 9.6 µm MIM units side by side, capm on outn and outp, met3 plates on vss.
+  vss rail    met1 rail on the south edge, and a p-tap ring around N1 and C1 on vss.
+  ==========  ==================================================================================================
+
+Preamplifier wires
+  - inp (top) enters on the west edge on met2 at the height of P3, runs straight to the gates of the A halves,
+    and crosses no output, prst, clkl or ibias wire. inn (vcm) enters on the west edge on met2 one track south,
+    with a vss wire between the two, and reaches the B halves by the same kind of route, so both inputs see the
+    same wiring.
+  - The drains of P3 go south on met2 to the cascodes, drainn on the west and drainp on the east.
+  - outn and outp run from the cascode drains down to N1 and C1 on met2, mirror images, and leave on the south
+    edge at equal distances from the axis. The cross-coupled gates cross on met1 at the axis.
+  - prst enters on the south edge at the axis on met1 and reaches only xreset.
+  - tail connects the tail's drains in P2 to the sources of P3 by a wide met1/met2 strap on the axis.
+  - Every wire that crosses the axis does so symmetrically; nothing clocked enters the preamplifier but prst.
+
+Latch, north to south
+  ==========  ==================================================================================================
+  Row         Devices and placement
+  ==========  ==================================================================================================
+  vdd rail    met1 rail on the north edge.
+  L1          xtail (two fingers of 2.5 µm, l 0.5 µm) on the axis in a vdd well, drain on tail.
+  L2          input pair interdigitated in its own n-well on tail, west to east "dummy, A, B, B, A, dummy", where A
+              is half of xinp (gate inp, drain da) and B half of xinn (gate inn, drain db), each half two fingers of
+              w 4 µm, l 0.5 µm (lvt) around one drain, and a dummy finger with every terminal on tail at each end.
+              An n-tap ring on tail, labelled tail. xcapa (da) and xcapb (db), 7 µm MIM units, sit west and east of
+              the row, mirror images, met3 plates on vss.
+  L3          vdd well, mirror images about the axis: xpa west and xpb east on the axis (sources da and db), then
+              the buffers xbrp (input lp) west and xbsp (input ln) east, then the output latch's PMOS, xq1p and
+              xq2p (cmp) west, xb1p and xb2p (cmpn) east. xclkp sits on the axis between xpa and xpb.
+  L4          p-substrate, mirror images: xna west and xnb east beside xclkn on the axis, then xrla and xrda west,
+              xrlb and xrdb east, the buffers' NMOS under their PMOS, and the output latch's series pairs
+              (xq1n, xq2n west; xb1n, xb2n east).
+  vss rail    met1 rail on the south edge, p-tap ring around L3 and L4 on vss.
+  ==========  ==================================================================================================
+
+Latch wires
+  - inp and inn enter on the north edge at the preamplifier's output spacing and run on met2 to the A and B
+    gates, mirror images.
+  - clkl enters on the south edge at the axis, drives xclkn and xclkp, and clkn runs north on the axis on met2
+    to xtail's gate, with a symmetric met1 branch on each side to the four reset gates, so that both halves see
+    the same clock wiring.
+  - da and db run from L2 to the capacitors and to the sources of xpa and xpb, mirror images. lp and ln cross at
+    the axis on met1 for the cross-coupled gates. setn (from ln, east) and resetn (from lp, west) cross the axis
+    once each, symmetrically, to the output latch.
+  - cmp leaves on the south edge west of the axis and cmpn east of it, at equal distances.
+
+Area
+  The preamplifier is expected near 50 µm by 70 µm (the tail row and the tail-gate capacitor set its width),
+  the latch near 40 µm by 30 µm.
+
+Comparator floorplan review
+---------------------------
+
+The floorplan above, the specification and the schematics of preamp and latch with their wrappers were given to
+one reviewer who had no part in them. The reviewer generated single devices and short wires in Magic, extracted
+them, ran netgen on a dummy pair and one AC deck, and reported seven findings. Each fix below went into the
+drawing scripts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run that covers it
+   * - F1
+     - No n-tap in any vdd well. Magic's full DRC reports nwell.4 and LU.3 on a generated pfet without one, and an
+       untapped well extracts as a floating net, so LVS fails. P4 sits about 45 µm from the north rail.
+     - high
+     - Contacted n-tap strips on vdd in every vdd well, within 15 µm of every p-diffusion, and p-taps on vss
+       within 15 µm of every n-diffusion.
+     - DRC in KLayout and Magic and LVS of signoff/preamp.toml and signoff/latch.toml
+   * - F2
+     - Dummies with every terminal on one net were kept by a plain netgen run and failed the match against
+       schematics without them.
+     - high
+     - Checked with signoff's LVS on the drawn cells before the rest was drawn.
+     - LVS of signoff/preamp.toml and signoff/latch.toml
+   * - F3
+     - The quad's drain wires, 20 µm to 35 µm of met2 side by side, add 2 fF to 6 fF to drainn and drainp, about
+       0.2 ns of settling of top for each fF.
+     - medium
+     - drainn and drainp are kept short and apart, and the extracted netlist carries what remains.
+     - dac_settle on the extracted comparator at the locked corners and the crossings
+   * - F4
+     - The quad's wiring could not be drawn on the layers given: inp's met2 met the tail strap and inn's track,
+       and a wide met1 tail strap inside the quad shorted the drain straps.
+     - low
+     - The tail strap inside the quad is at most 0.8 µm of met1, and the input cross-overs are on met3.
+     - DRC and LVS of signoff/preamp.toml
+   * - F5
+     - prst had to cross one output to reach the axis, which kicks that output by about 0.3 mV at each release
+       of prst, a systematic offset.
+     - low
+     - prst crosses both outputs alike, or neither.
+     - offset on the extracted comparator
+   * - F6
+     - The latch's pair in ABBA order is common-centroid but not mirror-imaged, and clkn on the axis coupled
+       0.045 fF to db against 0.005 fF to da, about 0.65 mV on db at each fall of clkn.
+     - low
+     - clkn reaches the latch's tail by two symmetric branches around the pair's well, or runs shielded over it.
+     - offset on the extracted comparator
+   * - F7
+     - The crossings of the cross-coupled gates, of lp and ln and of setn and resetn could not be drawn on one
+       layer.
+     - low
+     - Symmetric cross-overs in which both nets change layer once.
+     - LVS; offset on the extracted comparator
+
+The reviewer also checked, and found no fault in, the wrapper's well estimate (a drawn quad well of 190 µm² to
+270 µm² gives about 50 fF at 1.2 V), the MIM terminal order, the generator's lengths, the common centroid of the quad
+and the mirror, the absence of any path from the outputs, clkl or clkn onto inp, and 4 fF to 6 fF of wire on inp.
+
+Repairs from the review of the comparator repair
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Item
+     - Repair
+     - Run that covers it
+   * - Floating wells
+     - Each floating well is a port of its cell, labelled on metal in the drawing: tail of preamp (the input
+       pair's well) and tail of latch. The junction of each well to the substrate, the kit's
+       sky130_fd_pr__model__parasitic__diode_ps2nw with the drawn well's area and perimeter, sits in the wrappers
+       preamp_wells and latch_wells, which sar_adc_core and every bench that holds the comparator use. The combined
+       models that the benches load leave that diode out, so signoff/sar_adc.toml includes its model file and
+       cells/well_diode.spice gives its corner factors, the kit's ss values (the largest) at every corner. Every
+       bench that holds a wrapper prints preamp_wells_ff and latch_wells_ff, the junctions' capacitance at its
+       operating point or its last time point.
+     - preamp_wells_ff and latch_wells_ff in convert, full_steps, power, tracking, noise, offset, preamp_ac,
+       latch_delay, dac_settle and the model's block runs
+   * - What the junctions moved
+     - With the cascodes' bulks on their own sources, each cascode's well put its junction on the pair's drain,
+       and the preamplifier's recovery went from 3.5 ns to 21.2 ns at tt (Design failures, Recovery lost to the
+       cascodes' well junctions). The cascodes now sit in the vdd well, so only the input pair's well floats.
+       The pair's junction on tail moved the settling of top at ss with low passives from 7.6 ns to 8.6 ns,
+       which the wider tail-gate capacitor below brings back to 7.8 ns. The latch's junction moved its margin
+       at tt from 2.67 ns to 2.58 ns.
+     - preamp_ac, dac_settle and latch_delay with the wrappers, schematic (Design failures)
+   * - Tail-gate capacitor
+     - The depletion-mode PMOS stays, referenced to vdd, so its value follows its bias as before and no vdd step
+       reaches the tail's Vsg. Its width went from 25 µm to 28 µm for the pair's well junction, inside the 24 µm
+       to 35 µm that the width sweep passed on the schematic. The drawn preamplifier then added 6.5 fF from tail
+       to ibias, the fringe of the tail source's drain contacts that the model leaves out (24 fF before the
+       contacts were cut back), and top took 21.4 ns to settle at tt. The sweep's range no longer held with that
+       coupling, so the width went to 80 µm (Design failures, Settling of top slowed by the tail's drain
+       contacts). The drawn cell holds the same LVS-matched device, so the drawing cannot move its value, and
+       dac_settle and preamp_ac run on the extracted comparator at the locked corners and the four crossings.
+     - array_settling and preamp_recovery at every locked corner; crossings on the extracted comparator below
