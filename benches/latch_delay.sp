@@ -2,6 +2,10 @@ latch delay from clk for a 0.1 LSB input of either sign
 .include $ROOT/cells/preamp_wells.spice
 .include $ROOT/cells/latch_wells.spice
 
+* clock fixture, from its schematics where no configuration lists it
+.include $ROOT/cells/clockgen.spice
+.include $ROOT/cells/reset_pulse.spice
+
 vsupply vdd 0 {vdd}
 vsense vdd vddl 0
 vcmsrc vcmsrc 0 0.55

@@ -13,8 +13,8 @@ xinp da inp tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=
 xinn db inn tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt: vsg about 1 V from the preamp level. wide for gm/id and offset
 
 * integration capacitors
-xcapa da vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 102 fF: sets the latch noise
-xcapb db vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 102 fF: sets the latch noise
+xcapa da vss sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3 $ 83 fF, and about 19 fF of drawn wiring on da: 102 fF in all sets the latch noise
+xcapb db vss sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3 $ 83 fF, and about 19 fF of drawn wiring on db: 102 fF in all sets the latch noise
 
 * regeneration
 xpa lp ln da vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small for low switched charge

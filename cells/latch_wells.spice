@@ -4,5 +4,5 @@
 xcore vdd vss inp inn clkl cmp cmpn tail latch
 
 * area in um2 and perimeter in um of the well as drawn by layout/latch.py
-dtail vss tail sky130_fd_pr__model__parasitic__diode_ps2nw area=78.54 pj=35.7 $ input pair
+dtail vss tail sky130_fd_pr__model__parasitic__diode_ps2nw area=119.42 pj=45.26 $ input pair
 .ends

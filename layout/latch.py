@@ -20,7 +20,7 @@ GRID = 0.005
 # rows, south to north
 VSS_RAIL = (0.0, 0.8)
 NMOS_TOP = 3.0
-PMOS_BOTTOM = 10.25
+PMOS_BOTTOM = 7.9
 VDD_STRIP = (PMOS_BOTTOM + 3.4, PMOS_BOTTOM + 3.81)
 PRING = (-10.0, 0.2, 10.0, VDD_STRIP[1] + 0.8)
 GAP_CLKN = (PRING[3] + 0.49, PRING[3] + 0.79)
@@ -46,8 +46,7 @@ TOP = VDD_RAIL[1]
 # halves. vss shields run either side of lp, of ln and of the drains, so that clkn couples to each
 # pair alike and lp and ln barely to each other.
 CLKL_Y = NMOS_TOP + 0.65
-TRACK = {"shield_south": 4.2, "ln": 4.8, "shield_middle": 5.4, "lp": 6.0, "shield_north": 6.6, "clkn": 7.1,
-         "shield_drains": 7.6, "da": 8.1, "db": 8.6, "shield_top": 9.1,
+TRACK = {"shield_south": 4.1, "db": 4.55, "ln": 5.0, "clkn": 5.45, "lp": 5.9, "da": 6.35, "shield_north": 6.8,
          "buffers": PMOS_BOTTOM + 1.7, "cmp": PMOS_BOTTOM + 2.35, "cmpn": PMOS_BOTTOM + 3.0}
 NAND_GATE_Y = PMOS_BOTTOM - 0.71
 JUMPER_Y = (1.3, 1.6)
@@ -57,7 +56,7 @@ JUMPER_Y = (1.3, 1.6)
 COLUMNS = {"c0": 0.7, "c1": 1.9, "c2": 3.1, "c4": 4.3, "c5": 5.5, "c6": 7.1, "c3": 8.7}
 PAD_OFFSET = 0.3
 VIA2_X = 0.5
-CAP_X = 12.5
+CAP_X = 12.15
 CAP_Y = ROWS["north"] - 0.5
 DROPS = {"north": 5.9, "south": 6.6}
 VDD_X = 7.3
@@ -240,7 +239,7 @@ def place(folder):
                   f"identify {name}"]
 
     # the capacitors face the pair with their top plates; xcapa is the mirror image of xcapb
-    lines += gencell("capacitor", MIM, {"w": 7, "l": 7})
+    lines += gencell("capacitor", MIM, {"w": 6.3, "l": 6.3})
     for name, x, orientation in (("xcapa", -CAP_X, "h "), ("xcapb", CAP_X, "")):
         lines += [f"getcell $def_capacitor {orientation}child 0 0 parent {round(x / GRID)} {round(CAP_Y / GRID)}",
                   f"identify {name}"]
@@ -270,10 +269,10 @@ def lower_rows(d):
         d.paint("m1", x_device, PMOS_BOTTOM, x_run, PMOS_BOTTOM + 0.3)
         strip(x_device, PMOS_BOTTOM, y_top or PMOS_BOTTOM + pmos_width)
 
-    def gate(side, key, y, top, pad_side=1):
+    def gate(side, key, y, top, offset=PAD_OFFSET):
         """li from the nmos gate contact up to top, and a stack to m2 at y beside the column."""
         x = side * COLUMNS[key]
-        pad = x + pad_side * side * PAD_OFFSET
+        pad = x + side * offset
         d.paint("li", x - 0.085, NMOS_TOP + 0.19, x + 0.085, top)
         d.paint("li", min(pad, x) - 0.13, y - 0.13, max(pad, x) + 0.13, y + 0.13)
         d.mcon(pad, y)
@@ -311,8 +310,7 @@ def lower_rows(d):
     reach = COLUMNS["c3"] + PAD_OFFSET + 0.16
     d.paint("m2", -reach, t["clkn"] - 0.1, reach, t["clkn"] + 0.1)
 
-    # vss shields beside lp and ln, tied to the p-tap ring
-    for track in ("shield_top", "shield_drains", "shield_north", "shield_middle", "shield_south"):
+    for track in ("shield_south", "shield_north"):
         d.paint("m2", PRING[0] + 0.2, t[track] - 0.1, PRING[2] - 0.2, t[track] + 0.1)
         for side in (-1, 1):
             d.via1(side * (PRING[2] - 0.205), t[track])
@@ -337,13 +335,13 @@ def lower_rows(d):
         strip(inner(s, "c1"), VSS_RAIL[1] - 0.1, NMOS_TOP - 1)
         strip(inner(s, "c1"), min(t["da"], t["db"]) - 0.16, PMOS_BOTTOM + 0.1)
         d.via1(inner(s, "c1"), t[drain])
-        far(s, latch_far, gate(s, "c1", t[latch_far], pmos_pad, pad_side=-1), t[latch_far])
+        far(s, latch_far, gate(s, "c1", t[latch_far], pmos_pad, offset=-0.7), t[latch_far])
 
         # c2: the reset of lp or ln, its drain joined to c1's under the nmos row
         strip(inner(s, "c2"), JUMPER_Y[0], NMOS_TOP - 0.5)
         d.paint("m1", x_out, JUMPER_Y[0], inner(s, "c2"), JUMPER_Y[1])
         strip(outer(s, "c2"), VSS_RAIL[1] - 0.1, NMOS_TOP - 0.5)
-        gate(s, "c2", t["clkn"], t["clkn"] + 0.13, pad_side=0)
+        gate(s, "c2", t["clkn"], t["clkn"] + 0.13, offset=0)
 
         # c3: the reset of da or db
         strip(inner(s, "c3"), NMOS_TOP - 0.5, max(t["da"], t["db"]) + 0.16)
@@ -431,7 +429,7 @@ def pair(d):
         d.via3(drop, TRACK[net])
         d.paint("m3", drop - 0.2, TRACK[net] - 0.3, drop + 0.2, TRACK[net] + 0.3)
         if row == "north":
-            d.paint("m4", drop, y - 0.25, side * (CAP_X - 3.8), y + 0.25)
+            d.paint("m4", drop, y - 0.25, side * (CAP_X - 3.45), y + 0.25)
 
     # gates: the two halves of each input on the west and east of the channel. Each input comes down
     # beside the quad on m3, reaches its south half on m3 and its north half on an m4 bar across the
