@@ -1,9 +1,10 @@
-"""Draw the latch into build/layout/latch.gds with Magic's device generator.
+"""Draw the latch into build/layout/latch.gds.
 
     python3 layout/latch.py [--out build/layout/latch.gds]
 
-The placement follows the comparator floorplan in the design review. The input pair is common-centroid
-(dummy, A, B, dummy, B, A, dummy), not mirror-imaged, so da and db differ in where they leave the row.
+The kit's devices come from Magic's generator without guard rings, and the wells, taps and wires are
+painted around them on fixed coordinates, following the comparator floorplan in the design review. The
+input pair is a quad of two rows rather than the floorplan's single row, so that da and db leave it alike.
 """
 
 import argparse
@@ -39,12 +40,11 @@ XTAIL_BOTTOM = TAIL_WELL[3] + 1.78
 VDD_RAIL = (XTAIL_BOTTOM + 2.95, XTAIL_BOTTOM + 3.75)
 TOP = VDD_RAIL[1]
 
-# horizontal tracks. The latch core's tracks run between the nmos and pmos rows and the output
-# latch's above the pmos row, so that the core's vertical runs stay short. Each pair that crosses
-# the axis (lp and ln, da and db, cmp and cmpn) takes two tracks, m2 in its own half and m3 from there
-# across the axis, or m2 throughout where nothing crosses it; resetn and setn stay in their own
-# halves. vss shields run either side of lp, of ln and of the drains, so that clkn couples to each
-# pair alike and lp and ln barely to each other.
+# horizontal tracks. The core's tracks run between the nmos and pmos rows, mirrored about clkn and
+# fenced by vss shields, so that da and db, and lp and ln, see the same neighbours. A few aF more from
+# clkn or clkl onto one of lp and ln decides a 0.1 LSB input the wrong way at ff_hot. Each pair that
+# crosses the axis takes m2 in its own half and m3 across it; the output latch's tracks sit above the
+# pmos row.
 CLKL_Y = NMOS_TOP + 0.65
 TRACK = {"shield_south": 4.1, "db": 4.55, "ln": 5.0, "clkn": 5.45, "lp": 5.9, "da": 6.35, "shield_north": 6.8,
          "buffers": PMOS_BOTTOM + 1.7, "cmp": PMOS_BOTTOM + 2.35, "cmpn": PMOS_BOTTOM + 3.0}
@@ -310,6 +310,7 @@ def lower_rows(d):
     reach = COLUMNS["c3"] + PAD_OFFSET + 0.16
     d.paint("m2", -reach, t["clkn"] - 0.1, reach, t["clkn"] + 0.1)
 
+    # vss shields outside the core's tracks
     for track in ("shield_south", "shield_north"):
         d.paint("m2", PRING[0] + 0.2, t[track] - 0.1, PRING[2] - 0.2, t[track] + 0.1)
         for side in (-1, 1):

@@ -210,6 +210,23 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Cause: the kit wants 1.2 µm between a MIM's met3 bottom plate and other met3, and the islands were 0.3 µm away.
 - Fix: the islands sit 1.2 µm north of the plates.
 
+## latch layout
+
+### Latch rows not measured beside a fixture with no layout
+- Symptom: `signoff run signoff/latch.toml` passed DRC and LVS but measured neither margin row, with "clockgen, reset_pulse, preamp has no layout yet; not measured".
+- Cause: a configuration of kind analog takes a listed cell with an empty layout for one not drawn yet, and measures no row whose bench holds it.
+- Fix: signoff/latch.toml lists the preamplifier with its drawing, and latch_delay includes the schematics of clockgen and reset_pulse itself. Where signoff/sar_adc.toml lists those two cells, signoff drops the deck's copies.
+
+### A 0.1 LSB input decided the same way at ff_hot
+- Symptom: with the quad drawn and the core's tracks in one stack (ln, lp and clkn with vss shields between them, da and db above), cmp never fell in latch_delay at ff_hot, so every decision went the same way. At ss_cold the margin was 0.57 ns, with delay_fall_ns 5.84 against delay_rise_ns 5.35 (`signoff sim signoff/sar_adc.toml latch_delay --corner ff_hot` and `--corner ss_cold`, drawn array, preamplifier and latch). The schematic gave 2.97 ns at ff_hot.
+- Cause: Magic put 0.544 fF from clkn onto lp against 0.531 fF onto ln, and 0.230 fF from clkl onto lp against 0.236 fF onto ln. As clkn falls and clkl rises, lp started its regeneration 1.4 mV below ln, while the preamplifier passes on about 0.3 mV for 0.1 LSB. A scratch copy of the ff_hot run with those four capacitors made equal decided both inputs right.
+- Fix: the core's tracks are mirrored about clkn (db, ln, clkn, lp and da from south to north) between two vss shields. clkn then puts 0.867 fF onto lp and 0.872 fF onto ln, clkl 0.179 fF and 0.185 fF, and da and db carry 18.43 fF and 18.40 fF of wiring. Without the shields db, beside the nmos row, had 0.42 fF more to vss than da, and the fall came 0.14 ns after the rise at ss_cold (scratch copy of the same run).
+
+### Decision margin lost to the drawn wiring
+- Symptom: with the mirrored tracks the margin was 0.79 ns at ss_cold (delay_fall_ns 5.59, delay_rise_ns 5.62, scratch copy of `signoff sim signoff/sar_adc.toml latch_delay --corner ss_cold` with the new extraction), against 2.28 ns on the schematic (4.20 ns and 4.12 ns, the same command with `--schematic`).
+- Cause: Magic extracts about 19 fF of wiring on each of da and db, 5.4 fF on each of lp and ln, 16 fF on clkn and 7 fF on each output. In scratch copies of the ss_cold run, the latch with no wiring capacitance gave 4.26 ns of delay. On the drawing without shields, halving the wiring of da and db raised the margin by 0.43 ns, that of lp and ln by 0.25 ns, and that of clkn by nothing.
+- Fix: the pmos row sits 2.35 µm nearer the nmos row, with fewer tracks between them, and the integration capacitors went from 7 µm to 6.3 µm (83 fF). With the drawn wiring da and db then hold the 102 fF that the latch noise was sized with. The margin is 1.89 ns at tt, 1.31 ns at ss_cold, 2.91 ns at ss_hot, 2.39 ns at ff_hot and 1.49 ns at ff, 1.89 V and 0 °C (`signoff run signoff/latch.toml`, drawn preamplifier and latch).
+
 ## Attempts at missed limits
 
 ### Top-plate parasitic (cdac:spec:top_plate_parasitic, 5 % of a unit)
