@@ -6,6 +6,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 TYPICAL := tracking noise cdac_weight convert
 CORNERS := ss_cold,ss_hot,ff_hot
 RESULTS := build/signoff
+BLOCKS := cdac preamp
 
 .PHONY: all deps views tables cosim gates flow layout bridge typical power offset corners long model agreement test unit signoff pending plot clean
 
@@ -120,7 +121,8 @@ pending:
 
 # signoff's verdict is the exit status, and the pending list is printed whatever it is
 test: views unit
-	status=0; signoff run signoff/cdac.toml || status=1; signoff run $(CONFIG) || status=1; $(MAKE) -s pending; exit $$status
+	status=0; for block in $(BLOCKS); do signoff run signoff/$$block.toml || status=1; done; \
+		signoff run $(CONFIG) || status=1; $(MAKE) -s pending; exit $$status
 
 clean:
 	rm -rf build
