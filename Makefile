@@ -6,7 +6,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 TYPICAL := tracking noise cdac_weight convert
 CORNERS := ss_cold,ss_hot,ff_hot
 RESULTS := build/signoff
-BLOCKS := cdac preamp
+BLOCKS := cdac preamp latch
 
 .PHONY: all deps views tables cosim gates flow layout bridge typical power offset corners long model agreement test unit signoff pending plot clean
 
