@@ -1311,6 +1311,44 @@ The reviewer also checked, and found no fault in, the wrapper's well estimate (a
 270 µm² gives about 50 fF at 1.2 V), the MIM terminal order, the generator's lengths, the common centroid of the quad
 and the mirror, the absence of any path from the outputs, clkl or clkn onto inp, and 4 fF to 6 fF of wire on inp.
 
+Comparator as drawn
+-------------------
+
+Both cells follow the floorplan above except where the table says otherwise. Each departure was made in the
+drawing script and is covered by the block's own sign-off, `signoff run signoff/preamp.toml` and `signoff run
+signoff/latch.toml` (DRC clean in KLayout and Magic, LVS match, rows met).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 54 30
+
+   * - Row
+     - As drawn
+     - Reason
+   * - P1
+     - xhold is 80 µm wide, drawn as two rows of two 20 µm fingers with an n-tap strip between them.
+     - The tail's drain contacts add 6.5 fF from tail to ibias (Design failures, Settling of top slowed by the
+       tail's drain contacts); LU.3 refused one row of 40 µm fingers.
+   * - P2
+     - The tail's drains are contacted over a fifth of their width and collected on a narrow bus across the
+       middle of the row.
+     - The same coupling was 24 fF with full contacts.
+   * - L2
+     - The latch's input pair is a quad of two rows, north "dummy, A, B, dummy" and south "dummy, B, A, dummy",
+       with every gate contacted in the channel between the rows. xcapa and xcapb are 6.3 µm MIM units (83 fF),
+       west and east of the quad.
+     - In one ABBA row da and db leave the pair differently. The MIM units went from 7 µm to 6.3 µm because
+       Magic extracts about 18.4 fF of wiring on each of da and db, so da and db keep the 102 fF that the
+       latch noise was sized with (Design failures, Decision margin lost to the drawn wiring).
+   * - Latch tracks
+     - The core's horizontal tracks are mirrored about clkn (db, ln, clkn, lp and da from south to north)
+       between two vss shields, and the pmos row sits 2.35 µm nearer the nmos row.
+     - Tracks in one stack put 0.013 fF more of clkn onto lp than onto ln, and a 0.1 LSB input was decided the same
+       way at ff_hot (Design failures, A 0.1 LSB input decided the same way at ff_hot).
+   * - Area
+     - preamp 45.2 µm by 117.4 µm (5307 µm²), latch 32.5 µm by 33.4 µm (1084 µm²).
+     - The preamplifier is taller than planned by its two rows of xhold and the quad's tap rings.
+
 Repairs from the review of the comparator repair
 ------------------------------------------------
 
