@@ -104,7 +104,7 @@ plot: views
 	signoff sim $(CONFIG) convert --corner tt
 	$(PYTHON) doc/plot_conversion.py
 	$(PYTHON) doc/plot_layout.py
-	$(PYTHON) doc/plot_comparator.py build/layout/latch.gds doc/latch_layout.png
+	$(PYTHON) doc/plot_comparator.py doc/comparator_layout.png build/layout/preamp.gds build/layout/latch.gds
 	signoff sim $(CONFIG) noise --corner tt --samples 0 --out $(RESULTS)/plot-noise
 	$(PYTHON) doc/plot_noise.py $(RESULTS)/plot-noise/spec/noise/tt/run.log
 	$(PYTHON) doc/plot_linearity.py $(RAMP) $(SINE)

@@ -1,6 +1,6 @@
-"""Plot a comparator cell's GDS, one colour a layer.
+"""Plot the comparator's cells from their GDS, side by side, one colour a layer.
 
-    python3 doc/plot_comparator.py build/layout/latch.gds doc/latch_layout.png
+    python3 doc/plot_comparator.py doc/comparator_layout.png build/layout/preamp.gds build/layout/latch.gds
 """
 
 import argparse
@@ -28,20 +28,11 @@ LAYERS = [
 LABEL_TYPES = {(68, 5), (69, 5), (70, 5), (71, 5)}
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
-    parser.add_argument("png")
-    args = parser.parse_args()
-
-    library = gdstk.read_gds(args.gds)
+def draw(axes, path):
+    library = gdstk.read_gds(path)
     top = library.top_level()[0]
     flat = top.copy(top.name + "_flat").flatten()
     polygons = flat.get_polygons()
-
-    (x0, y0), (x1, y1) = flat.bounding_box()
-    width = 9.0
-    figure, axes = plt.subplots(figsize=(width, width * (y1 - y0) / (x1 - x0) + 1.2), dpi=120)
     for (layer, datatype), name, colour, alpha in LAYERS:
         shapes = [p.points for p in polygons if (p.layer, p.datatype) == (layer, datatype)]
         if shapes:
@@ -52,16 +43,39 @@ def main():
     for text in flat.labels:
         if (text.layer, text.texttype) in LABEL_TYPES and text.text not in shown:
             shown.add(text.text)
-            axes.annotate(text.text, text.origin, ha="center", va="center", fontsize=8, weight="bold")
+            axes.annotate(text.text, text.origin, ha="center", va="center", fontsize=7, weight="bold")
 
+    (x0, y0), (x1, y1) = flat.bounding_box()
     axes.set_xlim(x0 - 0.5, x1 + 0.5)
     axes.set_ylim(y0 - 0.5, y1 + 0.5)
     axes.set_aspect("equal")
     axes.set_xlabel("x (µm)")
-    axes.set_ylabel("y (µm)")
-    axes.set_title(f"{top.name} as drawn ({Path(args.gds).name})", fontsize=9)
-    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.08), ncol=5, fontsize=7, frameon=False)
-    figure.tight_layout()
+    axes.set_title(f"{top.name}, {x1 - x0:.1f} µm by {y1 - y0:.1f} µm", fontsize=9)
+    return x1 - x0, y1 - y0
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("png")
+    parser.add_argument("gds", nargs="+")
+    args = parser.parse_args()
+
+    # one panel a cell, all on one scale
+    sizes = []
+    for path in args.gds:
+        bounds = gdstk.read_gds(path).top_level()[0].bounding_box()
+        sizes.append((bounds[1][0] - bounds[0][0] + 1, bounds[1][1] - bounds[0][1] + 1))
+    height = max(size[1] for size in sizes)
+    figure, panels = plt.subplots(1, len(args.gds), figsize=(9, 9 * height / sum(size[0] for size in sizes) * 0.55 + 1),
+                                  dpi=110, gridspec_kw={"width_ratios": [size[0] for size in sizes]}, squeeze=False)
+    for axes, path in zip(panels[0], args.gds):
+        draw(axes, path)
+        bottom = axes.get_ylim()[0]
+        axes.set_ylim(bottom, bottom + height)
+    panels[0][0].set_ylabel("y (µm)")
+    handles, labels = panels[0][0].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="lower center", ncol=5, fontsize=7, frameon=False)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
     figure.savefig(args.png)
 
 
