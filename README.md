@@ -9,9 +9,13 @@ and explicit load capacitors sets the noise; its outputs are shorted after each 
 each decision. The SAR logic is SystemVerilog, run inside ngspice through
 d_cosim and Verilator, and synthesised to sky130_fd_sc_hd for the power bench.
 
-Every block is a transistor-level schematic except the MIM array, which is drawn by layout/cdac.py, checked on its
-own by signoff/cdac.toml (DRC in KLayout and Magic, LVS) and simulated in every converter bench as Magic extracted
-it. The wires outside the array remain estimates (cells/array_wires.spice). A real-number model of the analog
+The MIM array and the comparator (preamp and latch) are drawn by short scripts (layout/cdac.py, layout/preamp.py and
+layout/latch.py), each checked on its own by its configuration (signoff/cdac.toml, signoff/preamp.toml and
+signoff/latch.toml: DRC in KLayout and Magic, LVS, and a row of the block alone), and simulated in every converter
+bench as Magic extracted them. The sampling network, clockgen and reset_pulse are transistor-level schematics, and
+the wires between the blocks remain estimates (cells/array_wires.spice). The floating wells' junctions to the
+substrate, which neither the schematics nor the extraction hold, are added by the wrappers cells/preamp_wells.spice
+and cells/latch_wells.spice from the drawn wells. A real-number model of the analog
 blocks around the same RTL (model/) gives the DNL, INL and SNDR rows from block runs of the transistors, and the
 logic is placed and routed in the kit's stock OpenROAD flow (flow/). signoff/pending lists what is open. The
 datasheet is [doc/datasheet.md](doc/datasheet.md).
@@ -111,12 +115,12 @@ asynchronously.
 
 ```
 make          # builds every view, then prints the typical figures bench by bench (about 8 min)
-make test     # the test command: views, unit tests, signoff run of cdac.toml and sar_adc.toml, signoff/pending
+make test     # the test command: views, unit tests, signoff run of cdac, preamp, latch and sar_adc, signoff/pending
 ```
 
 `make` builds the gm/ID and delay tables (characterization/), the Verilator library for d_cosim (build/rtl/), the
 logic placed and routed by the stock OpenROAD flow and typed out with its wire capacitance (build/flow,
-build/logic/) and the array's GDS (build/layout/cdac.gds), then runs tracking, noise, cdac_weight and convert at tt
+build/logic/) and the GDS of the array and the comparator (build/layout/cdac.gds, preamp.gds and latch.gds), then runs tracking, noise, cdac_weight and convert at tt
 one after another, echoing each command and printing its figures as it ends (8.0 min with the views built, on an idle
 machine, most of it the two convert runs at 12 MHz and 24 MHz, and about 2 min more for the views on a fresh clone,
 the flow included).
@@ -129,8 +133,8 @@ linearity run (LINEARITY_RUN, by default seed 9 of `make model`).
 
 The project needs ngspice 45 with XSPICE, Verilator, Yosys, Magic, netgen, KLayout, Python 3 with NumPy and gdstk
 (and matplotlib for the plots), the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command of this
-workplace. `make test` runs `signoff run signoff/cdac.toml` and `signoff run signoff/sar_adc.toml`. The last line
-of each is its verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
+workplace. `make test` runs `signoff run` on signoff/cdac.toml, signoff/preamp.toml, signoff/latch.toml and
+signoff/sar_adc.toml. The last line of each is its verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending.
 
 ## Folders
@@ -138,14 +142,14 @@ listed in signoff/pending.
 | Folder | Content |
 |---|---|
 | cells/ | one SPICE subcircuit a file, and the top level sar_adc.spice with its estimated wire loads; cdac.spice is typed out by cdac.py. In sar_adc.spice, sar_adc_core gives each block a supply port of its own, and sar_adc ties them all to vdd |
-| layout/ | the gdstk script that draws cdac, and the bridge sizing loop on its extraction |
+| layout/ | the scripts that draw cdac (gdstk), preamp and latch (Magic's device generator and gdstk), and the bridge sizing loop on the array's extraction |
 | rtl/ | sar_logic.sv, its cosim wrapper and SPICE view, and the gate-level netlist writer |
 | benches/ | ngspice decks |
 | characterization/ | gm/ID and delay sweeps |
 | coolsar/ | measurement code: codes, histogram DNL and INL, SNDR |
 | model/ | the real-number model, its block decks and the script that turns their runs into parameters |
 | flow/ | the stock OpenROAD flow of sar_logic: configuration, constraints, run and timing scripts |
-| signoff/ | the configurations of the converter and of the array alone, the copied limits file and the pending list |
+| signoff/ | the configurations of the converter and of the array, preamplifier and latch alone, the copied limits file and the pending list |
 | tests/ | unit tests with their inputs (tests/cases/), and the planted faults (tests/faults/) that signoff applies to a copy |
 | doc/ | datasheet, design review, failure notes, records of the attempts at an unmet row (doc/attempts/), notes on the model and the logic, plots and their scripts |
 
@@ -159,3 +163,12 @@ The plot is the second conversion of the convert bench at tt, with the blocks as
 The array as drawn by layout/cdac.py (build/layout/cdac.gds), plotted by doc/plot_layout.py. The MSB half is on the
 west, the LSB half on the east, the bridge is the wider unit in the MSB boundary column, and the bit lines run south
 to one met1 bar per net. The floorplan, its review and the top-plate parasitic are in doc/design_review.rst.
+
+![comparator as drawn](doc/comparator_layout.png)
+
+The comparator as drawn by layout/preamp.py and layout/latch.py (build/layout/preamp.gds and latch.gds), plotted on
+one scale by doc/plot_comparator.py. In the preamplifier the tail-gate capacitor's two rows are on the north, then
+the tail and mirror row, the input pair's quad in its own well on tail, the cascodes, the loads and the two load
+capacitors. In the latch the tail sits north of the input pair's quad, with the integration capacitors west and east
+of it, and the core and output latch below. The floorplan, its review and where the drawing departs from it are in
+doc/design_review.rst.
