@@ -226,19 +226,31 @@ in the MSB boundary column. The bit lines leave on met3 to the south, and top an
 vss wire between them. No wire runs under a MIM plate. The array alone is DRC clean in KLayout and Magic and matches
 its schematic in netgen (`signoff run signoff/cdac.toml`).
 
+![comparator as drawn](comparator_layout.png)
+
+The comparator as drawn by layout/preamp.py and layout/latch.py, on one scale. Each input pair is a quad of two rows
+in an n-well of its own on the pair's tail, with a dummy finger at each end of every row, and each cell is a mirror
+image about its vertical axis. The tail-gate capacitor of the preamplifier fills its two northern rows. Each cell
+alone is DRC clean in KLayout and Magic and matches its schematic in netgen (`signoff run signoff/preamp.toml`,
+`signoff run signoff/latch.toml`).
+
 ### Area
 
 | Block | Layout from | Area | Source |
 |---|---|---|---|
 | cdac | layout/cdac.py | 3611 µm² | cdac.area_um2 of `signoff run signoff/cdac.toml` (build/signoff/cdac/report.json) |
+| preamp | layout/preamp.py | 5307 µm² (45.2 µm by 117.4 µm) | preamp.area_um2 of `signoff run signoff/preamp.toml` |
+| latch | layout/latch.py | 1084 µm² (32.5 µm by 33.4 µm) | latch.area_um2 of `signoff run signoff/latch.toml` |
 | sar_logic | the kit's stock OpenROAD flow | 4086 µm² die, 2017 µm² of cells | final report of the flow (build/flow/logs/sky130hd/sar_logic/base/6_report.json) |
 
-bootstrap, dac_switch, top_switch, preamp, latch and clockgen are not drawn, so they have no area yet.
+bootstrap, dac_switch, top_switch, clockgen and reset_pulse are not drawn, so they have no area yet.
 
 ## Verification
 
 The specification's rows are judged by `signoff run signoff/sar_adc.toml` at the four locked corners, with fixed
-mismatch seeds where matching matters. Four planted faults are caught by it: the termination unit left out (fails
-lsb_weight), the bridge sized without C(top, topl) (fails dnl), eoc raised one cycle early (fails logic_bench), and
-one MSB unit on the wrong bit line (fails LVS of the array). The model, its parameters and its benches are described
+mismatch seeds where matching matters, and each drawn block by its own configuration. Six planted faults are caught:
+the termination unit left out (fails lsb_weight), the bridge sized without C(top, topl) (fails dnl) and eoc raised
+one cycle early (fails logic_bench) by the converter's configuration, one MSB unit on the wrong bit line by the
+array's LVS, one finger of the preamplifier's input pair on the other drain by its LVS, and one finger of the
+latch's input pair on db by its LVS. The model, its parameters and its benches are described
 in doc/model.md, the logic and its flow in doc/logic.md, and every design fault met on the way in doc/failures.md.
