@@ -6,6 +6,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 TYPICAL := tracking noise cdac_weight convert
 CORNERS := ss_cold,ss_hot,ff_hot
 RESULTS := build/signoff
+BLOCKS := cdac preamp latch
 
 .PHONY: all deps views tables cosim gates flow layout bridge typical power offset corners long model agreement test unit signoff pending plot clean
 
@@ -17,13 +18,16 @@ deps:
 
 views: deps tables cosim gates flow layout
 
-layout: build/layout/cdac.gds build/layout/preamp.gds
+layout: build/layout/cdac.gds build/layout/preamp.gds build/layout/latch.gds
 
 build/layout/cdac.gds: layout/cdac.py cells/cdac.py
 	$(PYTHON) layout/cdac.py --out $@
 
 build/layout/preamp.gds: layout/preamp.py
 	$(PYTHON) layout/preamp.py --out $@
+
+build/layout/latch.gds: layout/latch.py
+	$(PYTHON) layout/latch.py --out $@
 
 tables: build/characterization/gmid.csv build/characterization/delay.csv
 
@@ -100,6 +104,7 @@ plot: views
 	signoff sim $(CONFIG) convert --corner tt
 	$(PYTHON) doc/plot_conversion.py
 	$(PYTHON) doc/plot_layout.py
+	$(PYTHON) doc/plot_comparator.py doc/comparator_layout.png build/layout/preamp.gds build/layout/latch.gds
 	signoff sim $(CONFIG) noise --corner tt --samples 0 --out $(RESULTS)/plot-noise
 	$(PYTHON) doc/plot_noise.py $(RESULTS)/plot-noise/spec/noise/tt/run.log
 	$(PYTHON) doc/plot_linearity.py $(RAMP) $(SINE)
@@ -120,7 +125,8 @@ pending:
 
 # signoff's verdict is the exit status, and the pending list is printed whatever it is
 test: views unit
-	status=0; signoff run signoff/cdac.toml || status=1; signoff run $(CONFIG) || status=1; $(MAKE) -s pending; exit $$status
+	status=0; for block in $(BLOCKS); do signoff run signoff/$$block.toml || status=1; done; \
+		signoff run $(CONFIG) || status=1; $(MAKE) -s pending; exit $$status
 
 clean:
 	rm -rf build
