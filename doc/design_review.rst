@@ -1388,3 +1388,163 @@ Repairs from the review of the comparator repair
        contacts). The drawn cell holds the same LVS-matched device, so the drawing cannot move its value, and
        dac_settle and preamp_ac run on the extracted comparator at the locked corners and the four crossings.
      - array_settling and preamp_recovery at every locked corner; crossings on the extracted comparator below
+
+Run time of the benches
+-----------------------
+
+The whole `signoff run signoff/sar_adc.toml` took 236 CPU-min to 275 CPU-min on fresh clones (DR7 under
+Recorded runs), against about 130 CPU-min in the plan. Most of it went to the converter on transistors in
+convert, full_steps and agreement, and to the 120 samples of the offset bench. These benches now take fewer time
+steps for the same decisions. No row lost a sample, a corner or a limit.
+
+convert and full_steps set chgtol to 1e-14 and use KLU, and both include a source that puts a breakpoint every
+0.25 ns for 6 ns after each rising clk edge. After each breakpoint ngspice cuts the next step to a tenth of the
+spacing, so the latch regenerates under steps of 0.13 ns or less (0.128 ns in a probe deck with the same source).
+With the looser chgtol the latch decided right at a 0.1 ns maximum step and wrong at 0.5 ns (Design failures,
+Decisions that depended on the time step). Its decision is settled within 4.1 ns of clk at every corner and
+crossing (latch_delay), well inside the 6 ns. The rest of each cycle keeps the 2 ns maximum step. agreement runs
+the convert deck itself, so it takes the same steps.
+
+The offset bench keeps trtol at 1 and its 0.2 ns maximum step, and takes fewer decisions. A bisection of ten
+decisions, which moves the input by 8 mV halved each time, ends within 16 µV of the trip point. A coarse ramp then
+starts 0.8 mV to 1.2 mV below that level, and its decisions fall on the levels of the former coarse ramp, so the
+coarse trip point and the grid of the fine ramp are those of the former bench. The fine ramp runs 12 decisions up
+from seven or eight below the bisection's level and 12 back, which leaves room for a hysteresis of 0.1 LSB. A
+sample takes 42 clock periods in place of 134. If either trip point falls outside the fine ramp, the bench prints
+no figure and the row fails.
+
+Before and after
+~~~~~~~~~~~~~~~~
+
+Each pair ran the deck of main and the deck of this change on the same build, with
+`signoff sim signoff/sar_adc.toml BENCH --corner C` and a scratch configuration that differs only in the deck.
+The array and the preamplifier were extracted, the latch and the other blocks simulated from their schematics.
+Another whole sign-off run shared the 8 cores (load 12 to 15), so the CPU times are those of a loaded machine.
+CPU is the ngspice process's user and system time, one run for convert and full_steps and one sample for offset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 11 11 22 22
+
+   * - Bench
+     - Configuration
+     - CPU before (s)
+     - CPU after (s)
+     - Figures before
+     - Figures after
+   * - convert
+     - tt, 12 MHz
+     - 582
+     - 237
+     - all eight codes exact
+     - the same
+   * - convert
+     - tt, 24 MHz
+     - 728
+     - 269
+     - 0 for 1, others exact
+     - the same
+   * - convert
+     - ss_cold, 12 MHz
+     - 780
+     - 210
+     - 0 for 1, others exact
+     - the same
+   * - convert
+     - ss_cold, 24 MHz
+     - 676
+     - 244
+     - 0 for 1, others exact
+     - the same
+   * - convert
+     - ss_hot, 12 MHz
+     - 607
+     - 225
+     - all eight codes exact
+     - the same
+   * - convert
+     - ss_hot, 24 MHz
+     - 702
+     - 306
+     - 0 for 1, others exact
+     - the same
+   * - convert
+     - ff_hot, 12 MHz
+     - 655
+     - 343
+     - all eight codes exact
+     - the same
+   * - convert
+     - ff_hot, 24 MHz
+     - 738
+     - 282
+     - all eight codes exact
+     - the same
+   * - full_steps
+     - ss_cold, 24 MHz
+     - 477
+     - 171
+     - 0 for 1, then 1022, 1, 1022, 1
+     - the same
+   * - offset
+     - seeds 1 to 3 at each locked corner
+     - 70 to 87
+     - 27 to 28
+     - table below
+     - table below
+
+The offset bench's figures for seeds 1 to 3 at each locked corner, offset_mv and hysteresis_lsb:
+
+=======  ====  ================  ================
+corner   seed  before            after
+=======  ====  ================  ================
+tt       1     −1.9979, 0.0162   −1.9832, 0.0377
+tt       2     −3.4329, 0.0373   −3.4329, 0.0374
+tt       3     4.6872, 0.0162    4.6872, 0.0162
+ss_cold  1     −1.7355, 0.0171   −1.7355, 0.0171
+ss_cold  2     −3.3656, 0.0383   −3.3656, 0.0383
+ss_cold  3     5.1405, 0.0384    5.1404, 0.0383
+ss_hot   1     −1.9487, 0.0378   −1.9487, 0.0378
+ss_hot   2     −3.4287, 0.0166   −3.4287, 0.0166
+ss_hot   3     4.6923, 0.0378    4.6923, 0.0378
+ff_hot   1     −2.3570, 0.0370   −2.3570, 0.0370
+ff_hot   2     −3.5870, 0.0156   −3.5870, 0.0156
+ff_hot   3     3.8840, 0.0370    3.8840, 0.0156
+=======  ====  ================  ================
+
+Ten samples agree within 0.1 µV, the part of a trip point that comes from the latch's delay on the ramp. In two
+a trip point moved by one step of the 15 µV grid, the up trip point of tt seed 1 and the down trip point of
+ff_hot seed 3. There the decision at one level of the grid came out the other way, because that level lies within
+a fraction of a microvolt of the trip point and the time steps fall differently in a shorter ramp. Main's deck at a
+0.1 ns maximum step agrees with the new figure at ff_hot seed 3 and with the old one at tt seed 1. Every variant
+of the shorter ramp that was tried moved one or both of these two. The hysteresis stays less than 0.04 LSB
+against 0.1 LSB.
+
+Attempts not kept
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Attempt
+     - Result
+     - Why not kept
+   * - convert with KLU alone, chgtol 1e-16
+     - tt, 24 MHz: 571 s against 728 s, codes the same
+     - the breakpoints and the looser chgtol save more than twice as much
+   * - convert with a breakpoint every 0.5 ns
+     - tt: 304 s at 12 MHz and 225 s at 24 MHz against 237 s and 269 s, codes the same
+     - no saving over 0.25 ns on a loaded machine, and longer steps where the latch decides
+   * - offset with a 0.5 ns maximum step
+     - 25.6 s a sample against 29.7 s with the same ramps, and ff_hot seed 3 moved by one step of the grid as
+       well
+     - the step is set by trtol, not by the maximum
+   * - offset with a bisection of eight decisions and a fine ramp of 15 decisions each way
+     - 29.7 s a sample, tt seed 1 moved by one step of the grid
+     - longer than the ten-decision bisection, with the same margin
+   * - power with breakpoints after both clk edges and chgtol 1e-14
+     - tt: 886 s against 1068 s, codes the same, total_uw 137.124 against 137.084, the switches' parts up to 1.2 %
+       apart
+     - a saving of 17 % for figures that moved, on gate-level flops that lost their state at that chgtol before
+       (Design failures, Gate-level flops lose their state in the power bench)
