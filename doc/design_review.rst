@@ -1394,8 +1394,8 @@ Run time of the benches
 
 The whole `signoff run signoff/sar_adc.toml` took 236 CPU-min to 275 CPU-min on fresh clones (DR7 under
 Recorded runs), against about 130 CPU-min in the plan. Most of it went to the converter on transistors in
-convert, full_steps and agreement, and to the 120 samples of the offset bench. These benches now take fewer time
-steps for the same decisions. No row lost a sample, a corner or a limit.
+convert, full_steps and agreement, and to the 120 samples of the offset bench. These benches now reach the same
+decisions with fewer time steps. No row lost a sample, a corner or a limit.
 
 convert and full_steps set chgtol to 1e-14 and use KLU, and both include a source that puts a breakpoint every
 0.25 ns for 6 ns after each rising clk edge. After each breakpoint ngspice cuts the next step to a tenth of the
@@ -1416,11 +1416,14 @@ no figure and the row fails.
 Before and after
 ~~~~~~~~~~~~~~~~
 
-Each pair ran the deck of main and the deck of this change on the same build, with
+Each pair ran the former deck and the new one on the same build, with
 `signoff sim signoff/sar_adc.toml BENCH --corner C` and a scratch configuration that differs only in the deck.
-The array and the preamplifier were extracted, the latch and the other blocks simulated from their schematics.
-Another whole sign-off run shared the 8 cores (load 12 to 15), so the CPU times are those of a loaded machine.
-CPU is the ngspice process's user and system time, one run for convert and full_steps and one sample for offset.
+The array, the preamplifier and the latch were extracted, and the other blocks simulated from their schematics.
+Another whole sign-off run shared the 8 cores (load 9 to 15), so the CPU times are those of a loaded machine,
+except for the pair of agreement at tt, which ran after that run had ended. CPU is the user and system time of the
+ngspice process, for one run of convert and full_steps and for one sample of offset, and of the whole bench with its
+block runs for agreement. agreement was run before the change at tt only. Its transistor codes are those of
+convert at 12 MHz, which are the same before and after at every corner, and its model runs did not change.
 
 .. list-table::
    :header-rows: 1
@@ -1434,94 +1437,140 @@ CPU is the ngspice process's user and system time, one run for convert and full_
      - Figures after
    * - convert
      - tt, 12 MHz
-     - 582
-     - 237
+     - 650
+     - 283
      - all eight codes exact
      - the same
    * - convert
      - tt, 24 MHz
-     - 728
-     - 269
+     - 644
+     - 258
      - 0 for 1, others exact
      - the same
    * - convert
      - ss_cold, 12 MHz
-     - 780
-     - 210
+     - 538
+     - 240
      - 0 for 1, others exact
      - the same
    * - convert
      - ss_cold, 24 MHz
-     - 676
-     - 244
+     - 590
+     - 262
      - 0 for 1, others exact
      - the same
    * - convert
      - ss_hot, 12 MHz
-     - 607
-     - 225
+     - 506
+     - 228
      - all eight codes exact
      - the same
    * - convert
      - ss_hot, 24 MHz
-     - 702
-     - 306
+     - 501
+     - 209
      - 0 for 1, others exact
      - the same
    * - convert
      - ff_hot, 12 MHz
-     - 655
-     - 343
+     - 611
+     - 263
      - all eight codes exact
      - the same
    * - convert
      - ff_hot, 24 MHz
-     - 738
-     - 282
+     - 601
+     - 245
      - all eight codes exact
      - the same
    * - full_steps
      - ss_cold, 24 MHz
-     - 477
-     - 171
+     - 383
+     - 166
      - 0 for 1, then 1022, 1, 1022, 1
      - the same
    * - offset
      - seeds 1 to 3 at each locked corner
-     - 70 to 87
-     - 27 to 28
+     - 81 to 95
+     - 28 to 30
      - table below
-     - table below
+     - the same
+   * - agreement
+     - tt
+     - 471
+     - 249
+     - max_diff_lsb 0
+     - the same
+   * - agreement
+     - ss_cold
+     - not run
+     - 219
+     - not run
+     - max_diff_lsb 1, 0 for 1 on transistors
+   * - agreement
+     - ss_hot
+     - not run
+     - 219
+     - not run
+     - max_diff_lsb 0
+   * - agreement
+     - ff_hot
+     - not run
+     - 284
+     - not run
+     - max_diff_lsb 0
 
-The offset bench's figures for seeds 1 to 3 at each locked corner, offset_mv and hysteresis_lsb:
+The offset bench's figures for seeds 1 to 3 at each locked corner, offset_mv and hysteresis_lsb, are the same to
+the four decimals printed here before and after:
 
-=======  ====  ================  ================
-corner   seed  before            after
-=======  ====  ================  ================
-tt       1     −1.9979, 0.0162   −1.9832, 0.0377
-tt       2     −3.4329, 0.0373   −3.4329, 0.0374
-tt       3     4.6872, 0.0162    4.6872, 0.0162
-ss_cold  1     −1.7355, 0.0171   −1.7355, 0.0171
-ss_cold  2     −3.3656, 0.0383   −3.3656, 0.0383
-ss_cold  3     5.1405, 0.0384    5.1404, 0.0383
-ss_hot   1     −1.9487, 0.0378   −1.9487, 0.0378
-ss_hot   2     −3.4287, 0.0166   −3.4287, 0.0166
-ss_hot   3     4.6923, 0.0378    4.6923, 0.0378
-ff_hot   1     −2.3570, 0.0370   −2.3570, 0.0370
-ff_hot   2     −3.5870, 0.0156   −3.5870, 0.0156
-ff_hot   3     3.8840, 0.0370    3.8840, 0.0156
-=======  ====  ================  ================
+=======  ====  ==========  ==============
+corner   seed  offset_mv   hysteresis_lsb
+=======  ====  ==========  ==============
+tt       1     −1.8147     0.0165
+tt       2     −3.1957     0.0165
+tt       3     6.5703      0.0165
+ss_cold  1     −1.9434     0.0387
+ss_cold  2     −3.0073     0.0176
+ss_cold  3     6.5476      0.0387
+ss_hot   1     −1.8255     0.0384
+ss_hot   2     −3.1605     0.0172
+ss_hot   3     6.6055      0.0171
+ff_hot   1     −1.5239     0.0159
+ff_hot   2     −3.4489     0.0159
+ff_hot   3     6.6261      0.0373
+=======  ====  ==========  ==============
 
-Ten samples agree within 0.1 µV, the part of a trip point that comes from the latch's delay on the ramp. In two
-a trip point moved by one step of the 15 µV grid, the up trip point of tt seed 1 and the down trip point of
-ff_hot seed 3. There the decision at one level of the grid came out the other way, because that level lies within
-a fraction of a microvolt of the trip point and the time steps fall differently in a shorter ramp. Main's deck at a
-0.1 ns maximum step agrees with the new figure at ff_hot seed 3 and with the old one at tt seed 1. Every variant
-of the shorter ramp that was tried moved one or both of these two. The hysteresis stays less than 0.04 LSB
-against 0.1 LSB.
+The same pairs ran on the build before the latch was drawn, with the latch's schematic. convert read the same
+codes before and after at all eight configurations (210 s to 343 s a run against 582 s to 780 s), and full_steps
+too (171 s against 477 s). Ten of the twelve offset samples agreed within 0.1 µV, the part of a trip point that
+comes from the latch's delay on the ramp. In the other two a trip point moved by one step of the 15 µV grid (the up
+trip point of tt seed 1, −1.9832 mV against −1.9979 mV, and the down trip point of ff_hot seed 3, 0.0156 LSB of
+hysteresis against 0.0370 LSB). There one level of the grid lay within a fraction of a microvolt of the trip point,
+and it was decided the other way when the time steps fell differently in the shorter ramp. The former deck at a
+0.1 ns maximum step agreed with the new figure at ff_hot seed 3 and with the old one at tt seed 1.
+
+Whole run
+~~~~~~~~~
+
+Summed over the rows of a whole run, the changed benches take 33 CPU-min in place of 77 for convert's eight runs,
+58 in place of 172 for the offset bench's 120 samples, 2.8 in place of 6.4 for full_steps and 16 in place of
+about 31 for agreement's four corners (by the ratio at tt), on this loaded machine. In a whole run on a shared machine the run times of the
+benches had added up to 166 min for convert, 151 min for offset, 94 min for agreement, 33 min for power, 31 min for
+the 40 linearity samples and 10 min for full_steps. Scaled by the ratios above, these come to about 240 min in
+place of 485 min, 49 %. If those benches were the whole run, it would take 117 CPU-min to 136 CPU-min in place of
+236 to 275. The flow, the faults and the other benches come on top, and power and linearity are unchanged, so the
+whole run will probably still take more than 120 CPU-min. It has not been timed after this change.
+
+The time-outs follow the new runs. The longest convert run took 343 s (ff_hot at 12 MHz, with the latch's
+schematic), full_steps 171 s and agreement 236 s of wall time at ff_hot. A whole run on a shared machine had taken
+up to 1.4 times as long as this machine for the same bench (full_steps 674 s against 477 s), so convert now has
+25 minutes, full_steps 15 and agreement 20, at least three times those runs with that margin. power keeps its 70
+minutes, and an offset sample of about 30 s stays far inside the default 30 minutes.
 
 Attempts not kept
 ~~~~~~~~~~~~~~~~~
+
+These ran on the build before the latch was drawn, with the same scratch configurations.
 
 .. list-table::
    :header-rows: 1
@@ -1536,13 +1585,13 @@ Attempts not kept
    * - convert with a breakpoint every 0.5 ns
      - tt: 304 s at 12 MHz and 225 s at 24 MHz against 237 s and 269 s, codes the same
      - no saving over 0.25 ns on a loaded machine, and longer steps where the latch decides
+   * - offset with a bisection of eight decisions and a fine ramp of 15 decisions each way
+     - 29.7 s a sample, tt seed 1 moved by one step of the grid
+     - longer than the ten-decision bisection, with the same margin
    * - offset with a 0.5 ns maximum step
      - 25.6 s a sample against 29.7 s with the same ramps, and ff_hot seed 3 moved by one step of the grid as
        well
      - the step is set by trtol, not by the maximum
-   * - offset with a bisection of eight decisions and a fine ramp of 15 decisions each way
-     - 29.7 s a sample, tt seed 1 moved by one step of the grid
-     - longer than the ten-decision bisection, with the same margin
    * - power with breakpoints after both clk edges and chgtol 1e-14
      - tt: 886 s against 1068 s, codes the same, total_uw 137.124 against 137.084, the switches' parts up to 1.2 %
        apart
