@@ -165,6 +165,11 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Cause: top has no dc path in conversion, so the operating point left it at 9.7 mV with the preamplifier fully steered. Holding top at vcm through 1 GOhm and keeping it floating for the ac analysis then gave alpha = 1.31 at tt, because the preamplifier's input node, left floating in a small-signal analysis, moves with both outputs in common mode by about ten times the input (scratch copies of the noise deck with and without the preamplifier, 0.985 without it).
 - Fix: top is driven at 0.55 V in both ac measurements, and alpha is the current of the plates onto top over its capacitance. alpha is now 0.900 to 0.926 and top 692 fF to 939 fF over the corners, and total_lsb 0.191 to 0.258, against 0.205 to 0.281 from the wrong point (`signoff sim signoff/sar_adc.toml noise --corner tt,ss_cold,ss_hot,ff_hot`, extracted array).
 
+### First conversion one code low
+- Symptom: the first conversion of convert, code 1 at its centre, reads 0 at 24 MHz at tt, ss_cold and ss_hot and at 12 MHz at ss_cold, and full_steps reads 0 for its first 1 at ss_cold. The other seven conversions are exact, and max_error_lsb is 1 against the 1.5 of the rows (`signoff sim signoff/sar_adc.toml convert --corner C`, drawn array and preamplifier, with the former deck and the present one alike). With the preamplifier's schematic and the 28 µm tail-gate capacitor every code was exact.
+- Cause: open. The preamplifier's bias reaches its final Vsg (0.472 V at tt) only about 0.8 µs after power-up, through the 80 µm tail-gate capacitor, while the first conversion tracks from 0.55 µs (scratch copy of the convert run at tt, 24 MHz, with ibias saved). A scratch copy that pulled ibias to its final level by 0.5 µs still read 0 for code 1, so the slow bias is not the whole cause.
+- Fix: none yet. The rows hold with 1 LSB, and the datasheet gives the figure as measured.
+
 ## cdac layout
 
 ### Via enclosures of the first drawing
@@ -231,6 +236,18 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Symptom: with the mirrored tracks the margin was 0.79 ns at ss_cold (delay_fall_ns 5.59, delay_rise_ns 5.62, scratch copy of `signoff sim signoff/sar_adc.toml latch_delay --corner ss_cold` with the new extraction), against 2.28 ns on the schematic (4.20 ns and 4.12 ns, the same command with `--schematic`).
 - Cause: Magic extracts about 19 fF of wiring on each of da and db, 5.4 fF on each of lp and ln, 16 fF on clkn and 7 fF on each output. In scratch copies of the ss_cold run, the latch with no wiring capacitance gave 4.26 ns of delay. On the drawing without shields, halving the wiring of da and db raised the margin by 0.43 ns, that of lp and ln by 0.25 ns, and that of clkn by nothing.
 - Fix: the pmos row sits 2.35 µm nearer the nmos row, with fewer tracks between them, and the integration capacitors went from 7 µm to 6.3 µm (83 fF). With the drawn wiring da and db then hold the 102 fF that the latch noise was sized with. The margin is 1.89 ns at tt, 1.31 ns at ss_cold, 2.91 ns at ss_hot, 2.39 ns at ff_hot and 1.49 ns at ff, 1.89 V and 0 °C (`signoff run signoff/latch.toml`, drawn preamplifier and latch).
+
+## run time
+
+### Offset trip points on a level of the grid
+- Symptom: with the shorter fine ramp, two of twelve offset samples moved by one 15 µV step of the grid, tt seed 1 (offset_mv −1.9832 against −1.9979, hysteresis_lsb 0.0377 against 0.0162) and ff_hot seed 3 (hysteresis_lsb 0.0156 against 0.0370), on the build with the latch's schematic (offset bench `--corner tt,ss_cold,ss_hot,ff_hot --samples 3`, former and present deck).
+- Cause: one level of the grid lay within a fraction of a microvolt of the trip point, so where the time steps fell decided it. The former deck at a 0.1 ns maximum step sided with the new figure at ff_hot seed 3 and with the old one at tt seed 1.
+- Fix: none. The grid step is the bench's resolution, and with the drawn latch all twelve samples agree.
+
+### Looser chgtol in power
+- Symptom: with breakpoints after both clk edges and chgtol 1e-14, power at tt took 886 CPU-s against 1068, the codes were right, and total_uw read 137.124 against 137.084, while the figures by block moved by up to 1.2 % (scratch copy of power at tt).
+- Cause: the gate-level flops hold their state on charge nodes that chgtol 1e-14 no longer resolves (Gate-level flops lose their state in the power bench).
+- Fix: not adopted. power keeps chgtol 1e-16.
 
 ## Attempts at missed limits
 
