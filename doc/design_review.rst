@@ -1567,6 +1567,117 @@ up to 1.4 times as long as this machine for the same bench (full_steps 674 s aga
 25 minutes, full_steps 15 and agreement 20, at least three times those runs with that margin. power keeps its 70
 minutes, and an offset sample of about 30 s stays far inside the default 30 minutes.
 
+Whole run before and after
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both runs are .ci/run on a fresh clone with ../shared beside it and an empty HOME, on 8 cores, each process's CPU
+time read from /proc once a second while it ran (processes shorter than that are left out). Before is commit
+378ac52, with the array and the preamplifier extracted and the latch from its schematic, on a machine that two
+other jobs shared (load 12 to 15). It took 117.8 min and ended SIGNOFF FAIL: agreement hit its 30 minutes at every
+corner, so its figure is cut short, and ff_hot seed 25 of the offset bench found no trip point inside the former
+coarse ramp of 10 mV each side of vcm. After is commit 2c9bdfd, with the array, the preamplifier and the latch
+extracted and the cheaper benches, alone on the machine but for one scratch ngspice run in its first minutes. It
+took 29.5 min and ended with rc 0: SIGNOFF PASS for sar_adc, preamp and latch, and SIGNOFF OPEN for cdac (Cp_L,
+out of reach).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 20 20
+
+   * - Configuration
+     - Bench, fault or step
+     - CPU-min before
+     - CPU-min after
+   * - sar_adc
+     - offset, 120 samples (30 seeds at four corners)
+     - 166.8
+     - 53.7
+   * - sar_adc
+     - convert, eight runs (four corners at 12 MHz and 24 MHz)
+     - 119.2
+     - 41.1
+   * - sar_adc
+     - agreement, four corners
+     - 50.9 (cut at its 30 min time-out at every corner)
+     - 23.5
+   * - sar_adc
+     - linearity, 40 samples (ten seeds at four corners)
+     - 42.5
+     - 33.7
+   * - sar_adc
+     - power, tt
+     - 18.8
+     - 15.9
+   * - sar_adc
+     - full_steps, ss_cold
+     - 10.3
+     - 3.2
+   * - sar_adc
+     - tracking, four corners
+     - 7.2
+     - 5.7
+   * - sar_adc
+     - dac_settle, four corners
+     - 2.9
+     - 2.4
+   * - sar_adc
+     - bootstrap_stress, two runs
+     - 2.4
+     - 2.0
+   * - sar_adc
+     - latch_delay, five runs
+     - 1.6
+     - 1.5
+   * - sar_adc
+     - logic_flow
+     - 1.6
+     - 1.4
+   * - sar_adc
+     - preamp_ac, four corners
+     - 0.4
+     - 0.3
+   * - sar_adc
+     - clockgen_timing, noise, cdac_weight, unit_match, logic_bench, logic_reset
+     - 0.4
+     - 0.3
+   * - sar_adc
+     - fault bridge_without_coupling (linearity on a copy)
+     - 6.6
+     - 6.8
+   * - sar_adc
+     - faults term_left_out and eoc_one_cycle_early
+     - 0.1
+     - 0.1
+   * - cdac
+     - DRC, LVS, cp_topl and fault msb_unit_on_wrong_line
+     - 0.1
+     - under 0.1
+   * - preamp
+     - DRC, LVS, preamp_gain and fault pair_finger_on_wrong_drain
+     - not run
+     - under 0.1
+   * - latch
+     - DRC, LVS, latch_delay at five corners and fault latch_pair_drain_on_db
+     - not run
+     - 1.6
+   * - views
+     - flow, gm/ID and delay tables, cosim library, layouts, unit tests, installs
+     - 4.3
+     - 2.9
+   * - whole run
+     - sum over every process seen
+     - 436.1
+     - 196.1
+
+The children's CPU time that the kernel reports for the whole after run is 201.7 CPU-min (before 393.0). The
+plan's budget is 130 CPU-min, and the review of the drawing plan (L4) asks for 120 CPU-min once the comparator is
+drawn, or 150 where a bench cannot come down. The after run meets the 30 minutes on 8 cores but not the CPU budget.
+Its 196 CPU-min come to about 100 minutes on 2 cores, inside CI's 120 minutes with little to spare and no room for
+the sampling network. The offset samples (27 s each), convert, linearity and agreement take 152 of the 196
+CPU-min. The attempts on the offset bench, convert and power are in the table below. Linearity's block runs (a
+comparator run of about 25 s and a sampling run of about 20 s a sample) were not attempted. The budget stays open
+in signoff/pending.
+
 Attempts not kept
 ~~~~~~~~~~~~~~~~~
 
