@@ -259,8 +259,13 @@ DR7: wall time of a whole sign-off run
   agreement 469 s, full_steps 351 s and an offset sample 57 s. A second .ci/run on a fresh clone of b906fac gave the
   same figures in 42 min 53 s (275.3 CPU-min, spec check 2312 s), with power 1204 s, convert 882 s, full_steps
   674 s, agreement 494 s and an offset sample 84 s. So that each finishes within a third of its time-out on such a
-  loaded machine, convert has 50 minutes, full_steps 35 and power 70. On 2 cores the same CPU time comes to about two hours, over CI's limit, so a 2-core machine would
-  need the hysteresis and the other-corner linearity rows in a make target of their own; that has not been done.
+  loaded machine, convert had 50 minutes, full_steps 35 and power 70. On 2 cores the same CPU time comes to about
+  two hours, over CI's limit.
+
+  With the comparator drawn and the cheaper benches of Run time of the benches, .ci/run on a fresh clone of commit
+  2c9bdfd with ../shared beside it and an empty HOME ended with rc 0 in 29.5 min on 8 cores (196 CPU-min):
+  SIGNOFF PASS for sar_adc, preamp and latch, SIGNOFF OPEN for cdac. convert now has 25 minutes, full_steps 15,
+  agreement 20 and power 70. The CPU budget stays open (Run time of the benches, Whole run before and after).
 
 Model and logic
   The rows DR9, DR11 and DR13 are judged by the real-number model (doc/model.md), whose parameters come from block
