@@ -1394,6 +1394,116 @@ Repairs from the review of the comparator repair
        dac_settle and preamp_ac run on the extracted comparator at the locked corners and the four crossings.
      - array_settling and preamp_recovery at every locked corner; crossings on the extracted comparator below
 
+Crossings of the drawn comparator
+---------------------------------
+
+The comparator's benches were run again with the array, the preamplifier and the latch extracted and the other
+blocks from their schematics. The locked corners come from the whole run of DR7 after the comparator's drawing
+(commit 2c9bdfd), except sampled_offset, which no row runs there: `signoff sim signoff/sar_adc.toml sampled_offset
+--corner tt,ss_cold,ss_hot,ff_hot --samples 0`. The crossings come from `signoff sim characterization/crossings.toml
+preamp_ac latch_delay dac_settle sampled_offset --corner ff_hot_lowvdd,ff_cold_highvdd,ss_cold_lowrc,ff_hot_highrc
+--samples 0`. Both list only bootstrap, dac_switch, top_switch, clockgen and reset_pulse as simulated from their
+schematics. The figure in bold misses its limit.
+
+.. list-table::
+   :header-rows: 1
+
+     * - Bench
+       - Figure
+       - Limit or budget
+       - tt
+       - ss_cold
+       - ss_hot
+       - ff_hot
+       - ff_hot_lowvdd
+       - ff_cold_highvdd
+       - ss_cold_lowrc
+       - ff_hot_highrc
+     * - preamp_ac
+       - gain
+       - 4 min
+       - 5.12
+       - 4.95
+       - 5.03
+       - 5.26
+       - 5.19
+       - 5.31
+       - 4.95
+       - 5.26
+     * - preamp_ac
+       - recovery_ns
+       - 20 max
+       - 7.87
+       - 4.39
+       - 4.22
+       - 6.29
+       - 3.79
+       - **20.91**
+       - 4.35
+       - 7.55
+     * - preamp_ac
+       - tail_margin_mv
+       - 50 min
+       - 211.7
+       - 67.9
+       - 206.1
+       - 410.3
+       - 234.0
+       - 268.0
+       - 67.9
+       - 410.3
+     * - latch_delay
+       - clk_to_cmp_ns
+       - reported
+       - 3.36
+       - 5.11
+       - 4.49
+       - 2.43
+       - 3.04
+       - 2.47
+       - 4.54
+       - 2.68
+     * - latch_delay
+       - latch_margin_ns
+       - 1 min
+       - 1.89
+       - 1.31
+       - 2.91
+       - 2.39
+       - 2.30
+       - 1.49
+       - 1.88
+       - 2.14
+     * - dac_settle
+       - settle_ns
+       - 8 max
+       - 5.90
+       - 6.25
+       - 7.38
+       - 5.43
+       - 5.80
+       - 5.44
+       - 6.73
+       - 5.20
+     * - sampled_offset
+       - sampled_offset_lsb
+       - 0.6 max
+       - 0.097
+       - 0.074
+       - 0.077
+       - 0.161
+       - 0.157
+       - 0.141
+       - 0.102
+       - 0.114
+
+The recovery at ff, 1.89 V and 0 °C was 17.3 ns on the schematic with the wells' junctions, 20.58 ns with the drawn
+preamplifier and the latch's schematic, and 20.92 ns with both drawn. It stays open in signoff/pending (Design
+failures, Recovery past 20 ns at ff, 1.89 V and 0 °C). At ff_hot_lowvdd and ff_hot_highrc at 0 °C, which the own row
+latch_margin_fast_cold also reaches in that run, the latch margin is 1.17 ns and 1.21 ns. The drawn wiring took
+0.6 ns to 1.0 ns off the latch margin at the locked corners (Design failures, Decision margin lost to the drawn
+wiring), and every corner and crossing keeps more than 1 ns.
+
 Run time of the benches
 -----------------------
 
