@@ -1823,3 +1823,50 @@ These ran on the build before the latch was drawn, with the same scratch configu
        apart
      - a saving of 17 % for figures that moved, on gate-level flops that lost their state at that chgtol before
        (Design failures, Gate-level flops lose their state in the power bench)
+
+Findings of the review of the drawing plan covered by the comparator
+--------------------------------------------------------------------
+
+The review of the drawing plan (shared design review, Review of the drawing plan) raised L1 to L5. The drawn
+comparator covers L1, L3, L4 and L5 for preamp and latch. L2 belongs to the drawing of top_switch and the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - ID
+     - Failing case
+     - Fix
+     - Run that covers it
+   * - L1
+     - Rows called extracted would run on schematics if a bench kept its own instance of a block or a cell of
+       the assembled core hid its children's layouts.
+     - signoff/sar_adc.toml gives preamp and latch their layouts, and every bench instantiates them through the
+       wrappers, which hold the cells themselves. latch_delay takes clockgen and reset_pulse from their
+       schematics only where the configuration does not list them (signoff/latch.toml).
+     - The `Schematic of` line of every bench that holds the comparator names bootstrap, dac_switch, top_switch,
+       clockgen and reset_pulse only (`signoff sim signoff/sar_adc.toml convert --corner tt`, and
+       `signoff sim characterization/crossings.toml preamp_ac latch_delay dac_settle sampled_offset`), and the
+       whole run lists neither preamp nor latch among the cells simulated from their SPICE netlists.
+   * - L3
+     - The floating wells' junctions could not be attached to inner nets of an extracted cell.
+     - tail is a port of preamp and of latch, labelled on metal, and the wrappers preamp_wells and latch_wells
+       hold the junctions with the drawn wells' area and perimeter (189.14 µm² and 71.98 µm for the
+       preamplifier, 119.42 µm² and 45.26 µm for the latch).
+     - Every bench that holds a wrapper prints preamp_wells_ff and latch_wells_ff, 41 fF to 43 fF and 29 fF to
+       41 fF at the crossings, never zero.
+   * - L4
+     - The CPU target left no room for the extracted comparator.
+     - convert, full_steps, agreement and the offset bench take fewer time steps for the same decisions (Run
+       time of the benches).
+     - .ci/run on a fresh clone of 2c9bdfd: 29.5 min on 8 cores and 196 CPU-min, down from 436 CPU-min,
+       with a line for every bench, configuration and fault (Run time of the benches). The 120 CPU-min are not
+       met and stay open in signoff/pending.
+   * - L5
+     - A check that the drawn tail-gate capacitor stays within 5 % of the schematic's cannot fail, and a MIM or
+       an NMOS in its place would fail the settling or put vdd steps on the tail's Vsg.
+     - No such check. The device stays the depletion-mode PMOS referenced to vdd, now 80 µm wide for the drawn
+       tail's drain fringe (Repairs from the review of the comparator repair).
+     - dac_settle and preamp_ac at the four crossings on the extracted comparator (Crossings of the drawn
+       comparator): settle_ns 5.20 ns to 6.73 ns, recovery 3.79 ns to 7.55 ns except 20.92 ns at
+       ff_cold_highvdd, which stays open.
