@@ -1847,7 +1847,9 @@ comparator covers L1, L3, L4 and L5 for preamp and latch. L2 belongs to the draw
      - The `Schematic of` line of every bench that holds the comparator names bootstrap, dac_switch, top_switch,
        clockgen and reset_pulse only (`signoff sim signoff/sar_adc.toml convert --corner tt`, and
        `signoff sim characterization/crossings.toml preamp_ac latch_delay dac_settle sampled_offset`), and the
-       whole run lists neither preamp nor latch among the cells simulated from their SPICE netlists.
+       whole run lists neither preamp nor latch among the cells simulated from their SPICE netlists (the
+       29 more of the power bench are the kit's standard cells of the routed logic, and its netlist holds the
+       extracted preamp and latch).
    * - L3
      - The floating wells' junctions could not be attached to inner nets of an extracted cell.
      - tail is a port of preamp and of latch, labelled on metal, and the wrappers preamp_wells and latch_wells
