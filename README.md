@@ -33,54 +33,64 @@ datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/sar_adc.toml` (SIGNOFF PASS) or `signoff run
-signoff/cdac.toml`, unless the row names another run. In every transistor bench the MIM array is Magic's extraction
-of the drawn cdac, and the other blocks are schematics with estimated wires (cells/array_wires.spice). The model rows
+Every figure below comes from the .ci/run on a fresh clone of commit 2c9bdfd, whose `signoff run
+signoff/sar_adc.toml` ended SIGNOFF PASS, or from `signoff run signoff/cdac.toml` in the same job, unless the row
+names another run. In every transistor bench the MIM array, the preamplifier and the latch are Magic's extractions of
+their drawings, with the floating wells' junctions added by their wrappers, and the sampling network, clockgen and
+reset_pulse are schematics with estimated wires (cells/array_wires.spice). The model rows
 come from the real-number model with parameters from block runs of the same transistors and extracted array. The
 datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at each corner.
 
 | Row | Limit | Result | Bench, corner and source |
 |---|---|---|---|
 | Eight DC inputs at typical (function_typical) | 1.5 LSB | 0 LSB | convert, tt, transistors |
-| Eight DC inputs at every corner (dc_accuracy) | 1.5 LSB | 0 LSB | convert, every corner, transistors |
-| Eight DC inputs at 2 MS/s, stretch | 1.5 LSB | 0 LSB | convert at 24 MHz, tt, transistors |
-| Eight DC inputs at 2 MS/s at ss_cold, ss_hot and ff_hot, own stretch rows | 1.5 LSB | 0 LSB | convert at 24 MHz, transistors |
-| Full-scale steps down and up at 2 MS/s, own stretch row | 1.5 LSB | 0 LSB | full_steps, ss_cold, transistors |
+| Eight DC inputs at every corner (dc_accuracy) | 1.5 LSB | 1 LSB (ss_cold, first conversion) | convert, every corner, transistors |
+| Eight DC inputs at 2 MS/s, stretch | 1.5 LSB | 1 LSB (first conversion) | convert at 24 MHz, tt, transistors |
+| Eight DC inputs at 2 MS/s at ss_cold, ss_hot and ff_hot, own stretch rows | 1.5 LSB | 1 LSB (ss_cold and ss_hot, first conversion) | convert at 24 MHz, transistors |
+| Full-scale steps down and up at 2 MS/s, own stretch row | 1.5 LSB | 1 LSB (first conversion) | full_steps, ss_cold, transistors |
 | LSB-half weight error (lsb_weight) | 0.25 LSB | 0.036 LSB (ss_cold) | cdac_weight, worst of outer wires at 0.8, 1.0 and 1.2 times |
-| Tracking error through 1 kOhm (tracking) | 0.25 LSB | 0.042 LSB (ff_hot) | tracking, transistors |
-| Input-referred noise (noise), estimate from .noise plus kT/C | 0.5 LSB rms | 0.280 LSB rms (ff_hot) | noise |
-| Noise, stretch | 0.3 LSB rms | 0.280 LSB rms (ff_hot) | noise |
+| Tracking error through 1 kOhm (tracking) | 0.25 LSB | 0.053 LSB (ss_cold) | tracking, transistors |
+| Input-referred noise (noise), estimate from .noise plus kT/C | 0.5 LSB rms | 0.276 LSB rms (ff_hot) | noise |
+| Noise, stretch | 0.3 LSB rms | 0.276 LSB rms (ff_hot) | noise |
 | DNL (dnl, and the own row dnl_other_corners) | 0.9 LSB | 0.47 LSB (ff_hot seed 9) | linearity, ten seeds at each corner, model |
 | INL (inl, inl_other_corners) | 2 LSB | 0.32 LSB (ff_hot seed 8) | linearity, model |
-| SNDR at −0.5 dBFS near Nyquist (sndr, sndr_other_corners) | 54 dB | 57.68 dB (ff_hot seed 6) | linearity, model with noise on |
-| Model against transistors, noise off (agreement) | 1 LSB | 0 LSB | agreement, every corner |
-| Power at 1 MS/s (power) | 260 µW | 136.5 µW | power, tt, transistors with the routed logic in kit cells |
+| SNDR at −0.5 dBFS near Nyquist (sndr, sndr_other_corners) | 54 dB | 57.75 dB (ff_hot seed 2) | linearity, model with noise on |
+| Model against transistors, noise off (agreement) | 1 LSB | 1 LSB (ss_cold, first conversion) | agreement, every corner |
+| Power at 1 MS/s (power) | 260 µW | 138.8 µW | power, tt, transistors with the routed logic in kit cells |
 | Logic bench, reset test, route violations | 0 | 0, 0, 0 | logic_bench, logic_reset, logic_flow |
 | Setup and hold slack at 24 MHz, slow and fast, 5 % derate | 0 ns | 0.126 ns, 0.303 ns | logic_flow, routed logic |
 | Top-plate parasitic Cp_L, own row of cdac.toml | 5 % of a unit | 24.0 % at tt, 28.2 % at ff_hot, unmet, out of reach after three drawings | cp_topl, extracted array with top_switch's topl leg |
 | Unit matching sigma, own row | 0.17 % | 0.142 % | unit_match, tt, 30 samples of the kit's MIM mismatch |
-| Preamplifier tail margin over Vdsat, own row | 50 mV | 66.4 mV | preamp_ac, ss_cold |
+| Preamplifier tail margin over Vdsat, own row | 50 mV | 67.9 mV | preamp_ac, ss_cold |
 | Bootstrap largest terminal voltage at 1.89 V, own row | 1.95 V | 1.932 V | bootstrap_stress, ff_hot |
 | clkb delay at ff, 1.89 V, 0 °C, own row | 4 ns min | 4.13 ns | clockgen_timing |
-| Preamplifier recovery, own row | 20 ns | 3.5 ns to 4.1 ns, worst at ff_hot | preamp_ac, every corner, prst driven |
-| Array settling with the comparator as load, own row | 8 ns | 5.8 ns to 6.8 ns, worst at ff_hot | dac_settle, every corner |
-| Comparator hysteresis over the 30 offset seeds, own row | 0.1 LSB | 0.038 LSB (ss_cold seed 7) | offset, every corner |
-| Latch margin, clkb rise less cmp settled, own rows | 1 ns min | 2.12 ns (ff_hot temp=0) | latch_delay, every corner and ff at 1.89 V and 0 °C |
+| Preamplifier recovery, own row | 20 ns | 4.2 ns to 7.9 ns, worst at tt | preamp_ac, every corner, prst driven |
+| Array settling with the comparator as load, own row | 8 ns | 5.4 ns to 7.4 ns, worst at ss_hot | dac_settle, every corner |
+| Comparator hysteresis over the 30 offset seeds, own row | 0.1 LSB | 0.039 LSB (ss_cold seed 15) | offset, every corner |
+| Latch margin, clkb rise less cmp settled, own rows | 1 ns min | 1.31 ns (ss_cold) | latch_delay, every corner and ff at 1.89 V and 0 °C |
+| Preamplifier gain, own row of preamp.toml | 4 min | 4.95 (ss_cold) | preamp_gain, `signoff run signoff/preamp.toml`, extracted preamplifier |
+| Latch margin, own rows of latch.toml | 1 ns min | 1.31 ns (ss_cold) | latch_delay, `signoff run signoff/latch.toml`, extracted latch |
 
-Every transistor figure comes from the preamplifier and latch as schematics and the array as extracted.
+Every transistor figure comes from the array, the preamplifier and the latch as extracted and the other blocks as
+schematics. The first conversion after power-up reads 0 for code 1 at four of the eight convert runs, which is the
+1 LSB of the dc_accuracy rows and of agreement at ss_cold (Design failures, First conversion one code low). The
+preamplifier's recovery at ff, 1.89 V and 0 °C, a crossing that no locked corner holds, is 20.92 ns against 20 ns
+and stays open (design review, Crossings of the drawn comparator).
 
-The comparator offset is reported without a limit. Over 30 mismatch samples of the offset bench on the schematic,
-the sigma is above the 2 mV that the plan set so that four sigma fits inside the 22 mV of headroom of the SNDR sine
-(Design failures, Offset above the plan's 2 mV). Four sigma still fits, and the sndr rows run each sample's own
-offset. The offset bench drives inp from a 100 Ohm source, and the offset is the trip point of a ramp of 15 µV a
-decision going up.
+The comparator offset is reported without a limit. Over the 30 mismatch samples of the offset bench, the sigma is
+above the 2 mV that the plan set so that four sigma fits inside the 22 mV of headroom of the SNDR sine (Design
+failures, Offset above the plan's 2 mV), and the drawn comparator adds to it. The sndr rows run each sample's own
+offset. The offset bench drives inp from a 100 Ohm source, and the offset is the trip point going up of a ramp of
+15 µV a decision, found after a bisection with the comparator deciding at 12 MHz. The schematic figures come from
+the whole run before the comparator was drawn (former offset bench), and the drawn ones from the fresh-clone run
+above, over the same 30 seeds.
 
-| Corner | Sigma | Worst | Run |
-|---|---|---|---|
-| tt | 3.16 mV | -5.95 mV | whole run |
-| ss_cold | 3.07 mV | -5.90 mV | whole run |
-| ss_hot | 3.20 mV | -6.01 mV | whole run |
-| ff_hot | 3.40 mV | -6.47 mV | whole run |
+| Corner | Sigma, schematic | Worst, schematic | Sigma, drawn | Worst, drawn |
+|---|---|---|---|---|
+| tt | 3.16 mV | -5.95 mV | 3.81 mV | -9.12 mV |
+| ss_cold | 3.07 mV | -5.90 mV | 3.74 mV | -9.21 mV |
+| ss_hot | 3.20 mV | -6.01 mV | 3.84 mV | -9.19 mV |
+| ff_hot | 3.40 mV | -6.47 mV | 4.01 mV | -9.11 mV |
 
 ## Ports
 
