@@ -91,11 +91,12 @@ clk after eoc has risen. rst_n is asserted asynchronously and clears data[9:0].
 
 ## Electrical characteristics
 
-Every figure comes from the whole sign-off run of the converter that .ci/run makes on a fresh clone,
-`signoff run signoff/sar_adc.toml` (SIGNOFF PASS, build/signoff/sar_adc), and Cp_L from `signoff run
+Every figure comes from the whole sign-off run of the converter that .ci/run made on a fresh clone of commit
+2c9bdfd, `signoff run signoff/sar_adc.toml` (SIGNOFF PASS, build/signoff/sar_adc), and Cp_L from `signoff run
 signoff/cdac.toml` in the same job. The Source column says what each figure was simulated on. In every transistor
-bench the array is Magic's extraction of the drawn cdac, and the other blocks are schematics with estimated wire loads
-(cells/array_wires.spice). The model takes every parameter from block runs of the same transistors and extracted
+bench the array, the preamplifier and the latch are Magic's extractions of their drawings, with the floating wells'
+junctions from the wrappers, and the sampling network, clockgen and reset_pulse are schematics with estimated wire
+loads (cells/array_wires.spice). The model takes every parameter from block runs of the same transistors and extracted
 array at the corner and mismatch sample of the run. Corners are tt (1.8 V, 27 °C), ss_cold (1.71 V, 0 °C, passives
 high), ss_hot (1.71 V, 85 °C, passives high) and ff_hot (1.89 V, 85 °C, passives low). Mismatch rows give the worst of
 ten fixed seeds at each corner, or of 30 for the comparator.
@@ -104,34 +105,61 @@ ten fixed seeds at each corner, or of 30 for the comparator.
 |---|---|---|---|---|---|---|---|
 | Resolution | | 10 bits | | | | | |
 | Input range | | 0.1 V to 0.9 V | | | | | |
-| DC error, eight inputs across the range | 1.5 LSB max | 0 | 0 | 0 | 0 | transistors | convert |
-| DC error at 2 MS/s (24 MHz), stretch | 1.5 LSB max | 0 | 0 | 0 | 0 | transistors | convert at 24 MHz |
-| Full-scale steps down and up at 2 MS/s, stretch | 1.5 LSB max |  | 0 |  |  | transistors | full_steps |
+| DC error, eight inputs across the range | 1.5 LSB max | 0 | 1 | 0 | 0 | transistors | convert |
+| DC error at 2 MS/s (24 MHz), stretch | 1.5 LSB max | 1 | 1 | 1 | 0 | transistors | convert at 24 MHz |
+| Full-scale steps down and up at 2 MS/s, stretch | 1.5 LSB max |  | 1 |  |  | transistors | full_steps |
 | LSB-half weight error | 0.25 LSB max | 0.030 | 0.036 | 0.035 | 0.021 | extracted array with top_switch | cdac_weight |
-| Tracking error, full-scale step through 1 kOhm | 0.25 LSB max | 0.038 | 0.013 | 0.003 | 0.042 | transistors | tracking |
-| Input-referred noise (estimate from .noise plus kT/C) | 0.5 LSB rms max (stretch 0.3) | 0.233 | 0.204 | 0.241 | 0.280 | transistors | noise |
+| Tracking error, full-scale step through 1 kOhm | 0.25 LSB max | 0.023 | 0.053 | 0.001 | 0.010 | transistors | tracking |
+| Input-referred noise (estimate from .noise plus kT/C) | 0.5 LSB rms max (stretch 0.3) | 0.229 | 0.200 | 0.238 | 0.276 | transistors | noise |
 | DNL, worst of ten seeds | 0.9 LSB max | 0.41 | 0.41 | 0.41 | 0.47 | model | linearity |
-| INL, worst of ten seeds | 2 LSB max | 0.31 | 0.28 | 0.31 | 0.32 | model | linearity |
-| SNDR, −0.5 dBFS sine at 499 kHz, worst of ten seeds | 54 dB min | 58.4 | 58.7 | 57.9 | 57.7 | model | linearity |
-| Model against transistor codes, noise off | 1 LSB max | 0 | 0 | 0 | 0 | model and transistors | agreement |
-| Power at 1 MS/s, reference charge and logic included | 260 µW max | 136.5 µW |  |  |  | transistors, routed logic | power |
-| Comparator offset sigma, 30 seeds, before trim | reported | 3.16 mV |  |  |  | transistors | offset |
-| Comparator hysteresis, worst of 30 seeds | 0.1 LSB max | 0.037 LSB | 0.038 LSB | 0.038 LSB | 0.037 LSB | transistors | offset |
+| INL, worst of ten seeds | 2 LSB max | 0.31 | 0.28 | 0.28 | 0.32 | model | linearity |
+| SNDR, −0.5 dBFS sine at 499 kHz, worst of ten seeds | 54 dB min | 58.3 | 58.6 | 58.0 | 57.7 | model | linearity |
+| Model against transistor codes, noise off | 1 LSB max | 0 | 1 | 0 | 0 | model and transistors | agreement |
+| Power at 1 MS/s, reference charge and logic included | 260 µW max | 138.8 µW |  |  |  | transistors, routed logic | power |
+| Comparator offset sigma, 30 seeds, before trim | reported | 3.81 mV | 3.74 mV | 3.84 mV | 4.01 mV | transistors | offset |
+| Comparator offset sigma referred to the input | reported | 5.35 LSB | 5.20 LSB | 5.31 LSB | 5.72 LSB | transistors | offset, noise (alpha) |
+| Comparator hysteresis, worst of 30 seeds | 0.1 LSB max | 0.038 LSB | 0.039 LSB | 0.038 LSB | 0.037 LSB | transistors | offset |
 | Unit capacitor mismatch sigma, 30 seeds | 0.17 % max | 0.142 % |  |  |  | kit statistics | unit_match |
 | Top-plate parasitic Cp_L, against one unit | 5 % max | 24.0 % |  |  | 28.2 % | extracted array | cp_topl, unmet, out of reach |
-| Preamplifier recovery from a full-scale residue, prst driven | 20 ns max | 3.5 ns | 3.9 ns | 3.9 ns | 4.1 ns | transistors | preamp_ac |
-| Settling of top after an MSB step, comparator as load | 8 ns max | 5.8 ns | 5.9 ns | 5.8 ns | 6.8 ns | transistors | dac_settle |
-| Latch margin, clkb rise less cmp settled | 1 ns min | 2.67 ns | 2.34 ns | 3.90 ns | 3.04 ns | transistors | latch_delay |
-| Preamplifier tail margin over Vdsat | 50 mV min | 210.0 mV | 66.4 mV | 205.1 mV | 408.3 mV | transistors | preamp_ac |
+| Preamplifier recovery from a full-scale residue, prst driven | 20 ns max | 7.9 ns | 4.4 ns | 4.2 ns | 6.3 ns | transistors | preamp_ac |
+| Preamplifier gain | 4 min | 5.12 | 4.95 | 5.03 | 5.26 | transistors | preamp_ac |
+| Settling of top after an MSB step, comparator as load | 8 ns max | 5.9 ns | 6.2 ns | 7.4 ns | 5.4 ns | transistors | dac_settle |
+| Latch margin, clkb rise less cmp settled | 1 ns min | 1.89 ns | 1.31 ns | 2.91 ns | 2.39 ns | transistors | latch_delay |
+| Preamplifier tail margin over Vdsat | 50 mV min | 211.7 mV | 67.9 mV | 206.1 mV | 410.3 mV | transistors | preamp_ac |
 | Largest bootstrap terminal voltage at 1.89 V | 1.95 V max |  | 1.931 V |  | 1.932 V | transistors | bootstrap_stress |
 | clkb delay at ff, 1.89 V, 0 °C | 4 ns min |  |  |  | 4.13 ns (0 °C) | transistors | clockgen_timing |
-| Latch margin at ff, 1.89 V, 0 °C | 1 ns min |  |  |  | 2.12 ns (0 °C) | transistors | latch_delay |
+| Latch margin at ff, 1.89 V, 0 °C | 1 ns min |  |  |  | 1.49 ns (0 °C) | transistors | latch_delay |
 
 Every row of the specification is met, and so is every own row of the converter. Cp_L is the array's own row, taken
 from the parasitic budget of the plan, and it is unmet and out of reach after three recorded drawings of the array,
 because Magic gives the met4 straps of the LSB half about 4 fF of fringe to the substrate. The bridge is sized with
 Cp_L included, so the LSB-half weight holds. The comparator offset sigma is above the 2 mV that the plan budgeted for
-it (Design failures, Offset above the plan's 2 mV); it is reported without a limit. signoff/pending lists what is open.
+it (Design failures, Offset above the plan's 2 mV), and it is reported without a limit. signoff/pending lists what is
+open.
+
+The first conversion after power-up reads 0 for code 1 at 24 MHz at tt, ss_cold and ss_hot and at 12 MHz at
+ss_cold, and the model, which does not hold that effect, reads 1 at ss_cold. Every later conversion is exact. The
+cause is open (Design failures, First conversion one code low), so a first conversion right after power-up should be
+discarded. The preamplifier's recovery at ff, 1.89 V and 0 °C, a crossing that no locked corner holds, is 20.92 ns
+against its 20 ns row (design review, Crossings of the drawn comparator).
+
+### Offset and the input range
+
+The comparator's offset moves every transition of the converter by the same amount, the offset at top divided by
+the attenuation of the input onto top (alpha, 0.898 to 0.925, from the noise bench of the same run). Over the 30
+seeds of the drawn comparator its sigma is 5.2 LSB to 5.7 LSB at the input.
+
+| Corner | Sigma at top | alpha | Sigma at the input | Codes lost to a four-sigma offset |
+|---|---|---|---|---|
+| tt | 3.81 mV | 0.911 | 5.35 LSB (4.18 mV) | 22 |
+| ss_cold | 3.74 mV | 0.921 | 5.20 LSB (4.06 mV) | 21 |
+| ss_hot | 3.84 mV | 0.925 | 5.31 LSB (4.15 mV) | 22 |
+| ff_hot | 4.01 mV | 0.898 | 5.72 LSB (4.47 mV) | 23 |
+
+A four-sigma offset of one sign makes the inputs from 0.1 V up to 0.1 V plus that many LSB read code 0, which is
+where an imager's dark level sits, and one of the other sign leaves the same number of codes at the top unreached by
+0.9 V. So a column that must resolve its dark level right at 0.1 V needs that level raised by 23 codes (18 mV), or
+the offset taken out by a dark-frame subtraction.
 
 The preamplifier's outputs are shorted by prst after each decision until the update of the array has moved top, and
 through tracking, so the recovery is the time from the step of top to the sign of a 0.25 LSB input with prst driven
