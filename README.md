@@ -165,8 +165,9 @@ listed in signoff/pending.
 
 ![one conversion at tt](doc/conversion.png)
 
-The plot is the second conversion of the convert bench at tt, with the blocks as schematics and the array as extracted
-(the convert run at tt of the whole sign-off run), drawn by doc/plot_conversion.py.
+The plot is the second conversion of the convert bench at tt, with the array, the preamplifier and the latch as
+extracted and the other blocks as schematics (the convert run at tt of the fresh-clone run), drawn by
+doc/plot_conversion.py.
 
 ![cdac as drawn](doc/cdac_layout.png)
 

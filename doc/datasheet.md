@@ -230,7 +230,7 @@ drawn by doc/plot_linearity.py from the records of that run.
 ![Output spectrum](spectrum.png)
 
 Spectrum of the 1024-point −0.5 dBFS sine of 511 cycles in the same sample, with the model's noise on
-(SNDR 58.28 dB).
+(SNDR 57.97 dB).
 
 ![Noise budget](noise.png)
 
@@ -240,7 +240,7 @@ doc/plot_noise.py.
 ![One conversion](conversion.png)
 
 The second conversion of the convert bench at tt: top against vcm, cmp, trk and the trial code, transistors with
-the extracted array. doc/plot_conversion.py reruns the deck of the convert run at tt of the whole run in .ci/run with
+the extracted array, preamplifier and latch. doc/plot_conversion.py reruns the deck of the convert run at tt of the whole run in .ci/run with
 these nodes saved. The spikes on top at each update are the plates switching; the preamplifier's outputs are
 shorted through them by prst.
 

@@ -244,6 +244,11 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Cause: one level of the grid lay within a fraction of a microvolt of the trip point, so where the time steps fell decided it. The former deck at a 0.1 ns maximum step sided with the new figure at ff_hot seed 3 and with the old one at tt seed 1.
 - Fix: none. The grid step is the bench's resolution, and with the drawn latch all twelve samples agree.
 
+### Offset outside the former coarse ramp
+- Symptom: in the fresh-clone run of commit 378ac52 (drawn preamplifier, latch schematic), ff_hot seed 25 of the offset bench printed no offset, and comparator_hysteresis failed with one of 120 runs giving no value. The same seed gave −9.0 mV to −9.4 mV at the other three corners.
+- Cause: the former bench ramped top over 10 mV either side of vcm only, and the drawn preamplifier raised the offset sigma from 3.2 mV to 3.8 mV.
+- Fix: the bisection that now starts the bench reaches 16 mV either side of vcm before its ramps, and every one of the 120 samples gives a figure in the fresh-clone run of commit 2c9bdfd (worst −9.21 mV).
+
 ### Looser chgtol in power
 - Symptom: with breakpoints after both clk edges and chgtol 1e-14, power at tt took 886 CPU-s against 1068, the codes were right, and total_uw read 137.124 against 137.084, while the figures by block moved by up to 1.2 % (scratch copy of power at tt).
 - Cause: the gate-level flops hold their state on charge nodes that chgtol 1e-14 no longer resolves (Gate-level flops lose their state in the power bench).
