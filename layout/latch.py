@@ -18,6 +18,14 @@ import gdstk
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 GRID = 0.005
 
+# each cut with the landing pads below and above it, width and height in um
+CUTS = {
+    "mcon": (("li", 0.26, 0.26), ("m1", 0.32, 0.32), ("mcon", 0.17, 0.17)),
+    "via1": (("m1", 0.26, 0.32), ("m2", 0.32, 0.26), ("via1", 0.26, 0.26)),
+    "via2": (("m2", 0.37, 0.32), ("m3", 0.33, 0.33), ("via2", 0.28, 0.28)),
+    "via3": (("m3", 0.38, 0.38), ("m4", 0.33, 0.33), ("via3", 0.32, 0.32)),
+}
+
 # rows, south to north
 VSS_RAIL = (0.0, 0.8)
 NMOS_TOP = 3.0
@@ -101,25 +109,21 @@ class Drawing:
     def centred(self, layer, x, y, width, height):
         self.paint(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
+    def stack(self, kind, x, y):
+        for layer, width, height in CUTS[kind]:
+            self.centred(layer, x, y, width, height)
+
     def via1(self, x, y):
-        self.centred("m1", x, y, 0.26, 0.32)
-        self.centred("m2", x, y, 0.32, 0.26)
-        self.centred("via1", x, y, 0.26, 0.26)
+        self.stack("via1", x, y)
 
     def via2(self, x, y):
-        self.centred("m2", x, y, 0.37, 0.32)
-        self.centred("m3", x, y, 0.33, 0.33)
-        self.centred("via2", x, y, 0.28, 0.28)
+        self.stack("via2", x, y)
 
     def via3(self, x, y):
-        self.centred("m3", x, y, 0.38, 0.38)
-        self.centred("m4", x, y, 0.33, 0.33)
-        self.centred("via3", x, y, 0.32, 0.32)
+        self.stack("via3", x, y)
 
     def mcon(self, x, y):
-        self.centred("li", x, y, 0.26, 0.26)
-        self.centred("m1", x, y, 0.32, 0.32)
-        self.centred("mcon", x, y, 0.17, 0.17)
+        self.stack("mcon", x, y)
 
     def tap(self, kind, x0, y0, x1, y1):
         """A contacted tap strip 0.41 wide, horizontal or vertical."""
@@ -541,7 +545,7 @@ def main():
         print(f"latch: tail well {area:.2f} um2, perimeter {perimeter:.2f} um")
     library = gdstk.read_gds(str(out))
     (x0, y0), (x1, y1) = library.top_level()[0].bounding_box()
-    print(f"latch: {x1 - x0:.2f} um x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.1f} um2 -> {out.relative_to(ROOT)}")
+    print(f"latch: {x1 - x0:.2f} um x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.1f} um2 -> {os.path.relpath(out, ROOT)}")
 
 
 if __name__ == "__main__":
