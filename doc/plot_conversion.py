@@ -54,7 +54,7 @@ def main():
     upper.plot(time[window], data[window, 2], label="vcm", linestyle="--")
     upper.set_ylabel("V")
     upper.legend(loc="upper right")
-    upper.set_title("Second conversion after reset, input at code 31, tt (extracted array)")
+    upper.set_title("Second conversion, input at code 31, tt (array and comparator extracted)", fontsize=10)
     middle.plot(time[window], data[window, 3], label="cmp")
     middle.plot(time[window], data[window, 4], label="trk")
     middle.set_ylabel("V")

@@ -166,8 +166,8 @@ listed in signoff/pending.
 ![one conversion at tt](doc/conversion.png)
 
 The plot is the second conversion of the convert bench at tt, with the array, the preamplifier and the latch as
-extracted and the other blocks as schematics (the convert run at tt of the fresh-clone run), drawn by
-doc/plot_conversion.py.
+extracted and the other blocks as schematics, drawn by doc/plot_conversion.py from the deck that
+`signoff sim signoff/sar_adc.toml convert --corner tt` wrote.
 
 ![cdac as drawn](doc/cdac_layout.png)
 
