@@ -249,6 +249,16 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Cause: the former bench ramped top over 10 mV either side of vcm only, and the drawn preamplifier raised the offset sigma from 3.2 mV to 3.8 mV.
 - Fix: the bisection that now starts the bench reaches 16 mV either side of vcm before its ramps, and every one of the 120 samples gives a figure in the fresh-clone run of commit 2c9bdfd (worst −9.21 mV).
 
+### Offset hysteresis at a 2 ns maximum step
+- Symptom: with the short steps after each rising clk edge and a 2 ns maximum step between decisions, tt seed 3 of the offset bench gave hysteresis_lsb 0.0378 against 0.0165, and the other eleven of twelve samples agreed (offset bench `--corner tt,ss_cold,ss_hot,ff_hot --samples 3`, drawn comparator).
+- Cause: the down ramp's trip point lay within a fraction of a microvolt of a level of the 15 µV grid. The former deck at a 0.05 ns and a 0.02 ns maximum step with trtol 1 gave 0.0165 (scratch copies of tt seed 3).
+- Fix: a 1 ns maximum step between decisions, with which all twelve samples give the figures of the former deck.
+
+### Comparator search moved by two of its steps
+- Symptom: with the short steps after each rising clk edge in place of trtol 1, the comparator block run of tt seed 2 gave comparator_offset_mv 3.10425 against 3.10913, and inl_lsb 0.2683 against 0.2666 and sndr_db 58.461 against 58.478 followed; the other eleven of twelve samples agreed (linearity `--corner tt,ss_cold,ss_hot,ff_hot --samples 3`, drawn comparator).
+- Cause: the search halves down to 2.4 µV, below the spread that the time step leaves at this seed. The former deck gave 3.10669 at a 0.05 ns and 3.10913 at a 0.02 ns maximum step, and the new one 3.10913 at 0.5 ns and 3.10669 with trtol 3 (scratch copies of the block deck).
+- Fix: none. The difference is 0.007 LSB at the input, inside that spread.
+
 ### Looser chgtol in power
 - Symptom: with breakpoints after both clk edges and chgtol 1e-14, power at tt took 886 CPU-s against 1068, the codes were right, and total_uw read 137.124 against 137.084, while the figures by block moved by up to 1.2 % (scratch copy of power at tt).
 - Cause: the gate-level flops hold their state on charge nodes that chgtol 1e-14 no longer resolves (Gate-level flops lose their state in the power bench).
