@@ -2,11 +2,9 @@ comparator offset and hysteresis from a fine ramp up and down around the trip po
 .include $ROOT/cells/preamp_wells.spice
 .include $ROOT/cells/latch_wells.spice
 
-* with ngspice's trtol of 7 and nothing else, one time step could span the start of regeneration, and
-* decisions within about 0.3 mV of the trip point came out either way. the steps are held short for
-* 6 ns after each rising clk edge, where the latch decides, and may reach 1 ns between decisions
-.param tramp=20n tclk=83.3333n
-.include decision_steps.spice
+* trtol of 1 as under d_cosim: with ngspice's 7, one time step could span the start of regeneration,
+* and decisions within about 0.3 mV of the trip point came out either way
+.option trtol=1
 
 vsupply vdd 0 {vdd}
 vcmsrc vcmsrc 0 0.55
@@ -56,7 +54,7 @@ xldnp cmpnl cmpn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 save v(vdd) v(topsrc) v(vcmsrc) v(cmp) v(level)
 
 * bisection and coarse ramp, which crosses the trip point at clk edge 14 or 15
-tran 0.2n 1.28667u 0 1n
+tran 0.2n 1.28667u 0 0.2n
 let preamp_wells = @d.xpre.dtail[cd] * 1e15
 echo "preamp_wells_ff = $&preamp_wells"
 let latch_wells = @d.xlat.dtail[cd] * 1e15
@@ -77,7 +75,7 @@ let start = coarse - 0.5m + (floor((estimate - coarse + 0.5m) / step) - 7) * ste
 let turn = start + 12 * step
 alter @vfine[pwl] = [ 0 $&start 200n $&start 1.2u $&turn 2.2u $&start ]
 alter vselect dc = 1
-tran 0.2n 2.233u 0 1n
+tran 0.2n 2.233u 0 0.2n
 let half = v(vdd)[0] / 2
 meas tran first_level find v(cmp) at=200n
 meas tran turn_level find v(cmp) at=1.2u

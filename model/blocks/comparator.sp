@@ -4,11 +4,8 @@ comparator trip point by successive approximation on a held input
 .include $ROOT/cells/array_wires.spice
 .param level=0
 
-* the steps held short for 6 ns after each rising clk edge as in the offset bench, so that no time
-* step spans the start of regeneration, and up to 1 ns between decisions. klu is faster here
-.param tramp=20n tclk=83.3333n
-.include $ROOT/benches/decision_steps.spice
-.option klu
+* trtol of 1 as in the offset bench, so that one time step cannot span the start of regeneration
+.option trtol=1
 vsupply vdd 0 {vdd}
 vcm_source cm_in 0 0.55
 rcm cm_in inn 100
@@ -53,7 +50,7 @@ dowhile step < 14
   let middle = (low + high) / 2
   alterparam level = $&middle
   reset
-  tran 0.1n 140n 0 1n
+  tran 0.1n 140n 0 0.1n
   meas tran decided find v(cmp) at=135n
   meas tran decided_n find v(cmpn) at=135n
   let half = v(vdd)[0] / 2

@@ -167,8 +167,8 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 
 ### First conversion one code low
 - Symptom: the first conversion of convert, code 1 at its centre, reads 0 at 24 MHz at tt, ss_cold and ss_hot and at 12 MHz at ss_cold, and full_steps reads 0 for its first 1 at ss_cold. The other seven conversions are exact, and max_error_lsb is 1 against the 1.5 of the rows (`signoff sim signoff/sar_adc.toml convert --corner C`, drawn array and preamplifier, with the former deck and the present one alike). With the preamplifier's schematic and the 28 µm tail-gate capacitor every code was exact.
-- Cause: open. The preamplifier's bias reaches its final Vsg (0.472 V at tt) only about 0.8 µs after power-up, through the 80 µm tail-gate capacitor, while the first conversion tracks from 0.55 µs (scratch copy of the convert run at tt, 24 MHz, with ibias saved). A scratch copy that pulled ibias to its final level by 0.5 µs still read 0 for code 1, so the slow bias is not the whole cause.
-- Fix: none yet. The rows hold with 1 LSB, and the datasheet gives the figure as measured.
+- Cause: the preamplifier has not settled from power-up when the first conversion samples. The preamplifier's bias reaches its final Vsg (0.472 V at tt) only about 0.8 µs after power-up, through the 80 µm tail-gate capacitor, while the first conversion tracks from 0.55 µs (scratch copy of the convert run at tt, 24 MHz, with ibias saved). A scratch copy that pulled ibias to its final level by 0.5 µs still read 0 for code 1, so the bias pin alone is not the cause. Scratch copies of the convert run at tt and 24 MHz, first three conversions, narrowed it: the first conversion is one code low at mid-scale too (299 for 300), a second conversion of code 1 reads 1, and with rst_n released at 1.55 µs in place of 0.55 µs the first conversion reads 300. At the first sampling instant top stands 1.81 mV below vcm against 1.84 mV at the second, so the sample is the same, while the input pair's common-source node is 1.5041 V against 1.5098 V at the later samples: the preamplifier is still starting up.
+- Fix: none yet. The rows hold with 1 LSB, and the datasheet gives the figure as measured. A fix either speeds up the start of the preamplifier's bias (a drawn block) or gives the converter a start-up time before the release of reset, which the datasheet would state and the convert bench would keep.
 
 ## cdac layout
 
@@ -249,15 +249,15 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Cause: the former bench ramped top over 10 mV either side of vcm only, and the drawn preamplifier raised the offset sigma from 3.2 mV to 3.8 mV.
 - Fix: the bisection that now starts the bench reaches 16 mV either side of vcm before its ramps, and every one of the 120 samples gives a figure in the fresh-clone run of commit 2c9bdfd (worst −9.21 mV).
 
-### Offset hysteresis at a 2 ns maximum step
-- Symptom: with the short steps after each rising clk edge and a 2 ns maximum step between decisions, tt seed 3 of the offset bench gave hysteresis_lsb 0.0378 against 0.0165, and the other eleven of twelve samples agreed (offset bench `--corner tt,ss_cold,ss_hot,ff_hot --samples 3`, drawn comparator).
-- Cause: the down ramp's trip point lay within a fraction of a microvolt of a level of the 15 µV grid. The former deck at a 0.05 ns and a 0.02 ns maximum step with trtol 1 gave 0.0165 (scratch copies of tt seed 3).
-- Fix: a 1 ns maximum step between decisions, with which all twelve samples give the figures of the former deck.
+### Offset hysteresis with ngspice's own trtol
+- Symptom: with the steps held short for 6 ns after each rising clk edge, a 1 ns maximum step between decisions and ngspice's trtol of 7, seeds 1 to 3 at each locked corner gave the figures of the former deck, but the fresh-clone run of commit 3d61450 gave hysteresis_lsb 0.0592 at tt seed 26 and 0.0586 at ff_hot seeds 6, 14, 22 and 30, where the former deck gives 0.0159 to 0.0373, and comparator_hysteresis rose from 0.039 to 0.059. With a 2 ns maximum step tt seed 3 had moved already (0.0378 against 0.0165).
+- Cause: the hysteresis is the memory of one decision in the next, a few microvolts carried by the preamplifier and latch over a whole clock period, and trtol 7 lets the integration error between decisions reach that size. The short steps only guard the start of regeneration. A copy of tt seed 26 at a 0.05 ns step with trtol 1 gives 0.0165, as the former deck does, and trtol 3 with the short steps moved the trip points of three of six sensitive samples by one 15 µV step of the grid (scratch copies of the fresh-clone run's decks).
+- Fix: not adopted; the offset bench keeps trtol at 1 and its 0.2 ns step. trtol 1 with the short steps and a 1 ns maximum step, about 12 % faster, still moved the hysteresis of 7 of the first 46 samples by one step of the grid (scratch configuration with that deck, against the former deck on the same build).
 
-### Comparator search moved by two of its steps
-- Symptom: with the short steps after each rising clk edge in place of trtol 1, the comparator block run of tt seed 2 gave comparator_offset_mv 3.10425 against 3.10913, and inl_lsb 0.2683 against 0.2666 and sndr_db 58.461 against 58.478 followed; the other eleven of twelve samples agreed (linearity `--corner tt,ss_cold,ss_hot,ff_hot --samples 3`, drawn comparator).
-- Cause: the search halves down to 2.4 µV, below the spread that the time step leaves at this seed. The former deck gave 3.10669 at a 0.05 ns and 3.10913 at a 0.02 ns maximum step, and the new one 3.10913 at 0.5 ns and 3.10669 with trtol 3 (scratch copies of the block deck).
-- Fix: none. The difference is 0.007 LSB at the input, inside that spread.
+### Comparator search with ngspice's own trtol
+- Symptom: with the steps held short for 6 ns after each rising clk edge, ngspice's trtol of 7, a 1 ns maximum step between decisions and KLU, the model's comparator deck took 15.6 s against 37.6 s (tt seed 1), and 11 of 12 samples of linearity at seeds 1 to 3 gave the figures of the former deck. Over all 40 samples (the fresh-clone run of commit 3d61450 against `signoff sim signoff/sar_adc.toml linearity --corner tt,ss_cold,ss_hot,ff_hot` on a scratch clone with the former deck) only 18 agreed: comparator_offset_mv moved by 2.4 µV to 9.8 µV in 22, and with it inl_lsb by up to 0.014, sndr_db by up to 0.07 dB and dnl_lsb of tt seed 8 from 0.4120 to 0.3532.
+- Cause: the search halves down to 2.4 µV, and the time step moves the trip point by a few of those steps; the former deck itself gave 3.10913 mV, 3.10669 mV and 3.10913 mV at tt seed 2 at 0.1 ns, 0.05 ns and 0.02 ns maximum steps.
+- Fix: not adopted. The deck keeps trtol 1 and its 0.1 ns step, so that every figure stays as it was. KLU alone left the figures as they were and saved 5 % (tt seeds 2 and 8).
 
 ### Looser chgtol in power
 - Symptom: with breakpoints after both clk edges and chgtol 1e-14, power at tt took 886 CPU-s against 1068, the codes were right, and total_uw read 137.124 against 137.084, while the figures by block moved by up to 1.2 % (scratch copy of power at tt).

@@ -92,7 +92,7 @@ kit's statistics.
 | Deck | Blocks | Run | CPU at tt |
 |---|---|---|---|
 | array | cdac, top_switch (open), preamp and latch on top, array_wires | AC at 1 MHz with top at 0.55 V and topl at 0.9 V held by sources, each node driven in turn | 0.4 s |
-| comparator | preamp, latch, clockgen, reset_pulse, cdac and array_wires on inp | 14 halvings of ±20 mV, each a fresh run of two decisions at 12 MHz with clkl and prst from clockgen and reset_pulse, steps held short for 6 ns after each rising clk edge (benches/decision_steps.spice) and at most 1 ns between, KLU; inp floats on the array through 1 GOhm | 16 s (38 s with the former 0.1 ns step and trtol at 1), tt seed 1, scratch copies of the block deck on a shared machine |
+| comparator | preamp, latch, clockgen, reset_pulse, cdac and array_wires on inp | 14 halvings of ±20 mV, each a fresh run of two decisions at 12 MHz with clkl and prst from clockgen and reset_pulse, a 0.1 ns step and trtol at 1; inp floats on the array through 1 GOhm | 17 s of wall time at ff_hot |
 | noise | preamp, latch input pair replica | .noise from 1 kHz to 10 GHz on the noise bench's own fixture (benches/comparator_noise.spice), referred to top | 0.5 s |
 | sampling | bootstrap, eleven dac_switch groups, cdac, top_switch, clockgen, preamp, latch, array_wires | one sample at 0.1 V on a 0.5 ns step; then tracking without end while a −0.5 dBFS sine of 511/1024 MHz runs for a period through 1 kOhm, on a 2 ns step | 11 s |
 
