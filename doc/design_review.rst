@@ -266,6 +266,8 @@ DR7: wall time of a whole sign-off run
   2c9bdfd with ../shared beside it and an empty HOME ended with rc 0 in 29.5 min on 8 cores (196 CPU-min):
   SIGNOFF PASS for sar_adc, preamp and latch, SIGNOFF OPEN for cdac. convert now has 25 minutes, full_steps 15,
   agreement 20 and power 70. The CPU budget stays open (Run time of the benches, Whole run before and after).
+  The same benches on a fresh clone of commit e533739, on another machine, ended with rc 0 and the same verdicts and
+  figures in 34.3 min (224 CPU-min), past the 30 minutes; the offset samples took 37 s each against 27 s.
 
 Model and logic
   The rows DR9, DR11 and DR13 are judged by the real-number model (doc/model.md), whose parameters come from block
@@ -1408,97 +1410,97 @@ schematics. The figure in bold misses its limit.
 .. list-table::
    :header-rows: 1
 
-     * - Bench
-       - Figure
-       - Limit or budget
-       - tt
-       - ss_cold
-       - ss_hot
-       - ff_hot
-       - ff_hot_lowvdd
-       - ff_cold_highvdd
-       - ss_cold_lowrc
-       - ff_hot_highrc
-     * - preamp_ac
-       - gain
-       - 4 min
-       - 5.12
-       - 4.95
-       - 5.03
-       - 5.26
-       - 5.19
-       - 5.31
-       - 4.95
-       - 5.26
-     * - preamp_ac
-       - recovery_ns
-       - 20 max
-       - 7.87
-       - 4.39
-       - 4.22
-       - 6.29
-       - 3.79
-       - **20.91**
-       - 4.35
-       - 7.55
-     * - preamp_ac
-       - tail_margin_mv
-       - 50 min
-       - 211.7
-       - 67.9
-       - 206.1
-       - 410.3
-       - 234.0
-       - 268.0
-       - 67.9
-       - 410.3
-     * - latch_delay
-       - clk_to_cmp_ns
-       - reported
-       - 3.36
-       - 5.11
-       - 4.49
-       - 2.43
-       - 3.04
-       - 2.47
-       - 4.54
-       - 2.68
-     * - latch_delay
-       - latch_margin_ns
-       - 1 min
-       - 1.89
-       - 1.31
-       - 2.91
-       - 2.39
-       - 2.30
-       - 1.49
-       - 1.88
-       - 2.14
-     * - dac_settle
-       - settle_ns
-       - 8 max
-       - 5.90
-       - 6.25
-       - 7.38
-       - 5.43
-       - 5.80
-       - 5.44
-       - 6.73
-       - 5.20
-     * - sampled_offset
-       - sampled_offset_lsb
-       - 0.6 max
-       - 0.097
-       - 0.074
-       - 0.077
-       - 0.161
-       - 0.157
-       - 0.141
-       - 0.102
-       - 0.114
+   * - Bench
+     - Figure
+     - Limit or budget
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_hot_lowvdd
+     - ff_cold_highvdd
+     - ss_cold_lowrc
+     - ff_hot_highrc
+   * - preamp_ac
+     - gain
+     - 4 min
+     - 5.12
+     - 4.95
+     - 5.03
+     - 5.26
+     - 5.19
+     - 5.31
+     - 4.95
+     - 5.26
+   * - preamp_ac
+     - recovery_ns
+     - 20 max
+     - 7.87
+     - 4.39
+     - 4.22
+     - 6.29
+     - 3.79
+     - **20.91**
+     - 4.35
+     - 7.55
+   * - preamp_ac
+     - tail_margin_mv
+     - 50 min
+     - 211.7
+     - 67.9
+     - 206.1
+     - 410.3
+     - 234.0
+     - 268.0
+     - 67.9
+     - 410.3
+   * - latch_delay
+     - clk_to_cmp_ns
+     - reported
+     - 3.36
+     - 5.11
+     - 4.49
+     - 2.43
+     - 3.04
+     - 2.47
+     - 4.54
+     - 2.68
+   * - latch_delay
+     - latch_margin_ns
+     - 1 min
+     - 1.89
+     - 1.31
+     - 2.91
+     - 2.39
+     - 2.30
+     - 1.49
+     - 1.88
+     - 2.14
+   * - dac_settle
+     - settle_ns
+     - 8 max
+     - 5.90
+     - 6.25
+     - 7.38
+     - 5.43
+     - 5.80
+     - 5.44
+     - 6.73
+     - 5.20
+   * - sampled_offset
+     - sampled_offset_lsb
+     - 0.6 max
+     - 0.097
+     - 0.074
+     - 0.077
+     - 0.161
+     - 0.157
+     - 0.141
+     - 0.102
+     - 0.114
 
 The recovery at ff, 1.89 V and 0 °C was 17.3 ns on the schematic with the wells' junctions, 20.58 ns with the drawn
-preamplifier and the latch's schematic, and 20.92 ns with both drawn. It stays open in signoff/pending (Design
+preamplifier and the latch's schematic, and 20.91 ns with both drawn. It stays open in signoff/pending (Design
 failures, Recovery past 20 ns at ff, 1.89 V and 0 °C). At ff_hot_lowvdd and ff_hot_highrc at 0 °C, which the own row
 latch_margin_fast_cold also reaches in that run, the latch margin is 1.17 ns and 1.21 ns. The drawn wiring took
 0.6 ns to 1.0 ns off the latch margin at the locked corners (Design failures, Decision margin lost to the drawn
@@ -1674,7 +1676,8 @@ benches had added up to 166 min for convert, 151 min for offset, 94 min for agre
 the 40 linearity samples and 10 min for full_steps. Scaled by the ratios above, these come to about 240 min in
 place of 485 min, 49 %. If those benches were the whole run, it would take 117 CPU-min to 136 CPU-min in place of
 236 to 275. The flow, the faults and the other benches come on top, and power and linearity are unchanged, so the
-whole run will probably still take more than 120 CPU-min. It has not been timed after this change.
+whole run will probably still take more than 120 CPU-min, as the fresh-clone runs under Whole run before and after
+showed.
 
 The time-outs follow the new runs. The longest convert run took 343 s (ff_hot at 12 MHz, with the latch's
 schematic), full_steps 171 s and agreement 236 s of wall time at ff_hot. A whole run on a shared machine had taken
@@ -1693,105 +1696,154 @@ corner, so its figure is cut short, and ff_hot seed 25 of the offset bench found
 coarse ramp of 10 mV each side of vcm. After is commit 2c9bdfd, with the array, the preamplifier and the latch
 extracted and the cheaper benches, alone on the machine but for one scratch ngspice run in its first minutes. It
 took 29.5 min and ended with rc 0: SIGNOFF PASS for sar_adc, preamp and latch, and SIGNOFF OPEN for cdac (Cp_L,
-out of reach).
+out of reach). Two later runs came on another machine, each alone on it. Commit 3d61450 held the offset bench and
+the comparator deck with ngspice's own trtol, which moved figures and were not kept (Attempts after the first cut);
+it took 24.1 min, with rc 0 and the same verdicts. Commit e533739 has the benches of 2c9bdfd again, and the latch's
+script redrawn with one table of cuts into the same GDS; it took 34.3 min, with rc 0, the same verdicts and the
+figures of the 2c9bdfd run in the README and the datasheet.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 50 20 20
+   :widths: 10 36 13 13 14 14
 
    * - Configuration
      - Bench, fault or step
-     - CPU-min before
-     - CPU-min after
+     - CPU-min 378ac52
+     - CPU-min 2c9bdfd
+     - CPU-min 3d61450, decks not kept
+     - CPU-min e533739
    * - sar_adc
      - offset, 120 samples (30 seeds at four corners)
      - 166.8
      - 53.7
+     - 33.6
+     - 73.8
    * - sar_adc
      - convert, eight runs (four corners at 12 MHz and 24 MHz)
      - 119.2
      - 41.1
+     - 32.9
+     - 35.8
    * - sar_adc
      - agreement, four corners
      - 50.9 (cut at its 30 min time-out at every corner)
      - 23.5
+     - 18.5
+     - 24.2
    * - sar_adc
      - linearity, 40 samples (ten seeds at four corners)
      - 42.5
      - 33.7
+     - 23.6
+     - 37.7
    * - sar_adc
      - power, tt
      - 18.8
      - 15.9
+     - 14.8
+     - 15.4
    * - sar_adc
      - full_steps, ss_cold
      - 10.3
      - 3.2
+     - 2.7
+     - 2.9
    * - sar_adc
      - tracking, four corners
      - 7.2
      - 5.7
+     - 5.1
+     - 6.3
    * - sar_adc
      - dac_settle, four corners
      - 2.9
      - 2.4
+     - 3.2
+     - 3.0
    * - sar_adc
      - bootstrap_stress, two runs
      - 2.4
      - 2.0
+     - 2.9
+     - 2.8
    * - sar_adc
      - latch_delay, five runs
      - 1.6
      - 1.5
+     - 2.3
+     - 2.3
    * - sar_adc
      - logic_flow
      - 1.6
      - 1.4
+     - 1.4
+     - 1.6
    * - sar_adc
      - preamp_ac, four corners
      - 0.4
      - 0.3
+     - 0.4
+     - 0.5
    * - sar_adc
      - clockgen_timing, noise, cdac_weight, unit_match, logic_bench, logic_reset
      - 0.4
      - 0.3
+     - 0.4
+     - 0.4
    * - sar_adc
      - fault bridge_without_coupling (linearity on a copy)
      - 6.6
      - 6.8
+     - 5.6
+     - 10.4
    * - sar_adc
      - faults term_left_out and eoc_one_cycle_early
+     - 0.1
+     - 0.1
      - 0.1
      - 0.1
    * - cdac
      - DRC, LVS, cp_topl and fault msb_unit_on_wrong_line
      - 0.1
      - under 0.1
+     - 0.0
+     - 0.1
    * - preamp
      - DRC, LVS, preamp_gain and fault pair_finger_on_wrong_drain
      - not run
      - under 0.1
+     - 0.1
+     - 0.1
    * - latch
      - DRC, LVS, latch_delay at five corners and fault latch_pair_drain_on_db
      - not run
      - 1.6
+     - 2.0
+     - 2.3
    * - views
      - flow, gm/ID and delay tables, cosim library, layouts, unit tests, installs
      - 4.3
      - 2.9
+     - 3.2
+     - 3.8
    * - whole run
      - sum over every process seen
      - 436.1
      - 196.1
+     - 152.8
+     - 223.6
 
-The children's CPU time that the kernel reports for the whole after run is 201.7 CPU-min (before 393.0). The
+The children's CPU time that the kernel reports for the whole run is 201.7 CPU-min for 2c9bdfd (393.0 for
+378ac52, 158.3 for 3d61450 and 228.7 for e533739). The same benches took 224 CPU-min on the second machine against
+196 on the first, an offset sample 37 s against 27 s, so a figure of this table holds only for its machine. The
 plan's budget is 130 CPU-min, and the review of the drawing plan (L4) asks for 120 CPU-min once the comparator is
-drawn, or 150 where a bench cannot come down. The after run meets the 30 minutes on 8 cores but not the CPU budget.
-Its 196 CPU-min come to about 100 minutes on 2 cores, inside CI's 120 minutes with little to spare and no room for
-the sampling network. The offset samples (27 s each), convert, linearity and agreement take 152 of the 196
-CPU-min. The attempts on the offset bench, convert and power are in the table below. Linearity's block runs (a
-comparator run of about 25 s and a sampling run of about 20 s a sample) were not attempted. The budget stays open
-in signoff/pending.
+drawn, or 150 where a bench cannot come down. The 2c9bdfd run meets the 30 minutes on 8 cores but not the CPU
+budget, and the e533739 run meets neither. 196 CPU-min to 224 CPU-min come to about 100 to 115 minutes on 2 cores,
+inside CI's 120 minutes with little or nothing to spare and no room for the sampling network. The offset samples,
+convert, linearity and agreement take 152 of the 196 CPU-min and 171 of the 224. The attempts on the offset bench, convert and power are in the table below, and those on the offset bench,
+the model's comparator and sampling decks, tracking, convert and power after the first cut under Attempts after
+the first cut. Even the decks that moved figures left the whole run at 153 CPU-min (158 by the kernel's count).
+The budget stays open in signoff/pending.
 
 Attempts not kept
 ~~~~~~~~~~~~~~~~~
@@ -1823,6 +1875,97 @@ These ran on the build before the latch was drawn, with the same scratch configu
        apart
      - a saving of 17 % for figures that moved, on gate-level flops that lost their state at that chgtol before
        (Design failures, Gate-level flops lose their state in the power bench)
+
+Attempts after the first cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the first cut the offset samples, convert, linearity and agreement took 152 of the 196 CPU-min. The offset
+bench and the model's comparator deck (model/blocks/comparator.sp, run for every sample of linearity, for every
+corner of agreement and for the ten samples of the planted fault bridge_without_coupling) kept trtol at 1 and a
+0.2 ns and 0.1 ns step throughout, so both were tried with the short steps of convert after each rising clk edge
+(benches/decision_steps.spice) in its place. Neither was kept: each faster deck moved figures, and both benches are
+as they were in commit 2c9bdfd. Runs are `signoff sim signoff/sar_adc.toml offset` or `linearity` with
+`--corner tt,ss_cold,ss_hot,ff_hot`, on the same build with a scratch configuration that differs only in the deck
+or on a scratch clone with the former deck, and scratch copies of single samples' decks from those runs. CPU is
+the user time of the ngspice processes on a machine that other scratch runs shared.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Attempt
+     - Result
+     - Why not kept
+   * - offset with the short steps, ngspice's trtol of 7 and a 1 ns maximum step between decisions
+     - 18.6 s a sample against 38 s; seeds 1 to 3 at each corner gave the figures of the table of seeds 1 to 3
+       above, but the fresh-clone run of commit 3d61450 gave hysteresis_lsb 0.059 at tt seed 26 and at ff_hot
+       seeds 6, 14, 22 and 30, where the former deck gives 0.016 to 0.037, and comparator_hysteresis 0.059
+       against 0.039
+     - the integration error between decisions reaches the few microvolts of memory that the row measures
+       (Design failures, Offset hysteresis with ngspice's own trtol)
+   * - the same with a 2 ns maximum step, or with chgtol 1e-14
+     - 17 s and 12 s a sample; tt seed 3 (2 ns) and tt seed 1 (chgtol) moved by one step of the grid
+     - figures moved
+   * - the same with a breakpoint every 0.5 ns
+     - 5 of 12 samples at seeds 1 to 3 moved by one step of the grid
+     - figures moved
+   * - offset with the short steps, trtol 3 and a 1 ns maximum step
+     - 28 s a sample against 42 s; 3 of 6 samples whose trip points lie near a level of the grid moved by one step
+     - figures moved
+   * - offset with the short steps, trtol 1 and a 1 ns maximum step
+     - 34 s to 39 s a sample against 40 s to 43 s; 7 of the first 46 samples moved by one step of the grid
+     - figures moved, for about 12 %
+   * - comparator deck with the short steps, trtol 7, a 1 ns maximum step and KLU
+     - 15.6 s against 37.6 s; 11 of 12 samples at seeds 1 to 3 agreed, but over all 40 samples only 18 did:
+       comparator_offset_mv moved by 2.4 µV to 9.8 µV in 22, inl_lsb by up to 0.014, sndr_db by up to 0.07 dB,
+       and dnl_lsb of tt seed 8 from 0.4120 to 0.3532
+     - figures moved (Design failures, Comparator search with ngspice's own trtol)
+   * - comparator deck with chgtol 1e-14
+     - 12 s; tt seed 1 at 3.0481 mV against 3.0359 mV
+     - figures moved
+   * - comparator deck with KLU alone
+     - the same figures at tt seeds 2 and 8, 5 % faster
+     - no saving worth the change
+   * - sampling deck of the model with KLU
+     - 16.3 s against 18.8 s, the tracking record different in its last digits
+     - moves the model's tracking figures
+   * - tracking with KLU
+     - tt: 77 s against 93 s, error_lsb 0.0345 against 0.0233
+     - figures moved
+   * - convert with gear integration
+     - first three conversions at tt and 12 MHz: 109 s and 57106 Newton iterations against 84 s and 48476
+     - more steps and more rejected steps
+   * - convert with xmu 0.3 or 0.1
+     - 105 s and 98 s, 49218 and 49624 iterations
+     - no saving
+   * - convert with trtol 10 or itl4 40
+     - the same 48476 iterations
+     - ngspice holds trtol at 1 where XSPICE devices run, and no time point failed for want of iterations
+   * - convert with a breakpoint every 0.5 ns, or with none
+     - 45980 and 45108 iterations, 5 % and 7 % fewer
+     - the steps are set by the circuit's own edges; without breakpoints a step can span the start of
+       regeneration
+   * - convert with a 4 ns maximum step
+     - 47469 iterations, 2 % fewer
+     - no saving worth the change
+   * - convert with bypass
+     - 61 s, and the first conversion read 0 for code 1
+     - a decision changed
+   * - power with chgtol 1e-15
+     - 602 s against 934 s, codes right; total_uw 141.131 against 138.840 and logic_uw 31.82 against 29.95, while
+       chgtol 1e-17 gives 138.777 and 29.94 in 1190 s
+     - at 1e-16 the figures have settled (0.05 % from 1e-17), at 1e-15 they have not
+
+None of these benches comes down further without changing what it decides or prints. The offset bench and the
+comparator deck resolve the trip point to 15 µV and 2.4 µV, and any change of the time steps moves some samples
+by a step of that size, as the former deck does against a 0.05 ns or 0.02 ns step (tt seed 2 of the comparator
+deck: 3.10913 mV, 3.10669 mV and 3.10913 mV at 0.1 ns, 0.05 ns and 0.02 ns). convert takes about 360 accepted and
+90 rejected time points a clock period over its first three conversions at tt, 4.4 Newton iterations each: about
+100 in the 6 ns after clk, 130 more around clkb and the falling clk edge, where the plates switch and prst fires,
+and the 2 ns steps between. Three quarters of its time is the loading of its 690 transistors, 484 of them in the
+eleven dac_switch groups (`rusage all` in a scratch copy). agreement runs the same deck at 12 MHz, and power runs
+three conversions with the routed logic's 186 kit cells at chgtol 1e-16 (15867 equations against 3804), which the
+gate-level flops need.
 
 Findings of the review of the drawing plan covered by the comparator
 --------------------------------------------------------------------
@@ -1862,13 +2005,14 @@ comparator covers L1, L3, L4 and L5 for preamp and latch. L2 belongs to the draw
      - convert, full_steps, agreement and the offset bench take fewer time steps for the same decisions (Run
        time of the benches).
      - .ci/run on a fresh clone of 2c9bdfd: 29.5 min on 8 cores and 196 CPU-min, down from 436 CPU-min,
-       with a line for every bench, configuration and fault (Run time of the benches). The 120 CPU-min are not
-       met and stay open in signoff/pending.
+       with a line for every bench, configuration and fault (Run time of the benches); the same benches at
+       e533739 on another machine: 34.3 min and 224 CPU-min. Neither the 120 CPU-min nor the 150 are met, and the
+       budget stays open in signoff/pending.
    * - L5
      - A check that the drawn tail-gate capacitor stays within 5 % of the schematic's cannot fail, and a MIM or
        an NMOS in its place would fail the settling or put vdd steps on the tail's Vsg.
      - No such check. The device stays the depletion-mode PMOS referenced to vdd, now 80 µm wide for the drawn
        tail's drain fringe (Repairs from the review of the comparator repair).
      - dac_settle and preamp_ac at the four crossings on the extracted comparator (Crossings of the drawn
-       comparator): settle_ns 5.20 ns to 6.73 ns, recovery 3.79 ns to 7.55 ns except 20.92 ns at
+       comparator): settle_ns 5.20 ns to 6.73 ns, recovery 3.79 ns to 7.55 ns except 20.91 ns at
        ff_cold_highvdd, which stays open.

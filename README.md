@@ -74,7 +74,7 @@ datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at each corner.
 Every transistor figure comes from the array, the preamplifier and the latch as extracted and the other blocks as
 schematics. The first conversion after power-up reads 0 for code 1 at four of the eight convert runs, which is the
 1 LSB of the dc_accuracy rows and of agreement at ss_cold (Design failures, First conversion one code low). The
-preamplifier's recovery at ff, 1.89 V and 0 °C, a crossing that no locked corner holds, is 20.92 ns against 20 ns
+preamplifier's recovery at ff, 1.89 V and 0 °C, a crossing that no locked corner holds, is 20.91 ns against 20 ns
 and stays open (design review, Crossings of the drawn comparator).
 
 The comparator offset is reported without a limit. Over the 30 mismatch samples of the offset bench, the sigma is

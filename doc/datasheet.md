@@ -139,8 +139,10 @@ open.
 
 The first conversion after power-up reads 0 for code 1 at 24 MHz at tt, ss_cold and ss_hot and at 12 MHz at
 ss_cold, and the model, which does not hold that effect, reads 1 at ss_cold. Every later conversion is exact. The
-cause is open (Design failures, First conversion one code low), so a first conversion right after power-up should be
-discarded. The preamplifier's recovery at ff, 1.89 V and 0 °C, a crossing that no locked corner holds, is 20.92 ns
+preamplifier is still starting up when the first conversion samples, 0.25 µs after the supply ramp: in scratch
+copies of the convert run at tt and 24 MHz the first conversion reads 299 for 300 as well, and with rst_n released
+1 µs later it reads 300 (Design failures, First conversion one code low). No start-up time has been shown at every
+corner yet, so a first conversion right after power-up should be discarded. The preamplifier's recovery at ff, 1.89 V and 0 °C, a crossing that no locked corner holds, is 20.91 ns
 against its 20 ns row (design review, Crossings of the drawn comparator).
 
 ### Offset and the input range

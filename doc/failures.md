@@ -216,9 +216,9 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Fix: the islands sit 1.2 µm north of the plates.
 
 ### Recovery past 20 ns at ff, 1.89 V and 0 °C
-- Symptom: preamp_ac gave recovery_ns = 20.58 (fall 20.58 ns, rise 19.69 ns) at ff_cold_highvdd on the drawn preamplifier with the latch's schematic as its load, against 17.3 ns on the schematic with its wrapper and 4.2 ns to 7.7 ns at the locked corners (`signoff sim characterization/crossings.toml preamp_ac --corner ff_cold_highvdd --samples 0`, drawn array and preamplifier). With the drawn latch the same command gives 20.92 ns.
+- Symptom: preamp_ac gave recovery_ns = 20.58 (fall 20.58 ns, rise 19.69 ns) at ff_cold_highvdd on the drawn preamplifier with the latch's schematic as its load, against 17.3 ns on the schematic with its wrapper and 4.2 ns to 7.7 ns at the locked corners (`signoff sim characterization/crossings.toml preamp_ac --corner ff_cold_highvdd --samples 0`, drawn array and preamplifier). With the drawn latch the same command gives 20.91 ns.
 - Cause: the delay line of reset_pulse is fastest there, so prst falls about 2 ns after top starts to step, while top is still 5 mV from its final value. The outputs are released with 20 mV of the wrong sign and decay at the stage's own time constant, about 5.4 ns (scratch copy of that run with diff, prst, inp and tail saved).
-- Fix: none kept. Scratch copies of the extracted run gave 18.5 ns with the cross-coupled pair at 0.65 of the diode width (gain 4.53 in place of 5.31 there, about 4.2 at the locked corners), 19.5 ns with the reset switch 2 µm wide, and 17.8 ns with both. The first takes most of the gain row's margin, so the crossing stays open in signoff/pending with the figure of the landed design, 20.92 ns. Every locked corner meets the row.
+- Fix: none kept. Scratch copies of the extracted run gave 18.5 ns with the cross-coupled pair at 0.65 of the diode width (gain 4.53 in place of 5.31 there, about 4.2 at the locked corners), 19.5 ns with the reset switch 2 µm wide, and 17.8 ns with both. The first takes most of the gain row's margin, so the crossing stays open in signoff/pending with the figure of the landed design, 20.91 ns. Every locked corner meets the row.
 
 ## latch layout
 
