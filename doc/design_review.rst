@@ -1881,9 +1881,9 @@ Attempts after the first cut
 
 After the first cut the offset samples, convert, linearity and agreement took 152 of the 196 CPU-min. The offset
 bench and the model's comparator deck (model/blocks/comparator.sp, run for every sample of linearity, for every
-corner of agreement and for the ten samples of the planted fault bridge_without_coupling) kept trtol at 1 and a
-0.2 ns and 0.1 ns step throughout, so both were tried with the short steps of convert after each rising clk edge
-(benches/decision_steps.spice) in its place. Neither was kept: each faster deck moved figures, and both benches are
+corner of agreement and for the ten samples of the planted fault bridge_without_coupling) kept trtol at 1
+throughout, with maximum steps of 0.2 ns and 0.1 ns, so both were tried with the short steps of convert after each
+rising clk edge (benches/decision_steps.spice) in its place. Neither was kept: each faster deck moved figures, and both benches are
 as they were in commit 2c9bdfd. Runs are `signoff sim signoff/sar_adc.toml offset` or `linearity` with
 `--corner tt,ss_cold,ss_hot,ff_hot`, on the same build with a scratch configuration that differs only in the deck
 or on a scratch clone with the former deck, and scratch copies of single samples' decks from those runs. CPU is
