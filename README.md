@@ -116,6 +116,9 @@ capacitor charging. A conversion tracks for two cycles, then decides ten bits MS
 eoc. After each decision the preamplifier's outputs are shorted from the clkb edge until the update of the array has
 moved top (prst), and they stay shorted through tracking, so every residue is built from zero. With start held high it runs at exactly one conversion every twelve clock cycles.
 
+After power-up, rst_n is held low for at least 0.5 µs once vdd, the references, vcm and ibias are up, while the
+preamplifier's bias node settles; with 0.25 µs the first conversion read one code low.
+
 start and the release of rst_n are taken on the falling edge of clkb, half a cycle away from the edge that uses
 them. start must therefore be stable from the falling edge of clk until 10 ns after it. Driving start from the
 rising edge of clk, as a user's register does, meets this with almost half a period to spare. rst_n is asserted

@@ -78,6 +78,7 @@ through the delay of clockgen, which is 4.13 ns at fast, cold and 1.89 V and at 
 |---|---|---|---|---|
 | clk frequency | | 12 | MHz | 1 MS/s; 24 MHz (2 MS/s) is a stretch figure at typical |
 | clk duty cycle | 45 | 55 | % | 0.5 ns edges in every bench |
+| start-up: rst_n held low after vdd, vrefp, vrefn, vcm and ibias are up | 0.5 | | µs | the preamplifier's bias settles; every converter bench releases rst_n 0.5 µs after its 0.3 µs supply ramp |
 | start and rst_n release, stable from | 0 | | ns | before the falling edge of clk |
 | start and rst_n release, stable until | 10 | | ns | after the falling edge of clk |
 | data[9:0] and eoc change after the rising edge of clk | 4 | 10 | ns | clkb delay and the logic's own 2 ns |
@@ -137,12 +138,12 @@ Cp_L included, so the LSB-half weight holds. The comparator offset sigma is abov
 it (Design failures, Offset above the plan's 2 mV), and it is reported without a limit. signoff/pending lists what is
 open.
 
-The first conversion after power-up reads 0 for code 1 at 24 MHz at tt, ss_cold and ss_hot and at 12 MHz at
-ss_cold, and the model, which does not hold that effect, reads 1 at ss_cold. Every later conversion is exact. The
-preamplifier is still starting up when the first conversion samples, 0.25 µs after the supply ramp: in scratch
-copies of the convert run at tt and 24 MHz the first conversion reads 299 for 300 as well, and with rst_n released
-1 µs later it reads 300 (Design failures, First conversion one code low). No start-up time has been shown at every
-corner yet, so a first conversion right after power-up should be discarded. The preamplifier's recovery at ff, 1.89 V and 0 °C, a crossing that no locked corner holds, is 20.91 ns
+With rst_n released 0.25 µs after the supply ramp, the first conversion after power-up read 0 for code 1 at 24 MHz
+at tt, ss_cold and ss_hot and at 12 MHz at ss_cold, and 299 for 300 at tt and 24 MHz: the preamplifier was still
+starting up (Design failures, First conversion one code low). The timing table therefore asks for a start-up time of
+0.5 µs, which every converter bench keeps, and with it the first conversion is as exact as the others.
+
+The preamplifier's recovery at ff, 1.89 V and 0 °C, a crossing that no locked corner holds, is 20.91 ns
 against its 20 ns row (design review, Crossings of the drawn comparator).
 
 ### Offset and the input range

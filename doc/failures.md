@@ -168,7 +168,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 ### First conversion one code low
 - Symptom: the first conversion of convert, code 1 at its centre, reads 0 at 24 MHz at tt, ss_cold and ss_hot and at 12 MHz at ss_cold, and full_steps reads 0 for its first 1 at ss_cold. The other seven conversions are exact, and max_error_lsb is 1 against the 1.5 of the rows (`signoff sim signoff/sar_adc.toml convert --corner C`, drawn array and preamplifier, with the former deck and the present one alike). With the preamplifier's schematic and the 28 µm tail-gate capacitor every code was exact.
 - Cause: the preamplifier has not settled from power-up when the first conversion samples. The preamplifier's bias reaches its final Vsg (0.472 V at tt) only about 0.8 µs after power-up, through the 80 µm tail-gate capacitor, while the first conversion tracks from 0.55 µs (scratch copy of the convert run at tt, 24 MHz, with ibias saved). A scratch copy that pulled ibias to its final level by 0.5 µs still read 0 for code 1, so the bias pin alone is not the cause. Scratch copies of the convert run at tt and 24 MHz, first three conversions, narrowed it: the first conversion is one code low at mid-scale too (299 for 300), a second conversion of code 1 reads 1, and with rst_n released at 1.55 µs in place of 0.55 µs the first conversion reads 300. At the first sampling instant top stands 1.81 mV below vcm against 1.84 mV at the second, so the sample is the same, while the input pair's common-source node is 1.5041 V against 1.5098 V at the later samples: the preamplifier is still starting up.
-- Fix: none yet. The rows hold with 1 LSB, and the datasheet gives the figure as measured. A fix either speeds up the start of the preamplifier's bias (a drawn block) or gives the converter a start-up time before the release of reset, which the datasheet would state and the convert bench would keep.
+- Fix: a start-up time. The datasheet asks for rst_n to be held low 0.5 µs after the supplies, references and ibias are up, and convert, full_steps and power release rst_n 0.5 µs after their 0.3 µs ramp in place of 0.25 µs. With the first input at 300 the first conversion was right at tt, ss_cold and ss_hot at 24 MHz with 0.5 µs and with 0.75 µs (scratch configuration, first three conversions), and convert then read all eight inputs exactly at every locked corner at 12 MHz and 24 MHz (`signoff sim signoff/sar_adc.toml convert --corner tt,ss_cold,ss_hot,ff_hot`). A faster start of the bias node itself would need a change to the drawn preamplifier.
 
 ## cdac layout
 
