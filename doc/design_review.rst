@@ -267,7 +267,9 @@ DR7: wall time of a whole sign-off run
   SIGNOFF PASS for sar_adc, preamp and latch, SIGNOFF OPEN for cdac. convert now has 25 minutes, full_steps 15,
   agreement 20 and power 70. The CPU budget stays open (Run time of the benches, Whole run before and after).
   The same benches on a fresh clone of commit e533739, on another machine, ended with rc 0 and the same verdicts and
-  figures in 34.3 min (224 CPU-min), past the 30 minutes; the offset samples took 37 s each against 27 s.
+  figures in 34.3 min (224 CPU-min), past the 30 minutes; the offset samples took 37 s each against 27 s. With the
+  start-up time of 0.5 µs in convert, full_steps and power, commit 3011416 ended with rc 0, the same verdicts and
+  every converter input exact in 41.1 min (271 CPU-min) on that machine.
 
 Model and logic
   The rows DR9, DR11 and DR13 are judged by the real-number model (doc/model.md), whose parameters come from block
@@ -1700,11 +1702,13 @@ out of reach). Two later runs came on another machine, each alone on it. Commit 
 the comparator deck with ngspice's own trtol, which moved figures and were not kept (Attempts after the first cut);
 it took 24.1 min, with rc 0 and the same verdicts. Commit e533739 has the benches of 2c9bdfd again, and the latch's
 script redrawn with one table of cuts into the same GDS; it took 34.3 min, with rc 0, the same verdicts and the
-figures of the 2c9bdfd run in the README and the datasheet.
+figures of the 2c9bdfd run. Commit 3011416 releases rst_n in convert, full_steps and power 0.5 µs after the supply
+ramp in place of 0.25 µs (Design failures, First conversion one code low); on the same machine, later in the day,
+it took 41.1 min, with rc 0 and the same verdicts, and its figures are those of the README and the datasheet.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 36 13 13 14 14
+   :widths: 10 30 12 12 12 12 12
 
    * - Configuration
      - Bench, fault or step
@@ -1712,92 +1716,108 @@ figures of the 2c9bdfd run in the README and the datasheet.
      - CPU-min 2c9bdfd
      - CPU-min 3d61450, decks not kept
      - CPU-min e533739
+     - CPU-min 3011416
    * - sar_adc
      - offset, 120 samples (30 seeds at four corners)
      - 166.8
      - 53.7
      - 33.6
      - 73.8
+     - 83.7
    * - sar_adc
      - convert, eight runs (four corners at 12 MHz and 24 MHz)
      - 119.2
      - 41.1
      - 32.9
      - 35.8
+     - 50.4
    * - sar_adc
      - agreement, four corners
      - 50.9 (cut at its 30 min time-out at every corner)
      - 23.5
      - 18.5
      - 24.2
+     - 21.4
    * - sar_adc
      - linearity, 40 samples (ten seeds at four corners)
      - 42.5
      - 33.7
      - 23.6
      - 37.7
+     - 50.6
    * - sar_adc
      - power, tt
      - 18.8
      - 15.9
      - 14.8
      - 15.4
+     - 18.1
    * - sar_adc
      - full_steps, ss_cold
      - 10.3
      - 3.2
      - 2.7
      - 2.9
+     - 3.9
    * - sar_adc
      - tracking, four corners
      - 7.2
      - 5.7
      - 5.1
      - 6.3
+     - 9.7
    * - sar_adc
      - dac_settle, four corners
      - 2.9
      - 2.4
      - 3.2
      - 3.0
+     - 3.3
    * - sar_adc
      - bootstrap_stress, two runs
      - 2.4
      - 2.0
      - 2.9
      - 2.8
+     - 4.1
    * - sar_adc
      - latch_delay, five runs
      - 1.6
      - 1.5
      - 2.3
      - 2.3
+     - 2.4
    * - sar_adc
      - logic_flow
      - 1.6
      - 1.4
      - 1.4
      - 1.6
+     - 1.8
    * - sar_adc
      - preamp_ac, four corners
      - 0.4
      - 0.3
      - 0.4
      - 0.5
+     - 0.7
    * - sar_adc
      - clockgen_timing, noise, cdac_weight, unit_match, logic_bench, logic_reset
      - 0.4
      - 0.3
      - 0.4
      - 0.4
+     - 0.6
    * - sar_adc
      - fault bridge_without_coupling (linearity on a copy)
      - 6.6
      - 6.8
      - 5.6
      - 10.4
+     - 12.0
    * - sar_adc
      - faults term_left_out and eoc_one_cycle_early
+     - 0.1
      - 0.1
      - 0.1
      - 0.1
@@ -1808,10 +1828,12 @@ figures of the 2c9bdfd run in the README and the datasheet.
      - under 0.1
      - 0.0
      - 0.1
+     - 0.1
    * - preamp
      - DRC, LVS, preamp_gain and fault pair_finger_on_wrong_drain
      - not run
      - under 0.1
+     - 0.1
      - 0.1
      - 0.1
    * - latch
@@ -1820,27 +1842,32 @@ figures of the 2c9bdfd run in the README and the datasheet.
      - 1.6
      - 2.0
      - 2.3
+     - 2.9
    * - views
      - flow, gm/ID and delay tables, cosim library, layouts, unit tests, installs
      - 4.3
      - 2.9
      - 3.2
      - 3.8
+     - 4.7
    * - whole run
      - sum over every process seen
      - 436.1
      - 196.1
      - 152.8
      - 223.6
+     - 270.6
 
 The children's CPU time that the kernel reports for the whole run is 201.7 CPU-min for 2c9bdfd (393.0 for
-378ac52, 158.3 for 3d61450 and 228.7 for e533739). The same benches took 224 CPU-min on the second machine against
-196 on the first, an offset sample 37 s against 27 s, so a figure of this table holds only for its machine. The
+378ac52, 158.3 for 3d61450, 228.7 for e533739 and 275.9 for 3011416). The same benches took 224 CPU-min on the
+second machine against 196 on the first, an offset sample 37 s against 27 s, and benches that 3011416 left as they
+were, tracking and linearity, took 54 % and 34 % longer in its run than in that of e533739 on the same machine, so
+a figure of this table holds only for its machine and its hour. The
 plan's budget is 130 CPU-min, and the review of the drawing plan (L4) asks for 120 CPU-min once the comparator is
 drawn, or 150 where a bench cannot come down. The 2c9bdfd run meets the 30 minutes on 8 cores but not the CPU
-budget, and the e533739 run meets neither. 196 CPU-min to 224 CPU-min come to about 100 to 115 minutes on 2 cores,
-inside CI's 120 minutes with little or nothing to spare and no room for the sampling network. The offset samples,
-convert, linearity and agreement take 152 of the 196 CPU-min and 171 of the 224. The attempts on the offset bench, convert and power are in the table below, and those on the offset bench,
+budget, and the e533739 and 3011416 runs meet neither. 196 CPU-min to 271 CPU-min come to about 100 to 140 minutes
+on 2 cores, around CI's 120 minutes with no room for the sampling network. The offset samples, convert, linearity
+and agreement take 152 of the 196 CPU-min, 171 of the 224 and 206 of the 271. The attempts on the offset bench, convert and power are in the table below, and those on the offset bench,
 the model's comparator and sampling decks, tracking, convert and power after the first cut under Attempts after
 the first cut. Even the decks that moved figures left the whole run at 153 CPU-min (158 by the kernel's count).
 The budget stays open in signoff/pending.
@@ -2006,8 +2033,8 @@ comparator covers L1, L3, L4 and L5 for preamp and latch. L2 belongs to the draw
        time of the benches).
      - .ci/run on a fresh clone of 2c9bdfd: 29.5 min on 8 cores and 196 CPU-min, down from 436 CPU-min,
        with a line for every bench, configuration and fault (Run time of the benches); the same benches at
-       e533739 on another machine: 34.3 min and 224 CPU-min. Neither the 120 CPU-min nor the 150 are met, and the
-       budget stays open in signoff/pending.
+       e533739 on another machine: 34.3 min and 224 CPU-min, and 3011416 there 41.1 min and 271 CPU-min. Neither
+       the 120 CPU-min nor the 150 are met, and the budget stays open in signoff/pending.
    * - L5
      - A check that the drawn tail-gate capacitor stays within 5 % of the schematic's cannot fail, and a MIM or
        an NMOS in its place would fail the settling or put vdd steps on the tail's Vsg.

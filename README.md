@@ -33,7 +33,7 @@ datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-Every figure below comes from the .ci/run on a fresh clone of commit 2c9bdfd, whose `signoff run
+Every figure below comes from the .ci/run on a fresh clone of commit 3011416, whose `signoff run
 signoff/sar_adc.toml` ended SIGNOFF PASS, or from `signoff run signoff/cdac.toml` in the same job, unless the row
 names another run. In every transistor bench the MIM array, the preamplifier and the latch are Magic's extractions of
 their drawings, with the floating wells' junctions added by their wrappers, and the sampling network, clockgen and
@@ -44,10 +44,10 @@ datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at each corner.
 | Row | Limit | Result | Bench, corner and source |
 |---|---|---|---|
 | Eight DC inputs at typical (function_typical) | 1.5 LSB | 0 LSB | convert, tt, transistors |
-| Eight DC inputs at every corner (dc_accuracy) | 1.5 LSB | 1 LSB (ss_cold, first conversion) | convert, every corner, transistors |
-| Eight DC inputs at 2 MS/s, stretch | 1.5 LSB | 1 LSB (first conversion) | convert at 24 MHz, tt, transistors |
-| Eight DC inputs at 2 MS/s at ss_cold, ss_hot and ff_hot, own stretch rows | 1.5 LSB | 1 LSB (ss_cold and ss_hot, first conversion) | convert at 24 MHz, transistors |
-| Full-scale steps down and up at 2 MS/s, own stretch row | 1.5 LSB | 1 LSB (first conversion) | full_steps, ss_cold, transistors |
+| Eight DC inputs at every corner (dc_accuracy) | 1.5 LSB | 0 LSB | convert, every corner, transistors |
+| Eight DC inputs at 2 MS/s, stretch | 1.5 LSB | 0 LSB | convert at 24 MHz, tt, transistors |
+| Eight DC inputs at 2 MS/s at ss_cold, ss_hot and ff_hot, own stretch rows | 1.5 LSB | 0 LSB | convert at 24 MHz, transistors |
+| Full-scale steps down and up at 2 MS/s, own stretch row | 1.5 LSB | 0 LSB | full_steps, ss_cold, transistors |
 | LSB-half weight error (lsb_weight) | 0.25 LSB | 0.036 LSB (ss_cold) | cdac_weight, worst of outer wires at 0.8, 1.0 and 1.2 times |
 | Tracking error through 1 kOhm (tracking) | 0.25 LSB | 0.053 LSB (ss_cold) | tracking, transistors |
 | Input-referred noise (noise), estimate from .noise plus kT/C | 0.5 LSB rms | 0.276 LSB rms (ff_hot) | noise |
@@ -55,8 +55,8 @@ datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at each corner.
 | DNL (dnl, and the own row dnl_other_corners) | 0.9 LSB | 0.47 LSB (ff_hot seed 9) | linearity, ten seeds at each corner, model |
 | INL (inl, inl_other_corners) | 2 LSB | 0.32 LSB (ff_hot seed 8) | linearity, model |
 | SNDR at −0.5 dBFS near Nyquist (sndr, sndr_other_corners) | 54 dB | 57.75 dB (ff_hot seed 2) | linearity, model with noise on |
-| Model against transistors, noise off (agreement) | 1 LSB | 1 LSB (ss_cold, first conversion) | agreement, every corner |
-| Power at 1 MS/s (power) | 260 µW | 138.8 µW | power, tt, transistors with the routed logic in kit cells |
+| Model against transistors, noise off (agreement) | 1 LSB | 0 LSB | agreement, every corner |
+| Power at 1 MS/s (power) | 260 µW | 138.9 µW | power, tt, transistors with the routed logic in kit cells |
 | Logic bench, reset test, route violations | 0 | 0, 0, 0 | logic_bench, logic_reset, logic_flow |
 | Setup and hold slack at 24 MHz, slow and fast, 5 % derate | 0 ns | 0.126 ns, 0.303 ns | logic_flow, routed logic |
 | Top-plate parasitic Cp_L, own row of cdac.toml | 5 % of a unit | 24.0 % at tt, 28.2 % at ff_hot, unmet, out of reach after three drawings | cp_topl, extracted array with top_switch's topl leg |
@@ -72,8 +72,8 @@ datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at each corner.
 | Latch margin, own rows of latch.toml | 1 ns min | 1.31 ns (ss_cold) | latch_delay, `signoff run signoff/latch.toml`, extracted latch |
 
 Every transistor figure comes from the array, the preamplifier and the latch as extracted and the other blocks as
-schematics. The first conversion after power-up reads 0 for code 1 at four of the eight convert runs, which is the
-1 LSB of the dc_accuracy rows and of agreement at ss_cold (Design failures, First conversion one code low). The
+schematics. Every converter bench holds rst_n low for 0.5 µs after its supply ramp, the start-up time of the
+datasheet; with 0.25 µs the first conversion read one code low (Design failures, First conversion one code low). The
 preamplifier's recovery at ff, 1.89 V and 0 °C, a crossing that no locked corner holds, is 20.91 ns against 20 ns
 and stays open (design review, Crossings of the drawn comparator).
 

@@ -93,7 +93,7 @@ clk after eoc has risen. rst_n is asserted asynchronously and clears data[9:0].
 ## Electrical characteristics
 
 Every figure comes from the whole sign-off run of the converter that .ci/run made on a fresh clone of commit
-2c9bdfd, `signoff run signoff/sar_adc.toml` (SIGNOFF PASS, build/signoff/sar_adc), and Cp_L from `signoff run
+3011416, `signoff run signoff/sar_adc.toml` (SIGNOFF PASS, build/signoff/sar_adc), and Cp_L from `signoff run
 signoff/cdac.toml` in the same job. The Source column says what each figure was simulated on. In every transistor
 bench the array, the preamplifier and the latch are Magic's extractions of their drawings, with the floating wells'
 junctions from the wrappers, and the sampling network, clockgen and reset_pulse are schematics with estimated wire
@@ -106,17 +106,17 @@ ten fixed seeds at each corner, or of 30 for the comparator.
 |---|---|---|---|---|---|---|---|
 | Resolution | | 10 bits | | | | | |
 | Input range | | 0.1 V to 0.9 V | | | | | |
-| DC error, eight inputs across the range | 1.5 LSB max | 0 | 1 | 0 | 0 | transistors | convert |
-| DC error at 2 MS/s (24 MHz), stretch | 1.5 LSB max | 1 | 1 | 1 | 0 | transistors | convert at 24 MHz |
-| Full-scale steps down and up at 2 MS/s, stretch | 1.5 LSB max |  | 1 |  |  | transistors | full_steps |
+| DC error, eight inputs across the range | 1.5 LSB max | 0 | 0 | 0 | 0 | transistors | convert |
+| DC error at 2 MS/s (24 MHz), stretch | 1.5 LSB max | 0 | 0 | 0 | 0 | transistors | convert at 24 MHz |
+| Full-scale steps down and up at 2 MS/s, stretch | 1.5 LSB max |  | 0 |  |  | transistors | full_steps |
 | LSB-half weight error | 0.25 LSB max | 0.030 | 0.036 | 0.035 | 0.021 | extracted array with top_switch | cdac_weight |
 | Tracking error, full-scale step through 1 kOhm | 0.25 LSB max | 0.023 | 0.053 | 0.001 | 0.010 | transistors | tracking |
 | Input-referred noise (estimate from .noise plus kT/C) | 0.5 LSB rms max (stretch 0.3) | 0.229 | 0.200 | 0.238 | 0.276 | transistors | noise |
 | DNL, worst of ten seeds | 0.9 LSB max | 0.41 | 0.41 | 0.41 | 0.47 | model | linearity |
 | INL, worst of ten seeds | 2 LSB max | 0.31 | 0.28 | 0.28 | 0.32 | model | linearity |
 | SNDR, −0.5 dBFS sine at 499 kHz, worst of ten seeds | 54 dB min | 58.3 | 58.6 | 58.0 | 57.7 | model | linearity |
-| Model against transistor codes, noise off | 1 LSB max | 0 | 1 | 0 | 0 | model and transistors | agreement |
-| Power at 1 MS/s, reference charge and logic included | 260 µW max | 138.8 µW |  |  |  | transistors, routed logic | power |
+| Model against transistor codes, noise off | 1 LSB max | 0 | 0 | 0 | 0 | model and transistors | agreement |
+| Power at 1 MS/s, reference charge and logic included | 260 µW max | 138.9 µW |  |  |  | transistors, routed logic | power |
 | Comparator offset sigma, 30 seeds, before trim | reported | 3.81 mV | 3.74 mV | 3.84 mV | 4.01 mV | transistors | offset |
 | Comparator offset sigma referred to the input | reported | 5.35 LSB | 5.20 LSB | 5.31 LSB | 5.72 LSB | transistors | offset, noise (alpha) |
 | Comparator hysteresis, worst of 30 seeds | 0.1 LSB max | 0.038 LSB | 0.039 LSB | 0.038 LSB | 0.037 LSB | transistors | offset |
@@ -187,37 +187,37 @@ The routed logic holds 186 cells and 48 taps on 4086 µm² of sky130_fd_sc_hd (d
 
 ### Figures of merit
 
-The figures of merit take the worst SNDR of the sndr rows, 57.68 dB (ff_hot seed 6) (linearity, model with noise on), and the
-power row, 136.5 µW at tt (power, transistors with the routed logic), both from the whole sign-off run above, at
+The figures of merit take the worst SNDR of the sndr rows, 57.75 dB (ff_hot seed 2) (linearity, model with noise on), and the
+power row, 138.9 µW at tt (power, transistors with the routed logic), both from the whole sign-off run above, at
 1 MS/s. Power is simulated at tt only, so the SNDR is the worst corner's while the power is typical.
 
 | Figure | Definition | Value |
 |---|---|---|
-| ENOB | (SNDR − 1.76 dB) / 6.02 dB | 9.29 bits |
-| Walden figure of merit | P / (2^ENOB fs) | 218 fJ per conversion step |
+| ENOB | (SNDR − 1.76 dB) / 6.02 dB | 9.30 bits |
+| Walden figure of merit | P / (2^ENOB fs) | 220 fJ per conversion step |
 | Schreier figure of merit | SNDR + 10 log10((fs/2) / P) | 153.3 dB |
 
 ### Power by block
 
 The power bench feeds each block of sar_adc_core through its own 0 V source from vdd and averages each current over
-the same two conversions as the total, at tt and 1 MS/s. The parts add up to the total within 2e-06 %.
+the same two conversions as the total, at tt and 1 MS/s. The parts add up to the total within 6e-06 %.
 Reference power is counted at each source's own voltage, and vrefn and vcm take in charge, so their power is
 negative.
 
 | Block | Power at tt | Share | Source | Bench |
 |---|---|---|---|---|
-| preamp, with its bias | 60.04 µW | 44.0 % | transistors | power |
-| sar_logic, routed kit cells | 29.98 µW | 22.0 % | transistors | power |
-| clockgen and reset_pulse | 21.71 µW | 15.9 % | transistors | power |
-| dac_switch, eleven groups with their drivers | 13.27 µW | 9.7 % | transistors | power |
-| latch | 10.86 µW | 8.0 % | transistors | power |
+| preamp, with its bias | 59.90 µW | 43.1 % | transistors | power |
+| sar_logic, routed kit cells | 29.97 µW | 21.6 % | transistors | power |
+| clockgen and reset_pulse | 21.90 µW | 15.8 % | transistors | power |
+| dac_switch, eleven groups with their drivers | 13.28 µW | 9.6 % | transistors | power |
+| latch | 13.14 µW | 9.5 % | transistors | power |
 | vrefp pin | 0.67 µW | 0.5 % | transistors | power |
 | bootstrap | 0.23 µW | 0.2 % | transistors | power |
 | top_switch | 0.00 µW | 0.0 % | transistors | power |
 | vrefn pin | -0.11 µW | -0.1 % | transistors | power |
 | vcm pin | -0.12 µW | -0.1 % | transistors | power |
-| sum of the parts | 136.53 µW | | | |
-| total (total_uw) | 136.53 µW | | | |
+| sum of the parts | 138.85 µW | | | |
+| total (total_uw) | 138.85 µW | | | |
 
 The preamplifier draws the same current as before its repair. clockgen's supply also feeds reset_pulse, whose
 delay stages switch their gate capacitors on every clkb edge, and they add about 9 µW to the 12.8 µW that clockgen
