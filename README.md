@@ -169,8 +169,8 @@ listed in signoff/pending.
 ![one conversion at tt](doc/conversion.png)
 
 The plot is the second conversion of the convert bench at tt, with the array, the preamplifier and the latch as
-extracted and the other blocks as schematics, drawn by doc/plot_conversion.py from the deck that
-`signoff sim signoff/sar_adc.toml convert --corner tt` wrote.
+extracted and the other blocks as schematics, drawn by doc/plot_conversion.py from the deck of the convert run at
+tt in the fresh-clone run above.
 
 ![cdac as drawn](doc/cdac_layout.png)
 

@@ -243,8 +243,8 @@ doc/plot_noise.py.
 ![One conversion](conversion.png)
 
 The second conversion of the convert bench at tt: top against vcm, cmp, trk and the trial code, transistors with
-the extracted array, preamplifier and latch. doc/plot_conversion.py reruns the deck that `signoff sim signoff/sar_adc.toml convert --corner tt`
-wrote, with these nodes saved. The spikes on top at each update are the plates switching; the preamplifier's outputs are
+the extracted array, preamplifier and latch. doc/plot_conversion.py reruns the deck of the convert run at tt of the whole run above, with these
+nodes saved. The spikes on top at each update are the plates switching; the preamplifier's outputs are
 shorted through them by prst.
 
 ## Layout
