@@ -5,18 +5,13 @@ coolsar convert: eight dc inputs from power-up through the whole converter
 .param fclk=12e6
 .param tclk={1/fclk}
 .param lsb={0.8/1024}
-* supplies, references and ibias ramp up in 0.3 us, and rst_n and start are released 0.5 us later, the
-* datasheet's start-up time: the preamplifier's bias node, which carries the tail's hold capacitor, is pulled
-* down by the 5 uA bias current alone, and with 0.25 us the first conversion read one code low
-.param tramp=0.3u
-.param trun=0.8u
 
 * codes 1, 31, 32, 511, 512, 767, 992 and 1022 at their centres: both ends, the msb step and a 32-code step
 .param k1=1 k2=31 k3=32 k4=511 k5=512 k6=767 k7=992 k8=1022
-.param tsw={trun+7*tclk}
-.param tc={12*tclk}
 
 .include rig.spice
+.param tsw={trun+7*tclk}
+.param tc={12*tclk}
 
 * input through 1 kohm, stepped after each tracking window
 vin_src in_s 0 pwl(0 {0.1+(k1+0.5)*lsb}

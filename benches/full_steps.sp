@@ -5,18 +5,13 @@ coolsar full_steps: full-scale steps down and up, one conversion after another, 
 .param fclk=24e6
 .param tclk={1/fclk}
 .param lsb={0.8/1024}
-* supplies, references and ibias ramp up in 0.3 us, and rst_n and start are released 0.5 us later, the
-* datasheet's start-up time: the preamplifier's bias node, which carries the tail's hold capacitor, is pulled
-* down by the 5 uA bias current alone, and with 0.25 us the first conversion read one code low
-.param tramp=0.3u
-.param trun=0.8u
 
 * codes 1, 1022, 1, 1022, 1 at their centres
 .param klow=1 khigh=1022
-.param tsw={trun+7*tclk}
-.param tc={12*tclk}
 
 .include rig.spice
+.param tsw={trun+7*tclk}
+.param tc={12*tclk}
 
 * input through 1 kohm, stepped by the whole range after each tracking window
 vin_src in_s 0 pwl(0 {0.1+(klow+0.5)*lsb}

@@ -5,16 +5,11 @@ coolsar power: three conversions at 1 MS/s with the routed logic as kit cells, p
 .param fclk=12e6
 .param tclk={1/fclk}
 .param lsb={0.8/1024}
-* supplies, references and ibias ramp up in 0.3 us, and rst_n and start are released 0.5 us later, the
-* datasheet's start-up time: the preamplifier's bias node, which carries the tail's hold capacitor, is pulled
-* down by the 5 uA bias current alone, and with 0.25 us the first conversion read one code low
-.param tramp=0.3u
-.param trun=0.8u
 .param k1=100 k2=600 k3=900
-.param tsw={trun+7*tclk}
-.param tc={12*tclk}
 
 .include rig.spice
+.param tsw={trun+7*tclk}
+.param tc={12*tclk}
 
 vin_src in_s 0 pwl(0 {0.1+(k1+0.5)*lsb}
 + {tsw} {0.1+(k1+0.5)*lsb} {tsw+1n} {0.1+(k2+0.5)*lsb}

@@ -1,5 +1,11 @@
-* sources and loads around the whole converter, shared by convert and power
-* the including deck sets tramp, trun and tclk
+* sources and loads around the whole converter, shared by convert, full_steps and power
+* the including deck sets tclk
+
+* supplies, references and ibias ramp up in 0.3 us, and rst_n and start are released 0.5 us later, the
+* datasheet's start-up time: the preamplifier's bias node, which carries the tail's hold capacitor, is pulled
+* down by the 5 uA bias current alone, and with 0.25 us the first conversion read one code low
+.param tramp=0.3u
+.param trun=0.8u
 
 * supply and references, ramped together
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
