@@ -312,6 +312,18 @@ Attempt 1 also showed that layout/bridge.py had ignored the coupling from bot1 t
 
 Attempt 2 sizes the strap over the bit 9 units in the same passes as the bridge, until bit 9's fringe to top per unit equals that of bits 8 to 5 (0.631 fF against 0.632 fF at the last pass). Each 0.01 µm of strap adds about 0.046 fF to bit 9, 0.06 LSB of code 511. The trim is metal, as is the error, so the code stays within 0.04 LSB of 1 LSB at every corner. The row gives dnl_lsb 0.235 to 0.412 at tt, 0.177 to 0.412 at ss_cold and ss_hot and 0.236 to 0.471 at ff_hot, inl_lsb at most 0.321 and sndr_db at least 58.02. Over the 40 runs code 511 is 0.71 LSB to 1.47 LSB wide, which is the unit mismatch of bit 9 against the rest. Code 255 is 1.18 LSB wide at tt before mismatch, because bit 8 keeps the unit beside the bridge and one under the top bar. lsb_weight is 0.031 LSB at tt, 0.036 at ss_cold, 0.035 at ss_hot and 0.021 at ff_hot (`signoff sim signoff/sar_adc.toml cdac_weight --corner tt,ss_cold,ss_hot,ff_hot -j 1`, extracted array), and Cp_L is unchanged at 28.2 % of a unit at ff_hot (`signoff run signoff/cdac.toml`).
 
+### Whole-run CPU time (ci:cpu_time, 120 CPU-min once the comparator is drawn, 150 at most)
+
+Each attempt is a fresh-clone `.ci/run` with ../shared beside it and an empty HOME, on 8 cores, its CPU time read from /proc per process and by the kernel (`/usr/bin/time -v`); the design review (Run time of the benches) gives the line of every bench.
+
+- Before any attempt, commit 378ac52: 436 CPU-min (393 by the kernel), 117.8 min on a shared machine, SIGNOFF FAIL on time-outs.
+- Attempt 1, commit 2c9bdfd: convert and full_steps at chgtol 1e-14 with KLU and short steps only after each clk edge, and the offset bench as a bisection with short ramps: 196 CPU-min (201.7 by the kernel), 29.5 min, every figure the same. Kept.
+- Attempt 2, commit 3d61450: the offset bench and the model's comparator deck with the same short steps and ngspice's trtol of 7: 152.8 CPU-min (158.3 by the kernel), 24.1 min, but the hysteresis of five offset samples rose to 0.059 LSB and 22 of 40 comparator trip points moved (Offset hysteresis with ngspice's own trtol, Comparator search with ngspice's own trtol). Not kept.
+- Attempt 3, on the offset bench alone: trtol 3, or trtol 1 with a 1 ns step, with the short steps: 28 s and 34 s to 39 s a sample against 40 s to 43 s, and one step of the grid moved in 3 of 6 and 7 of 46 samples. Not kept. convert, power, tracking and the model's sampling deck were measured with other solvers, integration methods and tolerances (design review, Attempts after the first cut); each moved figures or saved under 10 %.
+- The benches of attempt 1 again, commit e533739, on a second machine: 223.6 CPU-min (228.7 by the kernel), 34.3 min; commit 3011416 with the 0.5 µs start-up: 270.6 CPU-min (275.9), 41.1 min. The same benches took up to 54 % longer later in the day on that machine.
+
+The budget stays open in signoff/pending with the best figure, 196 CPU-min.
+
 ## Model
 
 ### Bottom-line capacitances read as zero
