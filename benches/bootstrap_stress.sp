@@ -2,7 +2,7 @@ bootstrap terminal voltages over track and hold
 
 vsupply vdd 0 pwl(0 0 1u {vdd})
 
-* 0.9 v for the first track window, 1.2 v (absolute maximum) for the second
+* 0.9 v for the first track window, 1.2 v for the second
 vsource source 0 pwl(0 0.9 2.5u 0.9 2.51u 1.2)
 rsource source vin 1k
 
@@ -13,7 +13,8 @@ vtrack track 0 pulse(0 {vdd} 2u 0.3n 0.3n 166.37n 1u)
 rtrack track trk 100
 xclockgen vdd 0 clk trk clkb clkl trke trken trkl trkln clockgen
 
-* dac_switch input legs on both phases, 70 ff each
+* 70 ff on each phase, where sar_adc has about 10 ff of wire on trkln. the 1.2 v window passes
+* the 1.95 v rule only with this load and the 1.43 pf on bus
 xctrkl trkl 0 sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
 xctrkln trkln 0 sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
 

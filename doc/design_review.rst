@@ -79,8 +79,8 @@ schematic of the first cut (`signoff sim signoff/sar_adc.toml BENCH --corner C`)
    * - DR10
      - The boosted gate overstressed the gate pull-down at 1.89 V, and more so at inputs up to vdd.
      - serious
-     - A cascoded pull-down, and an input absolute maximum of 1.2 V. The largest terminal voltage of any
-       bootstrap device at ff_hot for 0.9 V and 1.2 V inputs is 1.932 V (bootstrap_stress, ff_hot).
+     - A cascoded pull-down, and an input absolute maximum of 0.9 V. The largest terminal voltage of any
+       bootstrap device at ff_hot for the 0.9 V input is at most 1.932 V (bootstrap_stress, ff_hot).
      - bootstrap_stress at ff_hot
    * - DR11
      - Midscale DNL sigma was 0.30 LSB, so one of ten seeds often exceeded 0.9 LSB.
@@ -197,8 +197,10 @@ Recorded runs
 DR10: largest terminal voltages of the bootstrap
   `signoff sim signoff/sar_adc.toml bootstrap_stress` (row bootstrap_stress_high_supply, ff_hot at its own 1.89 V),
   schematic with the low-Vt mn7, driven by clockgen, one track and hold cycle each at vin = 0.9 V and 1.2 V with a
-  10 ps step limit. The table gives the largest magnitude over both inputs. Gate to bulk of msw and mn1 reaches
-  about 2.8 V while their channels are inverted, which the rule allows.
+  10 ps step limit, and 1.43 pF on bus and 70 fF on trkln. The table gives the largest magnitude over both inputs.
+  With sar_adc's loads on bus and trkln, 1.2 V puts 2.014 V across mn7 at ss, 1.89 V and 0 °C (Design failures,
+  Cascode of the gate pull-down over the rule at 1.2 V). Gate to bulk of msw and mn1 reaches about 2.8 V while
+  their channels are inverted, which the rule allows.
 
   ======  =======  =======  =======
   device  Vgs (V)  Vgd (V)  Vds (V)

@@ -62,7 +62,7 @@ datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at each corner.
 | Top-plate parasitic Cp_L, own row of cdac.toml | 5 % of a unit | 24.0 % at tt, 28.2 % at ff_hot, unmet, out of reach after three drawings | cp_topl, extracted array with top_switch's topl leg |
 | Unit matching sigma, own row | 0.17 % | 0.142 % | unit_match, tt, 30 samples of the kit's MIM mismatch |
 | Preamplifier tail margin over Vdsat, own row | 50 mV | 67.9 mV | preamp_ac, ss_cold |
-| Bootstrap largest terminal voltage at 1.89 V, own row | 1.95 V | 1.932 V | bootstrap_stress, ff_hot |
+| Bootstrap largest terminal voltage at 1.89 V, inputs up to 0.9 V, own row | 1.95 V | 1.932 V | bootstrap_stress, ff_hot |
 | clkb delay at ff, 1.89 V, 0 °C, own row | 4 ns min | 4.13 ns | clockgen_timing |
 | Preamplifier recovery, own row | 20 ns | 4.2 ns to 7.9 ns, worst at tt | preamp_ac, every corner, prst driven |
 | Array settling with the comparator as load, own row | 8 ns | 5.4 ns to 7.4 ns, worst at ss_hot | dac_settle, every corner |
@@ -97,7 +97,7 @@ above, over the same 30 seeds.
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.71 V to 1.89 V, one rail for analog and logic |
-| vin | analog in | 0.1 V to 0.9 V from a source of up to 1 kOhm; absolute maximum 0 V to 1.2 V |
+| vin | analog in | 0.1 V to 0.9 V from a source of up to 1 kOhm; absolute maximum 0 V to 0.9 V. Inputs above 0.9 V read code 1023, but the stress on the bootstrap's gate pull-down cascode at the end of each track window grows with vin, and at 1.2 V, ss, 1.89 V and 0 °C, with bus and trkln loaded as in sar_adc, it fails the 1.95 V device rule. |
 | vrefp, vrefn | analog in | 0.9 V and 0.1 V, each through 100 Ohm |
 | vcm | analog in | top-plate common mode, 0.55 V, through 100 Ohm |
 | ibias | analog in | 5 µA drawn out of the pin (a PMOS diode to vdd) |

@@ -40,7 +40,7 @@ successive approximation. References, the top-plate common mode, a bias current 
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.71 V to 1.89 V, one rail for the analog blocks and the logic |
-| vin | analog in | 0.1 V to 0.9 V from a source of up to 1 kOhm; absolute maximum 0 V to 1.2 V, which clips to code 0 or 1023 |
+| vin | analog in | 0.1 V to 0.9 V from a source of up to 1 kOhm; absolute maximum 0 V to 0.9 V. Inputs above 0.9 V read code 1023, but the stress on the bootstrap's gate pull-down cascode at the end of each track window grows with vin, and at 1.2 V, ss, 1.89 V and 0 °C, with bus and trkln loaded as in sar_adc, it fails the 1.95 V device rule. |
 | vrefp, vrefn | analog in | 0.9 V and 0.1 V, each through 100 Ohm |
 | vcm | analog in | top-plate common mode and preamplifier reference, 0.55 V through 100 Ohm |
 | ibias | analog in | 5 µA drawn out of the pin, which is a PMOS diode to vdd |
@@ -127,7 +127,7 @@ ten fixed seeds at each corner, or of 30 for the comparator.
 | Settling of top after an MSB step, comparator as load | 8 ns max | 5.9 ns | 6.2 ns | 7.4 ns | 5.4 ns | transistors | dac_settle |
 | Latch margin, clkb rise less cmp settled | 1 ns min | 1.89 ns | 1.31 ns | 2.91 ns | 2.39 ns | transistors | latch_delay |
 | Preamplifier tail margin over Vdsat | 50 mV min | 211.7 mV | 67.9 mV | 206.1 mV | 410.3 mV | transistors | preamp_ac |
-| Largest bootstrap terminal voltage at 1.89 V | 1.95 V max |  | 1.931 V |  | 1.932 V | transistors | bootstrap_stress |
+| Largest bootstrap terminal voltage at 1.89 V, inputs up to 0.9 V | 1.95 V max |  | 1.931 V |  | 1.932 V | transistors | bootstrap_stress |
 | clkb delay at ff, 1.89 V, 0 °C | 4 ns min |  |  |  | 4.13 ns (0 °C) | transistors | clockgen_timing |
 | Latch margin at ff, 1.89 V, 0 °C | 1 ns min |  |  |  | 1.49 ns (0 °C) | transistors | latch_delay |
 
@@ -137,6 +137,15 @@ because Magic gives the met4 straps of the LSB half about 4 fF of fringe to the 
 Cp_L included, so the LSB-half weight holds. The comparator offset sigma is above the 2 mV that the plan budgeted for
 it (Design failures, Offset above the plan's 2 mV), and it is reported without a limit. signoff/pending lists what is
 open.
+
+The bootstrap's stress row holds for inputs up to 0.9 V. Its figures come from bootstrap_stress, whose two track
+windows, at 0.9 V and 1.2 V, carry the bench's own loads of 1.43 pF on bus and 70 fF on trkln. In sar_adc, bus
+carries the dac_switch input legs and their wires, and trkln about 10 fF of wire. With the bootstrap wired as in
+sar_adc_core, a 1.2 V input at ss, 1.89 V and 0 °C puts 2.014 V across mn7, the gate pull-down cascode, at the end
+of every track window, so it fails the 1.95 V device rule. Inputs of 0 V, 0.1 V and 0.9 V stay within it, at most
+1.926 V, at that corner and at ff_hot, tt, ss_hot and ff at 0 °C, all at 1.89 V (scratch deck of bootstrap,
+clockgen, dac_switch groups, extracted array, top_switch, estimated wires and comparator as in sar_adc_core,
+transistors, vin through 1 kOhm, three track and hold cycles).
 
 With rst_n released 0.25 µs after the supply ramp, the first conversion after power-up read 0 for code 1 at 24 MHz
 at tt, ss_cold and ss_hot and at 12 MHz at ss_cold, and 299 for 300 at tt and 24 MHz: the preamplifier was still

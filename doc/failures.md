@@ -28,6 +28,11 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. Run
 - Cause: mid sits one threshold below vdd, and the threshold is highest at slow and cold while the boosted gate rises with the supply.
 - Fix: mn7 is a low-Vt device. Its drain to source voltage is at most 1.824 V at ss_cold, and the largest terminal voltage at ss, 1.89 V and 0 °C is 1.931 V (mn6 and mp2). The case is the row bootstrap_stress_high_supply.
 
+### Cascode of the gate pull-down over the rule at 1.2 V
+- Symptom: mn7 saw 2.014 V from drain to source at the end of every track window, above the 1.95 V rule for 27 ps a sample, with vin at 1.2 V through 1 kOhm at ss, high passives, 1.89 V and 0 °C (scratch deck of bootstrap, clockgen, the eleven dac_switch groups, extracted array, top_switch, estimated wires and comparator wired as in sar_adc_core, trk from a kit buffer, three track and hold cycles, 2.0136 V with a 10 ps step limit). At 0 V, 0.1 V and 0.9 V the same deck stays at or below 1.926 V at that corner and at ff_hot, tt, ss_hot and ff at 0 °C, all at 1.89 V. bootstrap_stress gives 1.931 V at the same corner. In the whole converter at tt, 1.2 V and 0 V read 1023 and 0, and the inputs in range after them convert right.
+- Cause: when trkl falls the dac_switch input legs open, and bus, left with its wires and junctions, is kicked to 1.51 V and vin behind its source to 1.43 V. The low plate follows through mn1 and the boosted gate reaches 2.86 V before trkln rises and mn5 pulls mid to 0.84 V, so the peak across mn7 grows with vin. bootstrap_stress hides it with 1.43 pF on bus (1.88 V on mn7 in the scratch deck with that capacitor added) and 70 fF on trkln, where sar_adc has about 10 fF, which slows trkln from 0.2 ns to 0.5 ns (1.92 V with 60 fF added). With its trkln load cut to 10 fF bootstrap_stress gives 1.958 V on mn7.
+- Fix: none in the circuit. The absolute maximum of vin is 0.9 V, and the datasheet says that inputs above it read 1023 but overstress mn7.
+
 ## clockgen
 
 ### clkb delay spread too wide
