@@ -13,8 +13,8 @@ vtrack track 0 pulse(0 {vdd} 2u 0.3n 0.3n 166.37n 1u)
 rtrack track trk 100
 xclockgen vdd 0 clk trk clkb clkl trke trken trkl trkln clockgen
 
-* 70 ff on each phase, where sar_adc has about 10 ff of wire on trkln. the 1.2 v window passes
-* the 1.95 v rule only with this load and the 1.43 pf on bus
+* 70 ff on each phase. sar_adc has only about 10 ff of wire on trkln, and with that and its bus
+* the 1.2 v window fails the 1.95 v rule on mn7
 xctrkl trkl 0 sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
 xctrkln trkln 0 sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
 
